@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIG := signoff/sram16x16.toml
+CORNER ?= tt
+
+.PHONY: setup netlists check-netlists test signoff ci sim pulse-cycles clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+netlists:
+	cd cells && $(PYTHON) gen_arrays.py && $(PYTHON) wl_load.py && $(PYTHON) row_decoder.py
+	cd benches && $(PYTHON) gen_decks.py
+
+# the committed netlists and decks must be what their generators write
+check-netlists: netlists
+	git diff --exit-code -- cells benches
+
+test: check-netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+ci: test signoff
+
+# one bench at one corner while designing: make sim BENCH=strobe CORNER=ss
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pulse-cycles:
+	signoff sim $(CONFIG) pulse_gen_cycles --corner ss
+
+clean:
+	rm -rf build spec

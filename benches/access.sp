@@ -1,0 +1,123 @@
+access: clock to DOUT of the far cell, every timed read moving DOUT
+* written by benches/gen_decks.py from benches/sequences.py; edit those, not this file
+.csparam vdd={vdd}
+.include $ROOT/cells/timing.spice
+.include $ROOT/cells/clock_buffer.spice
+Vdd vdd 0 pwl(0 0 2.0000n {vdd})
+Vbench vbench 0 pwl(0 0 2.0000n {vdd})
+XCK clk clkt clki clk_n vdd 0 clock_buffer
+XLR rden clki clk_n rden_l vdd 0 in_latch
+XLW wren clki clk_n wren_l vdd 0 in_latch
+XLA0 addr0 clki clk_n a0 vdd 0 in_latch
+XLA1 addr1 clki clk_n a1 vdd 0 in_latch
+XLA2 addr2 clki clk_n a2 vdd 0 in_latch
+XLA3 addr3 clki clk_n a3 vdd 0 in_latch
+XLD din0 clki clk_n d vdd 0 in_latch
+* estimated clock load of the 15 data latches left out
+CCKI clki 0 25f
+CCKN clk_n 0 25f
+XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing
+XDEC a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wrp sns_n stb d dout vdd 0 column
+XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
+XCTL pre_n wrp sns_n stb vdd 0 control_load
+* estimated word-line wire over this column's own pitch; wl_load carries the rest
+CWWL0 wl0 0 0.64f
+CWWL1 wl1 0 0.64f
+CWWL2 wl2 0 0.64f
+CWWL3 wl3 0 0.64f
+CWWL4 wl4 0 0.64f
+CWWL5 wl5 0 0.64f
+CWWL6 wl6 0 0.64f
+CWWL7 wl7 0 0.64f
+CWWL8 wl8 0 0.64f
+CWWL9 wl9 0 0.64f
+CWWL10 wl10 0 0.64f
+CWWL11 wl11 0 0.64f
+CWWL12 wl12 0 0.64f
+CWWL13 wl13 0 0.64f
+CWWL14 wl14 0 0.64f
+CWWL15 wl15 0 0.64f
+XLOAD_dout dout_load dout vbench 0 sg13g2_inv_1
+CW_dout dout 0 10f
+Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n
++ {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd}
++ 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n
++ {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0
++ 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0
++ 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0 104.9500n 0 105.0500n {vdd} 109.9500n {vdd}
++ 110.0500n 0 114.9500n 0 115.0500n {vdd} 119.9500n {vdd} 120.0500n 0 124.9500n 0 125.0500n {vdd}
++ 129.9500n {vdd} 130.0500n 0 134.9500n 0 135.0500n {vdd} 139.9500n {vdd} 140.0500n 0 144.9500n 0
++ 145.0500n {vdd} 149.9500n {vdd} 150.0500n 0 154.9500n 0 155.0500n {vdd} 159.9500n {vdd} 160.0500n
++ 0 164.9500n 0 165.0500n {vdd} )
+XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
+Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n
++ {vdd} 65.1000n 0 95.0000n 0 95.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n 0 125.1000n {vdd}
++ 135.0000n {vdd} 135.1000n 0 )
+XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
+Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 95.0000n {vdd} 95.1000n 0 115.0000n 0 115.1000n {vdd}
++ 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} )
+XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
+Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 55.0000n {vdd} 55.1000n 0 75.0000n 0 75.1000n {vdd} 85.0000n {vdd} 85.1000n 0 105.0000n 0
++ 105.1000n {vdd} 125.0000n {vdd} 125.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 )
+XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
+Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd} 85.0000n {vdd} 85.1000n 0 105.0000n 0
++ 105.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 )
+XDRV_addr1 addr1 addr1_src vbench 0 sg13g2_inv_2
+Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd} 85.0000n {vdd} 85.1000n 0 105.0000n 0
++ 105.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 )
+XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
+Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd} 85.0000n {vdd} 85.1000n 0 105.0000n 0
++ 105.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 )
+XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n
++ {vdd} 75.1000n 0 85.0000n 0 85.1000n {vdd} 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd}
++ 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n 0 )
+XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
+.tran 10p 170.0000n 0 0.5000n
+.control
+save v(clk) v(dout)
+let supply = vdd
+let vh = vdd/2
+let vlow = vdd/10
+let high = 0.8*vdd
+let low = 0.2*vdd
+run
+meas tran clk6 when v(clk)=$&vh rise=1 from=69.5000n to=78.5000n
+meas tran dout6 when v(dout)=$&vh fall=1 from=69.5000n to=78.5000n
+let access6 = (dout6 - clk6)*1e9
+meas tran clk8 when v(clk)=$&vh rise=1 from=89.5000n to=98.5000n
+meas tran dout8 when v(dout)=$&vh fall=1 from=89.5000n to=98.5000n
+let access8 = (dout8 - clk8)*1e9
+meas tran clk13 when v(clk)=$&vh rise=1 from=139.5000n to=148.5000n
+meas tran dout13 when v(dout)=$&vh rise=1 from=139.5000n to=148.5000n
+let access13 = (dout13 - clk13)*1e9
+meas tran clk15 when v(clk)=$&vh rise=1 from=159.5000n to=168.5000n
+meas tran dout15 when v(dout)=$&vh rise=1 from=159.5000n to=168.5000n
+let access15 = (dout15 - clk15)*1e9
+let t_access_ns = access6
+if access8 > t_access_ns
+  let t_access_ns = access8
+end
+if access13 > t_access_ns
+  let t_access_ns = access13
+end
+if access15 > t_access_ns
+  let t_access_ns = access15
+end
+echo "read6_access_ns = $&access6"
+echo "read8_access_ns = $&access8"
+echo "read13_access_ns = $&access13"
+echo "read15_access_ns = $&access15"
+echo "t_access_ns = $&t_access_ns"
+.endc
+.end

@@ -1,0 +1,323 @@
+"""Writes the macro and column decks from the operations in sequences.py."""
+from pathlib import Path
+
+import sequences as seq
+
+HERE = Path(__file__).resolve().parent
+NOTICE = "* written by benches/gen_decks.py from benches/sequences.py; edit those, not this file"
+VDD = "{vdd}"
+
+
+def ns(value):
+    return f"{value:.4f}n"
+
+
+def wrap(words, first, width=100):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def driven_input(name, levels, cycles):
+    """A PWL source behind a kit inverter; the source carries the complement."""
+    source = f"{name}_src"
+    level = lambda bit: "0" if bit else VDD
+    points = ["0", "0", ns(seq.RAMP_NS), level(levels[0])]
+    for index in range(1, len(cycles)):
+        if levels[index] != levels[index - 1]:
+            start = seq.change_ns(index)
+            points += [ns(start), level(levels[index - 1]), ns(start + seq.EDGE_NS), level(levels[index])]
+    return (wrap(points, f"V{name} {source} 0 pwl(") + " )\n"
+            + f"XDRV_{name} {name} {source} vbench 0 sg13g2_inv_2")
+
+
+def clock(cycles, stop_after=None, running=None):
+    """Clock through a kit inverter. It rises at each cycle's edge, stays low after stop_after
+    cycles, and skips the cycles whose running flag is false."""
+    count = len(cycles) if stop_after is None else stop_after
+    points = ["0", "0", ns(seq.RAMP_NS), VDD]
+    for index in range(count):
+        if running is not None and not running[index]:
+            continue
+        rise = seq.edge_ns(index) - seq.EDGE_NS / 2
+        fall = rise + seq.PERIOD_NS / 2
+        points += [ns(rise), VDD, ns(rise + seq.EDGE_NS), "0", ns(fall), "0", ns(fall + seq.EDGE_NS), VDD]
+    return wrap(points, "Vclk clk_src 0 pwl(") + " )\nXDRV_clk clk clk_src vbench 0 sg13g2_inv_2"
+
+
+def supplies():
+    return (f"Vdd vdd 0 pwl(0 0 {ns(seq.RAMP_NS)} {VDD})\n"
+            f"Vbench vbench 0 pwl(0 0 {ns(seq.RAMP_NS)} {VDD})")
+
+
+def inputs(cycles, address_bits, data_bits):
+    lines = [clock(cycles),
+             driven_input("rden", [c.rden for c in cycles], cycles),
+             driven_input("wren", [c.wren for c in cycles], cycles)]
+    lines += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles)
+              for i in range(address_bits)]
+    lines += [driven_input(f"din{i}", [(c.data >> i) & 1 for c in cycles], cycles)
+              for i in range(data_bits)]
+    return "\n".join(lines)
+
+
+def dout_load(node):
+    return f"XLOAD_{node} {node}_load {node} vbench 0 sg13g2_inv_1\nCW_{node} {node} 0 10f"
+
+
+def header(title, includes):
+    lines = [title, NOTICE, ".csparam vdd={vdd}"]
+    lines += [f".include $ROOT/cells/{name}.spice" for name in includes]
+    return "\n".join(lines)
+
+
+def tran(stop_ns, max_step_ns, fast=False):
+    # a short first step carries the run through the supply ramp
+    line = f".tran 10p {ns(stop_ns)} 0 {ns(max_step_ns)}"
+    if fast:
+        # the whole macro with gear at reltol 1e-4 takes about 30 s a cycle; trapezoidal steps at the
+        # default tolerance take a quarter of that
+        line = ".option method=trap reltol=1e-3 klu\n" + line
+    return line
+
+
+def control(saves, body):
+    """After run, a name such as vdd means the node's vector, so levels are set before it."""
+    save = wrap(saves, "save")
+    levels = "let supply = vdd\nlet vh = vdd/2\nlet vlow = vdd/10\nlet high = 0.8*vdd\nlet low = 0.2*vdd"
+    return f".control\n{save}\n{levels}\nrun\n{body}\n.endc\n.end\n"
+
+
+# macro decks
+
+MACRO_PARENTS = ["sram16x16", "timing", "clock_buffer"]
+
+
+def macro_deck(title, cycles, tail_ns=0.0):
+    words = lambda prefix: " ".join(f"{prefix}{i}" for i in range(seq.BITS))
+    parts = [header(title, MACRO_PARENTS), supplies(),
+             f"XDUT clk rden wren addr0 addr1 addr2 addr3 {words('din')} {words('dout')} vdd 0 sram16x16",
+             inputs(cycles, 4, seq.BITS)]
+    parts += [dout_load(f"dout{i}") for i in range(seq.BITS)]
+    stop = seq.edge_ns(len(cycles)) + tail_ns
+    return "\n".join(parts), stop
+
+
+def function_deck():
+    cycles = seq.function_cycles()
+    body, stop = macro_deck("function: checkerboard and complement written to every word and read back", cycles)
+    saves = (["v(clk)"] + [f"v(dout{i})" for i in range(seq.BITS)]
+             + [f"v(xdut.wl{i})" for i in range(seq.WORDS)]
+             + ["v(xdut.pre_n)", "v(xdut.enwl)", "v(xdut.sns_n)", "v(xdut.stb)"])
+    write = ("set wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
+             + wrap(saves, "wrdata function.dat"))
+    return body + "\n" + tran(stop, 0.5, fast=True) + "\n" + control(saves, write)
+
+
+def power_deck():
+    cycles = seq.power_cycles()
+    body, stop = macro_deck("power: reads and writes alternating at 100 MHz", cycles)
+    start = seq.edge_ns(len(cycles) - 8)
+    measure = (f"meas tran supply_avg avg i(vdd) from={ns(start)} to={ns(stop)}\n"
+               "let avg_uw = -supply_avg*supply*1e6\necho \"avg_uw = $&avg_uw\"")
+    return body + "\n" + tran(stop, 0.5, fast=True) + "\n" + control(["i(vdd)"], measure)
+
+
+def leakage_deck():
+    cycles = [seq.Cycle("idle")] * 4
+    parts = [header("leakage: macro idle with the clock stopped", MACRO_PARENTS), supplies()]
+    words = lambda prefix: " ".join(f"{prefix}{i}" for i in range(seq.BITS))
+    parts.append(f"XDUT clk rden wren addr0 addr1 addr2 addr3 {words('din')} {words('dout')} vdd 0 sram16x16")
+    lines = [clock(cycles, stop_after=seq.IDLE_CYCLES),
+             driven_input("rden", [0] * len(cycles), cycles),
+             driven_input("wren", [0] * len(cycles), cycles)]
+    lines += [driven_input(f"addr{i}", [0] * len(cycles), cycles) for i in range(4)]
+    lines += [driven_input(f"din{i}", [0] * len(cycles), cycles) for i in range(seq.BITS)]
+    parts += lines + [dout_load(f"dout{i}") for i in range(seq.BITS)]
+    stop = seq.edge_ns(len(cycles)) + 60.0
+    measure = (f"meas tran supply_avg avg i(vdd) from={ns(stop - 20.0)} to={ns(stop)}\n"
+               "let standby_ua = -supply_avg*1e6\necho \"standby_ua = $&standby_ua\"")
+    return "\n".join(parts) + "\n" + tran(stop, 2.0, fast=True) + "\n" + control(["i(vdd)"], measure)
+
+
+# column decks: one column with the clock buffer, timing, decoder and the word-line load of the other 15
+
+SLICE_PARENTS = ["timing", "clock_buffer"]
+
+
+def slice_circuit():
+    wl = " ".join(f"wl{i}" for i in range(seq.WORDS))
+    lines = ["XCK clk clkt clki clk_n vdd 0 clock_buffer",
+             "XLR rden clki clk_n rden_l vdd 0 in_latch",
+             "XLW wren clki clk_n wren_l vdd 0 in_latch"]
+    lines += [f"XLA{i} addr{i} clki clk_n a{i} vdd 0 in_latch" for i in range(4)]
+    lines += ["XLD din0 clki clk_n d vdd 0 in_latch",
+              "* estimated clock load of the 15 data latches left out",
+              "CCKI clki 0 25f",
+              "CCKN clk_n 0 25f",
+              "XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing",
+              f"XDEC a0 a1 a2 a3 enwl {wl} vdd 0 row_decoder",
+              f"XCOL {wl} pre_n wrp sns_n stb d dout vdd 0 column",
+              f"XWLL {wl} vdd 0 wl_load",
+              "XCTL pre_n wrp sns_n stb vdd 0 control_load",
+              "* estimated word-line wire over this column's own pitch; wl_load carries the rest"]
+    lines += [f"CWWL{i} wl{i} 0 0.64f" for i in range(seq.WORDS)]
+    lines.append(dout_load("dout"))
+    return "\n".join(lines)
+
+
+def slice_deck(title, cycles, running=None):
+    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), clock(cycles, running=running)]
+    parts += [driven_input("rden", [c.rden for c in cycles], cycles),
+              driven_input("wren", [c.wren for c in cycles], cycles)]
+    parts += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles) for i in range(4)]
+    parts.append(driven_input("din0", [c.data & 1 for c in cycles], cycles))
+    return "\n".join(parts), seq.edge_ns(len(cycles))
+
+
+def cycle_window(index):
+    start = seq.edge_ns(index) - 0.5
+    return ns(start), ns(start + seq.PERIOD_NS - 1.0)
+
+
+def access_deck():
+    cycles = seq.access_cycles()
+    body, stop = slice_deck("access: clock to DOUT of the far cell, every timed read moving DOUT", cycles)
+    lines = []
+    for index in seq.timed_reads(cycles):
+        start, end = cycle_window(index)
+        lines += [f"meas tran clk{index} when v(clk)=$&vh rise=1 from={start} to={end}",
+                  f"meas tran dout{index} when v(dout)=$&vh {'rise' if cycles[index].data & 1 else 'fall'}=1 "
+                  f"from={start} to={end}",
+                  f"let access{index} = (dout{index} - clk{index})*1e9"]
+    timed = seq.timed_reads(cycles)
+    lines.append(f"let t_access_ns = access{timed[0]}")
+    for index in timed[1:]:
+        lines.append(f"if access{index} > t_access_ns\n  let t_access_ns = access{index}\nend")
+    for index in timed:
+        lines.append(f"echo \"read{index}_access_ns = $&access{index}\"")
+    lines.append("echo \"t_access_ns = $&t_access_ns\"")
+    return body + "\n" + tran(stop, 0.5) + "\n" + control(["v(clk)", "v(dout)"], "\n".join(lines))
+
+
+def strobe_deck():
+    cycles = seq.access_cycles()
+    body, stop = slice_deck("strobe: bitline and sense-node differential at Strobe, far cell", cycles)
+    lines = ["let bitline = v(xcol.bl) - v(xcol.blb)",
+             "let sense = v(xcol.s) - v(xcol.sb)"]
+    reads = [i for i, c in enumerate(cycles) if c.op == "read" and c.address == seq.FAR_ROW]
+    for index in reads:
+        start, end = cycle_window(index)
+        sign = "" if cycles[index].data & 1 else "-"
+        lines += [f"meas tran clk{index} when v(clk)=$&vh rise=1 from={start} to={end}",
+                  f"meas tran stb{index} when v(stb)=$&vh rise=1 from={start} to={end}",
+                  f"meas tran stbstart{index} when v(stb)=$&vlow rise=1 from={start} to={end}",
+                  f"meas tran snsend{index} when v(sns_n)=$&vh rise=1 from={start} to={end}",
+                  f"meas tran bl{index} find bitline at=$&stb{index}",
+                  f"meas tran sn{index} find sense at=$&stbstart{index}",
+                  f"let bldiff{index} = {sign}bl{index}*1000",
+                  f"let sndiff{index} = {sign}sn{index}*1000",
+                  f"let sep{index} = (stb{index} - snsend{index})*1e9",
+                  f"let strobe{index} = (stb{index} - clk{index})*1e12"]
+    first = reads[0]
+    lines += [f"let bl_diff_mv = bldiff{first}", f"let sense_diff_mv = sndiff{first}",
+              f"let sns_to_stb_ns = sep{first}"]
+    for index in reads[1:]:
+        for name, vector in (("bl_diff_mv", "bldiff"), ("sense_diff_mv", "sndiff"), ("sns_to_stb_ns", "sep")):
+            lines.append(f"if {vector}{index} < {name}\n  let {name} = {vector}{index}\nend")
+    # back-to-back reads of the far cell: the second must strobe when the first did
+    pairs = [(a, b) for a, b in zip(reads, reads[1:]) if b - a == 2]
+    lines.append("let strobe_shift_ps = 0")
+    for a, b in pairs:
+        lines += [f"let shift = abs(strobe{b} - strobe{a})",
+                  "if shift > strobe_shift_ps\n  let strobe_shift_ps = shift\nend"]
+    # pulse edges of the far-cell read that follows a read
+    index = reads[1]
+    start, end = cycle_window(index)
+    for label, node, first, second in (("pre", "pre_n", "fall", "rise"), ("enwl", "enwl", "rise", "fall"),
+                                       ("sns", "sns_n", "fall", "rise"), ("stb", "stb", "rise", "fall")):
+        for edge, direction in (("start", first), ("end", second)):
+            lines += [f"meas tran {label}{edge} when v({node})=$&vh {direction}=1 from={start} to={end}",
+                      f"let {label}_{edge}_ns = ({label}{edge} - clk{index})*1e9",
+                      f"echo \"{label}_{edge}_ns = $&{label}_{edge}_ns\""]
+    lines += [f"meas tran stbpeak max v(stb) from={start} to={end}", "echo \"stb_peak_v = $&stbpeak\""]
+    for index in reads:
+        lines.append(f"echo \"read{index}_bl_diff_mv = $&bldiff{index}\"")
+    lines += ["echo \"bl_diff_mv = $&bl_diff_mv\"", "echo \"sense_diff_mv = $&sense_diff_mv\"",
+              "echo \"sns_to_stb_ns = $&sns_to_stb_ns\"", "echo \"strobe_shift_ps = $&strobe_shift_ps\""]
+    saves = ["v(clk)", "v(stb)", "v(sns_n)", "v(pre_n)", "v(enwl)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.s)", "v(xcol.sb)"]
+    return body + "\n" + tran(stop, 0.5) + "\n" + control(saves, "\n".join(lines))
+
+
+def write_deck():
+    cycles = seq.write_cycles()
+    body, stop = slice_deck("write: WritePulse against the flip time of the far cell", cycles)
+    row = seq.FAR_ROW
+    lines = [f"let cell = v(xcol.xc{row}.q) - v(xcol.xc{row}.qb)"]
+    writes = list(range(len(cycles) - 2, len(cycles)))
+    for index in writes:
+        start, end = cycle_window(index)
+        direction = "rise" if cycles[index].data & 1 else "fall"
+        lines += [f"meas tran wlr{index} when v(wl{row})=$&vh rise=1 from={start} to={end}",
+                  f"meas tran wlf{index} when v(wl{row})=$&vh fall=1 from={start} to={end}",
+                  f"meas tran wpr{index} when v(wrp)=$&vh rise=1 from={start} to={end}",
+                  f"meas tran wpf{index} when v(wrp)=$&vh fall=1 from={start} to={end}",
+                  f"meas tran flip{index} when cell=0 {direction}=1 from={start} to={end}",
+                  # ngspice has no two-argument min and max
+                  f"let open{index} = (wlr{index} + wpr{index} + abs(wlr{index} - wpr{index}))/2",
+                  f"let close{index} = (wlf{index} + wpf{index} - abs(wlf{index} - wpf{index}))/2",
+                  f"let window{index} = close{index} - open{index}",
+                  f"let fliptime{index} = flip{index} - open{index}",
+                  f"let ratio{index} = window{index}/fliptime{index}",
+                  f"let width{index} = (wpf{index} - wpr{index})*1e9",
+                  f"let flipns{index} = fliptime{index}*1e9"]
+    lines.append(f"let pulse_to_flip = ratio{writes[0]}")
+    for index in writes[1:]:
+        lines.append(f"if ratio{index} < pulse_to_flip\n  let pulse_to_flip = ratio{index}\nend")
+    for index in writes:
+        lines += [f"echo \"write{index}_width_ns = $&width{index}\"",
+                  f"echo \"write{index}_flip_ns = $&flipns{index}\""]
+    lines.append("echo \"pulse_to_flip = $&pulse_to_flip\"")
+    saves = ["v(wrp)", f"v(wl{row})", f"v(xcol.xc{row}.q)", f"v(xcol.xc{row}.qb)"]
+    return body + "\n" + tran(stop, 0.5) + "\n" + control(saves, "\n".join(lines))
+
+
+def hold_deck():
+    cycles, running, windows = [seq.Cycle("idle")] * seq.IDLE_CYCLES, [True] * seq.IDLE_CYCLES, []
+    stopped = int(seq.HOLD_STOPPED_NS / seq.PERIOD_NS)
+    for bit in (1, 0):
+        cycles += seq.hold_cycles(bit)
+        running += [True] * 3
+        first = len(cycles)
+        cycles += [seq.Cycle("idle")] * (seq.HOLD_RUNNING_CYCLES + stopped)
+        running += [True] * seq.HOLD_RUNNING_CYCLES + [False] * stopped
+        windows.append((bit, first, len(cycles)))
+    body, stop = slice_deck("hold: DOUT through a long idle after a write of the opposite data", cycles, running)
+    lines = ["let dout_flips = 0"]
+    for bit, first, last in windows:
+        start, end = ns(seq.edge_ns(first)), ns(seq.edge_ns(last))
+        if bit:
+            lines += [f"meas tran worst{first} min v(dout) from={start} to={end}",
+                      f"if worst{first} < high\n  let dout_flips = dout_flips + 1\nend"]
+        else:
+            lines += [f"meas tran worst{first} max v(dout) from={start} to={end}",
+                      f"if worst{first} > low\n  let dout_flips = dout_flips + 1\nend"]
+        lines.append(f"echo \"hold{bit}_worst_v = $&worst{first}\"")
+    lines.append("echo \"dout_flips = $&dout_flips\"")
+    return body + "\n" + tran(stop, 2.0, fast=True) + "\n" + control(["v(dout)"], "\n".join(lines))
+
+
+def main():
+    for name, deck in (("function", function_deck), ("power", power_deck), ("leakage", leakage_deck),
+                       ("access", access_deck), ("strobe", strobe_deck),
+                       ("write", write_deck), ("hold", hold_deck)):
+        (HERE / f"{name}.sp").write_text(deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,103 @@
+leakage: macro idle with the clock stopped
+* written by benches/gen_decks.py from benches/sequences.py; edit those, not this file
+.csparam vdd={vdd}
+.include $ROOT/cells/sram16x16.spice
+.include $ROOT/cells/timing.spice
+.include $ROOT/cells/clock_buffer.spice
+Vdd vdd 0 pwl(0 0 2.0000n {vdd})
+Vbench vbench 0 pwl(0 0 2.0000n {vdd})
+XDUT clk rden wren addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
+Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n
++ {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} )
+XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
+Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
+Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
+Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
+Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_addr1 addr1 addr1_src vbench 0 sg13g2_inv_2
+Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
+Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
+Vdin1 din1_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din1 din1 din1_src vbench 0 sg13g2_inv_2
+Vdin2 din2_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din2 din2 din2_src vbench 0 sg13g2_inv_2
+Vdin3 din3_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din3 din3 din3_src vbench 0 sg13g2_inv_2
+Vdin4 din4_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din4 din4 din4_src vbench 0 sg13g2_inv_2
+Vdin5 din5_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din5 din5 din5_src vbench 0 sg13g2_inv_2
+Vdin6 din6_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din6 din6 din6_src vbench 0 sg13g2_inv_2
+Vdin7 din7_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din7 din7 din7_src vbench 0 sg13g2_inv_2
+Vdin8 din8_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din8 din8 din8_src vbench 0 sg13g2_inv_2
+Vdin9 din9_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din9 din9 din9_src vbench 0 sg13g2_inv_2
+Vdin10 din10_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din10 din10 din10_src vbench 0 sg13g2_inv_2
+Vdin11 din11_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din11 din11 din11_src vbench 0 sg13g2_inv_2
+Vdin12 din12_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din12 din12 din12_src vbench 0 sg13g2_inv_2
+Vdin13 din13_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din13 din13 din13_src vbench 0 sg13g2_inv_2
+Vdin14 din14_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din14 din14 din14_src vbench 0 sg13g2_inv_2
+Vdin15 din15_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_din15 din15 din15_src vbench 0 sg13g2_inv_2
+XLOAD_dout0 dout0_load dout0 vbench 0 sg13g2_inv_1
+CW_dout0 dout0 0 10f
+XLOAD_dout1 dout1_load dout1 vbench 0 sg13g2_inv_1
+CW_dout1 dout1 0 10f
+XLOAD_dout2 dout2_load dout2 vbench 0 sg13g2_inv_1
+CW_dout2 dout2 0 10f
+XLOAD_dout3 dout3_load dout3 vbench 0 sg13g2_inv_1
+CW_dout3 dout3 0 10f
+XLOAD_dout4 dout4_load dout4 vbench 0 sg13g2_inv_1
+CW_dout4 dout4 0 10f
+XLOAD_dout5 dout5_load dout5 vbench 0 sg13g2_inv_1
+CW_dout5 dout5 0 10f
+XLOAD_dout6 dout6_load dout6 vbench 0 sg13g2_inv_1
+CW_dout6 dout6 0 10f
+XLOAD_dout7 dout7_load dout7 vbench 0 sg13g2_inv_1
+CW_dout7 dout7 0 10f
+XLOAD_dout8 dout8_load dout8 vbench 0 sg13g2_inv_1
+CW_dout8 dout8 0 10f
+XLOAD_dout9 dout9_load dout9 vbench 0 sg13g2_inv_1
+CW_dout9 dout9 0 10f
+XLOAD_dout10 dout10_load dout10 vbench 0 sg13g2_inv_1
+CW_dout10 dout10 0 10f
+XLOAD_dout11 dout11_load dout11 vbench 0 sg13g2_inv_1
+CW_dout11 dout11 0 10f
+XLOAD_dout12 dout12_load dout12 vbench 0 sg13g2_inv_1
+CW_dout12 dout12 0 10f
+XLOAD_dout13 dout13_load dout13 vbench 0 sg13g2_inv_1
+CW_dout13 dout13 0 10f
+XLOAD_dout14 dout14_load dout14 vbench 0 sg13g2_inv_1
+CW_dout14 dout14 0 10f
+XLOAD_dout15 dout15_load dout15 vbench 0 sg13g2_inv_1
+CW_dout15 dout15 0 10f
+.option method=trap reltol=1e-3 klu
+.tran 10p 110.0000n 0 2.0000n
+.control
+save i(vdd)
+let supply = vdd
+let vh = vdd/2
+let vlow = vdd/10
+let high = 0.8*vdd
+let low = 0.2*vdd
+run
+meas tran supply_avg avg i(vdd) from=90.0000n to=110.0000n
+let standby_ua = -supply_avg*1e6
+echo "standby_ua = $&standby_ua"
+.endc
+.end

@@ -1,0 +1,111 @@
+"""Operations applied by the macro and column benches, cycle by cycle."""
+from dataclasses import dataclass
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 10.0
+RAMP_NS = 2.0
+EDGE_NS = 0.1
+IDLE_CYCLES = 2
+WORDS = 16
+BITS = 16
+CHECKERBOARD = 0x5555
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str          # "idle", "read" or "write"
+    address: int = 0
+    data: int = 0
+
+    @property
+    def rden(self):
+        return int(self.op == "read")
+
+    @property
+    def wren(self):
+        return int(self.op == "write")
+
+
+def edge_ns(cycle):
+    """Rising clock edge that starts a cycle."""
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def change_ns(cycle):
+    """Inputs of a cycle are applied at the falling edge before it."""
+    return edge_ns(cycle) - PERIOD_NS / 2
+
+
+def checkerboard(address, inverted=False):
+    word = CHECKERBOARD if address % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+    return word ^ 0xFFFF if inverted else word
+
+
+def function_cycles():
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    for inverted in (False, True):
+        cycles += [Cycle("write", a, checkerboard(a, inverted)) for a in range(WORDS)]
+        cycles += [Cycle("read", a, checkerboard(a, inverted)) for a in range(WORDS)]
+    return cycles
+
+
+def power_cycles():
+    """Reads and writes alternate over eight measured cycles."""
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    cycles += [Cycle("write", 3, 0x5555), Cycle("write", 12, 0xAAAA)]
+    for index in range(4):
+        cycles += [Cycle("write", 5 + index, 0xA5A5 ^ (0xFFFF * (index % 2))),
+                   Cycle("read", 3 if index % 2 == 0 else 12)]
+    return cycles
+
+
+FAR_ROW = 15
+NEAR_ROW = 0
+OTHER_ROW = 1
+
+
+def access_cycles():
+    """For each data value d of the far cell: DOUT is first set to the opposite value
+    by a read of the near cell, a full-swing write of the opposite value goes to
+    another cell, then the far cell is read (timed), the near cell is read, and the
+    far cell is read again straight after (timed). Every timed read moves DOUT."""
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    for bit in (0, 1):
+        far = 0xFFFF * bit
+        near = far ^ 0xFFFF
+        cycles += [Cycle("write", FAR_ROW, far), Cycle("write", NEAR_ROW, near),
+                   Cycle("read", NEAR_ROW, near), Cycle("write", OTHER_ROW, near),
+                   Cycle("read", FAR_ROW, far), Cycle("read", NEAR_ROW, near),
+                   Cycle("read", FAR_ROW, far)]
+    return cycles
+
+
+def timed_reads(cycles, row=FAR_ROW):
+    """Indices of the reads of a row whose result differs from the read before."""
+    previous = None
+    timed = []
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        if cycle.address == row and previous is not None and previous != cycle.data:
+            timed.append(index)
+        previous = cycle.data
+    return timed
+
+
+def write_cycles():
+    """The far cell is set, then written with each value in turn."""
+    return [Cycle("idle")] * IDLE_CYCLES + [
+        Cycle("write", FAR_ROW, 0xFFFF), Cycle("write", FAR_ROW, 0),
+        Cycle("write", FAR_ROW, 0xFFFF)]
+
+
+HOLD_ROW = 3
+HOLD_RUNNING_CYCLES = 1000   # 10 us of idle clock
+HOLD_STOPPED_NS = 10000.0
+
+
+def hold_cycles(bit):
+    """Read a cell, write the opposite value into it, then idle. DOUT must keep the read."""
+    return [Cycle("write", HOLD_ROW, 0xFFFF * bit), Cycle("read", HOLD_ROW, 0xFFFF * bit),
+            Cycle("write", HOLD_ROW, 0xFFFF * (1 - bit))]

@@ -1,0 +1,107 @@
+write: WritePulse against the flip time of the far cell
+* written by benches/gen_decks.py from benches/sequences.py; edit those, not this file
+.csparam vdd={vdd}
+.include $ROOT/cells/timing.spice
+.include $ROOT/cells/clock_buffer.spice
+Vdd vdd 0 pwl(0 0 2.0000n {vdd})
+Vbench vbench 0 pwl(0 0 2.0000n {vdd})
+XCK clk clkt clki clk_n vdd 0 clock_buffer
+XLR rden clki clk_n rden_l vdd 0 in_latch
+XLW wren clki clk_n wren_l vdd 0 in_latch
+XLA0 addr0 clki clk_n a0 vdd 0 in_latch
+XLA1 addr1 clki clk_n a1 vdd 0 in_latch
+XLA2 addr2 clki clk_n a2 vdd 0 in_latch
+XLA3 addr3 clki clk_n a3 vdd 0 in_latch
+XLD din0 clki clk_n d vdd 0 in_latch
+* estimated clock load of the 15 data latches left out
+CCKI clki 0 25f
+CCKN clk_n 0 25f
+XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing
+XDEC a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wrp sns_n stb d dout vdd 0 column
+XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
+XCTL pre_n wrp sns_n stb vdd 0 control_load
+* estimated word-line wire over this column's own pitch; wl_load carries the rest
+CWWL0 wl0 0 0.64f
+CWWL1 wl1 0 0.64f
+CWWL2 wl2 0 0.64f
+CWWL3 wl3 0 0.64f
+CWWL4 wl4 0 0.64f
+CWWL5 wl5 0 0.64f
+CWWL6 wl6 0 0.64f
+CWWL7 wl7 0 0.64f
+CWWL8 wl8 0 0.64f
+CWWL9 wl9 0 0.64f
+CWWL10 wl10 0 0.64f
+CWWL11 wl11 0 0.64f
+CWWL12 wl12 0 0.64f
+CWWL13 wl13 0 0.64f
+CWWL14 wl14 0 0.64f
+CWWL15 wl15 0 0.64f
+XLOAD_dout dout_load dout vbench 0 sg13g2_inv_1
+CW_dout dout 0 10f
+Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n
++ {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd}
++ 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n
++ {vdd} )
+XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
+Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} )
+XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
+Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
+Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
+Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr1 addr1 addr1_src vbench 0 sg13g2_inv_2
+Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
+Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 )
+XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
+.tran 10p 60.0000n 0 0.5000n
+.control
+save v(wrp) v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb)
+let supply = vdd
+let vh = vdd/2
+let vlow = vdd/10
+let high = 0.8*vdd
+let low = 0.2*vdd
+run
+let cell = v(xcol.xc15.q) - v(xcol.xc15.qb)
+meas tran wlr3 when v(wl15)=$&vh rise=1 from=39.5000n to=48.5000n
+meas tran wlf3 when v(wl15)=$&vh fall=1 from=39.5000n to=48.5000n
+meas tran wpr3 when v(wrp)=$&vh rise=1 from=39.5000n to=48.5000n
+meas tran wpf3 when v(wrp)=$&vh fall=1 from=39.5000n to=48.5000n
+meas tran flip3 when cell=0 fall=1 from=39.5000n to=48.5000n
+let open3 = (wlr3 + wpr3 + abs(wlr3 - wpr3))/2
+let close3 = (wlf3 + wpf3 - abs(wlf3 - wpf3))/2
+let window3 = close3 - open3
+let fliptime3 = flip3 - open3
+let ratio3 = window3/fliptime3
+let width3 = (wpf3 - wpr3)*1e9
+let flipns3 = fliptime3*1e9
+meas tran wlr4 when v(wl15)=$&vh rise=1 from=49.5000n to=58.5000n
+meas tran wlf4 when v(wl15)=$&vh fall=1 from=49.5000n to=58.5000n
+meas tran wpr4 when v(wrp)=$&vh rise=1 from=49.5000n to=58.5000n
+meas tran wpf4 when v(wrp)=$&vh fall=1 from=49.5000n to=58.5000n
+meas tran flip4 when cell=0 rise=1 from=49.5000n to=58.5000n
+let open4 = (wlr4 + wpr4 + abs(wlr4 - wpr4))/2
+let close4 = (wlf4 + wpf4 - abs(wlf4 - wpf4))/2
+let window4 = close4 - open4
+let fliptime4 = flip4 - open4
+let ratio4 = window4/fliptime4
+let width4 = (wpf4 - wpr4)*1e9
+let flipns4 = fliptime4*1e9
+let pulse_to_flip = ratio3
+if ratio4 < pulse_to_flip
+  let pulse_to_flip = ratio4
+end
+echo "write3_width_ns = $&width3"
+echo "write3_flip_ns = $&flipns3"
+echo "write4_width_ns = $&width4"
+echo "write4_flip_ns = $&flipns4"
+echo "pulse_to_flip = $&pulse_to_flip"
+.endc
+.end

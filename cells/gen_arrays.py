@@ -1,0 +1,66 @@
+"""Writes the regular netlists column.spice and sram16x16.spice."""
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROWS = 16
+BITS = 16
+
+# estimated wire loads: 0.2 fF/um
+BITLINE_WIRE_F = "9f"      # 45 um of bitline
+WORDLINE_WIRE_F = "10.2f"  # 16 column pitches of 3.2 um
+
+NOTICE = "* written by cells/gen_arrays.py; edit the script, not this file"
+
+
+def words(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count))
+
+
+def column():
+    lines = [NOTICE,
+             f".subckt column {words('WL', ROWS)} PRE_N WRP SNS_N STB D DOUT VDD VSS",
+             "* row 0 sits next to the periphery, row 15 is the far cell"]
+    lines += [f"XC{row} WL{row} BL BLB VDD VSS bitcell" for row in range(ROWS)]
+    lines += ["",
+              "XP PRE_N BL BLB VDD precharge",
+              "XW WRP D BL BLB VSS VDD write_driver",
+              "XS SNS_N STB PRE_N BL BLB S SB VDD VSS sense_amp",
+              "XL S SB STB DOUT VDD VSS dout_latch",
+              "",
+              "* estimated bitline wire; goes once the column is drawn",
+              f"CWBL BL VSS {BITLINE_WIRE_F}",
+              f"CWBLB BLB VSS {BITLINE_WIRE_F}",
+              ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def sram16x16():
+    ports = f"CLK RDEN WREN {words('ADDR', 4)} {words('DIN', BITS)} {words('DOUT', BITS)} VDD VSS"
+    lines = [NOTICE, f".subckt sram16x16 {ports}",
+             "XCK CLK CLKT CLKI CLK_N VDD VSS clock_buffer",
+             "",
+             "* input latches, transparent while CLK is low",
+             "XLR RDEN CLKI CLK_N RDEN_L VDD VSS in_latch",
+             "XLW WREN CLKI CLK_N WREN_L VDD VSS in_latch"]
+    lines += [f"XLA{i} ADDR{i} CLKI CLK_N A{i} VDD VSS in_latch" for i in range(4)]
+    lines += [f"XLD{i} DIN{i} CLKI CLK_N D{i} VDD VSS in_latch" for i in range(BITS)]
+    lines += ["",
+              "XT CLKT RDEN_L WREN_L PRE_N ENWL WRP SNS_N STB VDD VSS timing",
+              f"XDEC A0 A1 A2 A3 ENWL {words('WL', ROWS)} VDD VSS row_decoder",
+              "",
+              "* array"]
+    lines += [f"XCOL{bit} {words('WL', ROWS)} PRE_N WRP SNS_N STB D{bit} DOUT{bit} VDD VSS column"
+              for bit in range(BITS)]
+    lines += ["", "* estimated word-line wire"]
+    lines += [f"CWWL{row} WL{row} VSS {WORDLINE_WIRE_F}" for row in range(ROWS)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    (HERE / "column.spice").write_text(column())
+    (HERE / "sram16x16.spice").write_text(sram16x16())
+
+
+if __name__ == "__main__":
+    main()

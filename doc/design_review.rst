@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and by arithmetic, and again later against the specification.
+Each finding below has a failing case, a fix and the run that shows it. "Runs" says whether that run exists and is
+part of ``make ci`` now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R1
+     - Back-to-back reads at ss with slow passives: the Strobe RC has not discharged in the low phase, so the
+       second Strobe fires about 1 ns early with 50 to 75 mV on the bitlines.
+     - high
+     - An NMOS across each cap_cmim discharges it while CLK is low. Every pulse ends 0.5 ns before the falling
+       edge at ss.
+     - ``pulse_gen_cycles`` (row ``pulse_gen_repeat``, ten cycles at ss), ``strobe`` (row ``strobe_repeat``,
+       back-to-back reads at every corner), ``function`` at every corner
+     - yes
+   * - R2
+     - A constant-current bitline model reads 25 to 30% high at ff and 15 to 20% high at tt, since the pass gate
+       leaves saturation.
+     - high
+     - The model integrates C dV/dt = -I(V) with I(V) from a DC sweep of one cell at the same corner.
+     - model unit tests and the ``model`` bench
+     - no, the model is not built yet
+   * - R3
+     - The function run with flip-flop registers passes the 30-minute run limit at every corner.
+     - high
+     - Input latches in place of flip-flops, sg13g2_inv_1 DOUT loads, no idle cycles between phases, and
+       ``minutes = 60`` on the function, power and leakage benches.
+     - device count and per-corner run time of ``function``, recorded in the README
+     - yes
+   * - R4
+     - The drawn column was not a listed cell, so the access row could never be judged extracted.
+     - medium
+     - The column is listed in ``[library]``. It gets its layout and ``parasitics = "c"`` once drawn.
+     - ``access`` on the extracted column
+     - no, the column is not drawn yet
+   * - R5
+     - A systematic offset of -20 mV with 8 mV sigma gives mean plus 3 sigma of +4 mV although reads of one
+       polarity fail.
+     - medium
+     - The offset bench prints the signed offset and never lists it in ``as_printed``, so the row holds
+       \|mean\| + 3 sigma.
+     - ``tests/test_offset.py`` (planted +25 mV and -25 mV shifts), ``offset`` with 30 samples
+     - yes
+   * - R6
+     - At ss the isolation closes after Strobe fires, so the latch drives the bitline capacitance.
+     - low
+     - SensePulse ends before Strobe at every corner, 0.15 ns before it at tt.
+     - row ``isolation_before_strobe`` from ``function``, and ``strobe`` prints the same separation
+     - yes
+   * - R7
+     - At fs, 125 C, after a read and a write of the opposite data, the floating sense nodes regenerate toward
+       the written bitline and the output latch takes the written bit.
+     - medium
+     - The sense nodes set or reset the output latch only while STB is high.
+     - ``hold`` (row ``dout_hold``) at fs and ff, 125 C
+     - yes
+   * - R8
+     - The power split left out the register clock energy and the crowbar current of slow RC edges.
+     - low
+     - 110 uW clock and latches, 170 uW generators, 30 uW decoder, 60 uW bitlines, 40 uW sense path.
+     - ``power`` at tt, macro supply alone
+     - yes
+   * - R9
+     - 1 uA over 256 cells left nothing for the periphery.
+     - low
+     - The periphery takes three quarters of the 1 uA, the cell is aimed at 1 nA.
+     - ``leakage`` at ff, 125 C
+     - yes
+   * - C1
+     - A decoder that ignores one address bit maps two addresses of equal parity to one row, and the
+       checkerboard still reads back without error.
+     - high
+     - The function check also requires the addressed word line to rise and the other 15 to stay low in every
+       cycle, and counts each violation as a bit error.
+     - ``function`` (``tests/test_function_check.py`` plants the alias)
+     - yes
+   * - C2
+     - Isolation closes before Strobe, so the amplifier receives a smaller differential than the bitlines
+       carry at Strobe.
+     - medium
+     - The strobe bench also prints the sense-node differential as Strobe starts, held to 80 mV by a row of
+       the project's own.
+     - row ``sense_differential`` from ``strobe``
+     - yes
+   * - C3
+     - Inputs latched by transparent-low latches behind the clock buffer need a positive hold time, which no
+       bench measures, while every bench changes inputs at the falling edge.
+     - medium
+     - Setup and hold of ADDR, DIN, RDEN and WREN are to be measured at every corner and given in the datasheet.
+     - a setup and hold bench
+     - no, listed as pending
+   * - C4
+     - The second of two reads of the same cell cannot move DOUT, so a last-wrong-time measure passes whatever
+       the access time.
+     - medium
+     - DOUT is first set to the opposite value by a read of another cell. Each timed read must produce a DOUT
+       edge in the expected direction, for both data values, after a write and after a read.
+     - ``access`` (``tests/test_sequences.py`` checks that every timed read moves DOUT)
+     - yes
