@@ -51,8 +51,14 @@ def clock(cycles, stop_after=None, running=None):
 
 
 def supplies():
-    return (f"Vdd vdd 0 pwl(0 0 {ns(seq.RAMP_NS)} {VDD})\n"
-            f"Vbench vbench 0 pwl(0 0 {ns(seq.RAMP_NS)} {VDD})")
+    """Supply ramps in 40 steps: a corner every 50 ps keeps the time step short while the kit cells come up,
+    where one long step has stalled the run."""
+    steps = 40
+    points = []
+    for index in range(steps + 1):
+        points += [ns(seq.RAMP_NS * index / steps), f"{{vdd*{index / steps:.4f}}}"]
+    return "\n".join(wrap(points, f"V{name} {node} 0 pwl(") + " )"
+                     for name, node in (("dd", "vdd"), ("bench", "vbench")))
 
 
 def inputs(cycles, address_bits, data_bits):
