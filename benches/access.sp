@@ -110,18 +110,39 @@ let vlow = vdd/10
 let high = 0.8*vdd
 let low = 0.2*vdd
 run
+let missing = 0
+let clk6 = -1
+let dout6 = -1
 meas tran clk6 when v(clk)=$&vh rise=1 from=69.5000n to=78.5000n
 meas tran dout6 when v(dout)=$&vh fall=1 from=69.5000n to=78.5000n
 let access6 = (dout6 - clk6)*1e9
+if clk6 < 0 or dout6 < 0
+  let missing = missing + 1
+end
+let clk8 = -1
+let dout8 = -1
 meas tran clk8 when v(clk)=$&vh rise=1 from=89.5000n to=98.5000n
 meas tran dout8 when v(dout)=$&vh fall=1 from=89.5000n to=98.5000n
 let access8 = (dout8 - clk8)*1e9
+if clk8 < 0 or dout8 < 0
+  let missing = missing + 1
+end
+let clk13 = -1
+let dout13 = -1
 meas tran clk13 when v(clk)=$&vh rise=1 from=139.5000n to=148.5000n
 meas tran dout13 when v(dout)=$&vh rise=1 from=139.5000n to=148.5000n
 let access13 = (dout13 - clk13)*1e9
+if clk13 < 0 or dout13 < 0
+  let missing = missing + 1
+end
+let clk15 = -1
+let dout15 = -1
 meas tran clk15 when v(clk)=$&vh rise=1 from=159.5000n to=168.5000n
 meas tran dout15 when v(dout)=$&vh rise=1 from=159.5000n to=168.5000n
 let access15 = (dout15 - clk15)*1e9
+if clk15 < 0 or dout15 < 0
+  let missing = missing + 1
+end
 let t_access_ns = access6
 if access8 > t_access_ns
   let t_access_ns = access8
@@ -132,10 +153,22 @@ end
 if access15 > t_access_ns
   let t_access_ns = access15
 end
-echo "read6_access_ns = $&access6"
-echo "read8_access_ns = $&access8"
-echo "read13_access_ns = $&access13"
-echo "read15_access_ns = $&access15"
-echo "t_access_ns = $&t_access_ns"
+if dout6 > 0
+  echo "read6_access_ns = $&access6"
+end
+if dout8 > 0
+  echo "read8_access_ns = $&access8"
+end
+if dout13 > 0
+  echo "read13_access_ns = $&access13"
+end
+if dout15 > 0
+  echo "read15_access_ns = $&access15"
+end
+if missing = 0
+  echo "t_access_ns = $&t_access_ns"
+else
+  echo "reads without a DOUT edge: $&missing"
+end
 .endc
 .end

@@ -191,24 +191,32 @@ def cycle_window(index):
     return ns(start), ns(start + seq.PERIOD_NS - 1.0)
 
 
-def access_deck():
-    cycles = seq.access_cycles()
-    body, stop = slice_deck("access: clock to DOUT of the far cell, every timed read moving DOUT", cycles)
-    lines = []
-    for index in seq.timed_reads(cycles):
+def access_measures(cycles):
+    """Clock to DOUT of every timed read, each requiring a DOUT edge in the direction of the data, and the worst."""
+    # a failed meas keeps the value it had, so every edge starts at -1 and a read without one withholds the figure
+    lines = ["let missing = 0"]
+    timed = seq.timed_reads(cycles)
+    for index in timed:
         start, end = cycle_window(index)
-        lines += [f"meas tran clk{index} when v(clk)=$&vh rise=1 from={start} to={end}",
+        lines += [f"let clk{index} = -1", f"let dout{index} = -1",
+                  f"meas tran clk{index} when v(clk)=$&vh rise=1 from={start} to={end}",
                   f"meas tran dout{index} when v(dout)=$&vh {'rise' if cycles[index].data & 1 else 'fall'}=1 "
                   f"from={start} to={end}",
-                  f"let access{index} = (dout{index} - clk{index})*1e9"]
-    timed = seq.timed_reads(cycles)
+                  f"let access{index} = (dout{index} - clk{index})*1e9",
+                  f"if clk{index} < 0 or dout{index} < 0\n  let missing = missing + 1\nend"]
     lines.append(f"let t_access_ns = access{timed[0]}")
     for index in timed[1:]:
         lines.append(f"if access{index} > t_access_ns\n  let t_access_ns = access{index}\nend")
     for index in timed:
-        lines.append(f"echo \"read{index}_access_ns = $&access{index}\"")
-    lines.append("echo \"t_access_ns = $&t_access_ns\"")
-    return body + "\n" + tran(stop, 0.5) + "\n" + control(["v(clk)", "v(dout)"], "\n".join(lines))
+        lines.append(f"if dout{index} > 0\n  echo \"read{index}_access_ns = $&access{index}\"\nend")
+    lines.append("if missing = 0\n  echo \"t_access_ns = $&t_access_ns\"\nelse\n  echo \"reads without a DOUT edge: $&missing\"\nend")
+    return "\n".join(lines)
+
+
+def access_deck():
+    cycles = seq.access_cycles()
+    body, stop = slice_deck("access: clock to DOUT of the far cell, every timed read moving DOUT", cycles)
+    return body + "\n" + tran(stop, 0.5) + "\n" + control(["v(clk)", "v(dout)"], access_measures(cycles))
 
 
 def strobe_deck():
