@@ -18,10 +18,20 @@ check-netlists: netlists
 test: check-netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+RUNS := build/signoff/sram16x16/spec
 
-ci: test signoff
+# the run times and the device count of the long benches go to the log, whatever the verdict
+signoff:
+	signoff run $(CONFIG); status=$$?; \
+	$(PYTHON) scripts/run_times.py $(RUNS)/function; \
+	$(PYTHON) scripts/run_times.py $(RUNS)/hold; \
+	$(PYTHON) scripts/device_count.py $(RUNS)/function/tt/cells.spice $(RUNS)/function/tt/run.sp; \
+	exit $$status
+
+ci: test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	$(MAKE) signoff PYTHON=$(PYTHON)
 
 # one bench at one corner while designing: make sim BENCH=strobe CORNER=ss
 sim:

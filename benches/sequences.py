@@ -101,8 +101,8 @@ def write_cycles():
 
 
 HOLD_ROW = 3
-HOLD_RUNNING_CYCLES = 1000   # 10 us of idle clock
-HOLD_STOPPED_NS = 10000.0
+HOLD_RUNNING_CYCLES = 500    # 5 us of idle clock, then 15 us stopped
+HOLD_STOPPED_NS = 15000.0
 
 
 def hold_cycles(bit):

@@ -89,6 +89,12 @@ Function run time
    steps at 1e-3, with KLU in the last two. The function, power, leakage and hold runs use trapezoidal steps at
    reltol 1e-3 with KLU, and the function run takes about 12 minutes a corner.
 
+Hold run time
+   The hold run first idled 10 us with the clock running and 10 us with it stopped for each data value. It took
+   30.7 minutes at ff, 125 C (DOUT held at 1.32 V and at 0 V, no flip), nearly all of it in the 2,000 running
+   clock cycles. The run in ``make ci`` idles 5 us with the clock running and 15 us stopped for each value,
+   which halves the cost and keeps 20 us of idle.
+
 Benches
 -------
 

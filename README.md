@@ -19,7 +19,29 @@ multiplexer, so a word is one row.
 All figures are from the schematic (no block is drawn yet), simulated by `signoff` with the kit's models at the
 corners of the specification. The run that made each figure is named in the last column.
 
-RESULTS_TABLE
+| row | limit | result | worst corner | view | run |
+|---|---|---|---|---|---|
+| function (checkerboard and complement, 16 words, 100 MHz) | 0 bit errors | 0 at all five corners | | schematic | `make ci`, bench `function` |
+| precharge gap to EnableWL and SensePulse | at least 0 ns | 0.44 ns | ff | schematic | `make ci`, bench `function` |
+| read access, clock to DOUT | at most 6 ns (stretch 4 ns) | 3.99 ns | ss | schematic column | `make ci`, bench `access` |
+| bitline differential at Strobe | at least 80 mV | 813 mV | ss | schematic | `make ci`, bench `strobe` |
+| sense offset, \|mean\| + 3 sigma, 30 samples | at most 40 mV | 17.4 mV | tt | schematic | `make ci`, bench `offset` |
+| read SNM, mean - 3 sigma, 30 samples | at least 80 mV | 126 mV | fs | schematic | `make ci`, bench `rsnm` |
+| WritePulse over cell flip time | at least 1.5 | 2.71 | ss, -40 C | schematic | `make ci`, bench `write` |
+| average power, reads and writes alternating | at most 600 uW | 297 uW | tt | schematic | `make ci`, bench `power` |
+| standby leakage (stretch) | at most 1 uA | 6.04 uA, missed | ff, 125 C | schematic | `make ci`, bench `leakage` |
+| model against transistors | at most 15% | not built | | | |
+| march C- bench, reset test, flow | | not built | | | |
+
+Rows of the project's own, from the design review:
+
+| row | limit | result | worst corner | run |
+|---|---|---|---|---|
+| sense-node differential as Strobe starts | at least 80 mV | 95.5 mV | sf | bench `strobe` |
+| Strobe shift between back-to-back reads | at most 20 ps | 0.4 ps | fs | bench `strobe` |
+| SensePulse end to Strobe start | at least 0 ns | 0.34 ns | ff | bench `function` |
+| one generator over ten cycles, delay spread | at most 20 ps | 0.46 ps | ss | bench `pulse_gen_cycles` |
+| DOUT changes in 20 us of idle after a write of the opposite data | 0 | 0 | fs and ff, 125 C | bench `hold` |
 
 The rows still open, with their measured figures and reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -69,4 +91,8 @@ are not characterised yet. The first two cycles after power-up must be idle.
 
 ## Simulation cost
 
-SIMULATION_COST
+The flattened function deck holds 2,774 MOS: 1,536 in the array and the rest in the periphery, the input latches,
+the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`, printed by `make signoff`). It runs
+67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol 1e-4 took 40.6 minutes at tt.
+
+CI_TIMES
