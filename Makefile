@@ -11,9 +11,12 @@ netlists:
 	cd cells && $(PYTHON) gen_arrays.py && $(PYTHON) wl_load.py && $(PYTHON) row_decoder.py
 	cd benches && $(PYTHON) gen_decks.py
 
-# the committed netlists and decks must be what their generators write
-check-netlists: netlists
-	git diff --exit-code -- cells benches
+# the netlists and decks must be what their generators write
+check-netlists:
+	rm -rf build/before && mkdir -p build/before && cp -r cells benches build/before/
+	$(MAKE) netlists PYTHON=$(PYTHON)
+	diff -r -x __pycache__ build/before/cells cells
+	diff -r -x __pycache__ build/before/benches benches
 
 test: check-netlists
 	$(PYTHON) -m pytest -q tests
