@@ -186,6 +186,12 @@ def slice_deck(title, cycles, running=None):
     return "\n".join(parts), seq.edge_ns(len(cycles))
 
 
+def when(name, signal, direction, index, level="$&vh"):
+    """The time at which a signal crosses a level within one cycle."""
+    start, end = cycle_window(index)
+    return f"meas tran {name} when {signal}={level} {direction}=1 from={start} to={end}"
+
+
 def cycle_window(index):
     start = seq.edge_ns(index) - 0.5
     return ns(start), ns(start + seq.PERIOD_NS - 1.0)
@@ -197,11 +203,10 @@ def access_measures(cycles):
     lines = ["let missing = 0"]
     timed = seq.timed_reads(cycles)
     for index in timed:
-        start, end = cycle_window(index)
+        direction = "rise" if cycles[index].data & 1 else "fall"
         lines += [f"let clk{index} = -1", f"let dout{index} = -1",
-                  f"meas tran clk{index} when v(clk)=$&vh rise=1 from={start} to={end}",
-                  f"meas tran dout{index} when v(dout)=$&vh {'rise' if cycles[index].data & 1 else 'fall'}=1 "
-                  f"from={start} to={end}",
+                  when(f"clk{index}", "v(clk)", "rise", index),
+                  when(f"dout{index}", "v(dout)", direction, index),
                   f"let access{index} = (dout{index} - clk{index})*1e9",
                   f"if clk{index} < 0 or dout{index} < 0\n  let missing = missing + 1\nend"]
     lines.append(f"let t_access_ns = access{timed[0]}")
@@ -226,12 +231,11 @@ def strobe_deck():
              "let sense = v(xcol.s) - v(xcol.sb)"]
     reads = [i for i, c in enumerate(cycles) if c.op == "read" and c.address == seq.FAR_ROW]
     for index in reads:
-        start, end = cycle_window(index)
         sign = "" if cycles[index].data & 1 else "-"
-        lines += [f"meas tran clk{index} when v(clk)=$&vh rise=1 from={start} to={end}",
-                  f"meas tran stb{index} when v(stb)=$&vh rise=1 from={start} to={end}",
-                  f"meas tran stbstart{index} when v(stb)=$&vlow rise=1 from={start} to={end}",
-                  f"meas tran snsend{index} when v(sns_n)=$&vh rise=1 from={start} to={end}",
+        lines += [when(f"clk{index}", "v(clk)", "rise", index),
+                  when(f"stb{index}", "v(stb)", "rise", index),
+                  when(f"stbstart{index}", "v(stb)", "rise", index, level="$&vlow"),
+                  when(f"snsend{index}", "v(sns_n)", "rise", index),
                   f"meas tran bl{index} find bitline at=$&stb{index}",
                   f"meas tran sn{index} find sense at=$&stbstart{index}",
                   f"let bldiff{index} = {sign}bl{index}*1000",
@@ -275,13 +279,12 @@ def write_deck():
     lines = [f"let cell = v(xcol.xc{row}.q) - v(xcol.xc{row}.qb)"]
     writes = list(range(len(cycles) - 2, len(cycles)))
     for index in writes:
-        start, end = cycle_window(index)
         direction = "rise" if cycles[index].data & 1 else "fall"
-        lines += [f"meas tran wlr{index} when v(wl{row})=$&vh rise=1 from={start} to={end}",
-                  f"meas tran wlf{index} when v(wl{row})=$&vh fall=1 from={start} to={end}",
-                  f"meas tran wpr{index} when v(wrp)=$&vh rise=1 from={start} to={end}",
-                  f"meas tran wpf{index} when v(wrp)=$&vh fall=1 from={start} to={end}",
-                  f"meas tran flip{index} when cell=0 {direction}=1 from={start} to={end}",
+        lines += [when(f"wlr{index}", f"v(wl{row})", "rise", index),
+                  when(f"wlf{index}", f"v(wl{row})", "fall", index),
+                  when(f"wpr{index}", "v(wrp)", "rise", index),
+                  when(f"wpf{index}", "v(wrp)", "fall", index),
+                  when(f"flip{index}", "cell", direction, index, level="0"),
                   # ngspice has no two-argument min and max
                   f"let open{index} = (wlr{index} + wpr{index} + abs(wlr{index} - wpr{index}))/2",
                   f"let close{index} = (wlf{index} + wpf{index} - abs(wlf{index} - wpf{index}))/2",
