@@ -16,8 +16,9 @@ multiplexer, so a word is one row.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff` with the kit's models at the
-corners of the specification. The run that made each figure is named in the last column.
+All figures are from the schematic (no block is drawn yet). They were made by the sign-off run in `bash .ci/run`
+(`make ci`), which simulates every bench with the kit's models at the corners of the specification, and the
+bench of each figure is named in the last column.
 
 | row | limit | result | worst corner | view | run |
 |---|---|---|---|---|---|
@@ -33,7 +34,7 @@ corners of the specification. The run that made each figure is named in the last
 | model against transistors | at most 15% | not built | | | |
 | march C- bench, reset test, flow | | not built | | | |
 
-Rows of the project's own, from the design review:
+Rows of the project's own, from the design review, also from the schematic:
 
 | row | limit | result | worst corner | run |
 |---|---|---|---|---|
@@ -95,4 +96,12 @@ The flattened function deck holds 2,774 MOS: 1,536 in the array and the rest in 
 the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`, printed by `make signoff`). It runs
 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol 1e-4 took 40.6 minutes at tt.
 
-CI_TIMES
+The last `bash .ci/run` on a fresh clone with an empty HOME took 18 minutes 57 seconds of wall time on 8 cores
+(100 minutes of CPU), and ended SIGNOFF OPEN. Its log gives these run times:
+
+| run | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| function (minutes) | 11.7 | 11.3 | 12.2 | 11.3 | 10.5 |
+| hold at 125 C (minutes) | | | 12.3 | | 13.0 |
+
+On a 2-core machine the same CPU time would take at least 50 minutes. That has not been run.
