@@ -96,12 +96,12 @@ The flattened function deck holds 2,774 MOS: 1,536 in the array and the rest in 
 the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`, printed by `make signoff`). It runs
 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol 1e-4 took 40.6 minutes at tt.
 
-The last `bash .ci/run` on a fresh clone with an empty HOME took 18 minutes 57 seconds of wall time on 8 cores
-(100 minutes of CPU), and ended SIGNOFF OPEN. Its log gives these run times:
+A `bash .ci/run` on a fresh clone with an empty HOME took 17 minutes 33 seconds of wall time on 8 cores
+(91 minutes of CPU), and ended SIGNOFF OPEN. Its log gives these run times:
 
 | run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| function (minutes) | 11.7 | 11.3 | 12.2 | 11.3 | 10.5 |
-| hold at 125 C (minutes) | | | 12.3 | | 13.0 |
+| function (minutes) | 10.5 | 9.8 | 11.0 | 10.0 | 9.0 |
+| hold at 125 C (minutes) | | | 12.2 | | 12.4 |
 
-On a 2-core machine the same CPU time would take at least 50 minutes. That has not been run.
+On a 2-core machine the same CPU time would take at least 46 minutes. That has not been run.
