@@ -61,8 +61,8 @@ def supplies():
                      for name, node in (("dd", "vdd"), ("bench", "vbench")))
 
 
-def inputs(cycles, address_bits, data_bits):
-    lines = [clock(cycles),
+def inputs(cycles, address_bits, data_bits, clock_stop=None):
+    lines = [clock(cycles, stop_after=clock_stop),
              driven_input("rden", [c.rden for c in cycles], cycles),
              driven_input("wren", [c.wren for c in cycles], cycles)]
     lines += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles)
@@ -82,10 +82,10 @@ def header(title, includes):
     return "\n".join(lines)
 
 
-def tran(stop_ns, max_step_ns, fast=False):
+def tran(stop_ns, max_step_ns, long_run=False):
     # a short first step carries the run through the supply ramp
     line = f".tran 10p {ns(stop_ns)} 0 {ns(max_step_ns)}"
-    if fast:
+    if long_run:
         # the whole macro with gear at reltol 1e-4 takes about 30 s a cycle; trapezoidal steps at the
         # default tolerance take a quarter of that
         line = ".option method=trap reltol=1e-3 klu\n" + line
@@ -104,11 +104,11 @@ def control(saves, body):
 MACRO_PARENTS = ["sram16x16", "timing", "clock_buffer"]
 
 
-def macro_deck(title, cycles, tail_ns=0.0):
+def macro_deck(title, cycles, tail_ns=0.0, clock_stop=None):
     words = lambda prefix: " ".join(f"{prefix}{i}" for i in range(seq.BITS))
     parts = [header(title, MACRO_PARENTS), supplies(),
              f"XDUT clk rden wren addr0 addr1 addr2 addr3 {words('din')} {words('dout')} vdd 0 sram16x16",
-             inputs(cycles, 4, seq.BITS)]
+             inputs(cycles, 4, seq.BITS, clock_stop)]
     parts += [dout_load(f"dout{i}") for i in range(seq.BITS)]
     stop = seq.edge_ns(len(cycles)) + tail_ns
     return "\n".join(parts), stop
@@ -122,7 +122,7 @@ def function_deck():
              + ["v(xdut.pre_n)", "v(xdut.enwl)", "v(xdut.sns_n)", "v(xdut.stb)"])
     write = ("set wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
              + wrap(saves, "wrdata function.dat"))
-    return body + "\n" + tran(stop, 0.5, fast=True) + "\n" + control(saves, write)
+    return body + "\n" + tran(stop, 0.5, long_run=True) + "\n" + control(saves, write)
 
 
 def power_deck():
@@ -131,24 +131,16 @@ def power_deck():
     start = seq.edge_ns(len(cycles) - 8)
     measure = (f"meas tran supply_avg avg i(vdd) from={ns(start)} to={ns(stop)}\n"
                "let avg_uw = -supply_avg*supply*1e6\necho \"avg_uw = $&avg_uw\"")
-    return body + "\n" + tran(stop, 0.5, fast=True) + "\n" + control(["i(vdd)"], measure)
+    return body + "\n" + tran(stop, 0.5, long_run=True) + "\n" + control(["i(vdd)"], measure)
 
 
 def leakage_deck():
     cycles = [seq.Cycle("idle")] * 4
-    parts = [header("leakage: macro idle with the clock stopped", MACRO_PARENTS), supplies()]
-    words = lambda prefix: " ".join(f"{prefix}{i}" for i in range(seq.BITS))
-    parts.append(f"XDUT clk rden wren addr0 addr1 addr2 addr3 {words('din')} {words('dout')} vdd 0 sram16x16")
-    lines = [clock(cycles, stop_after=seq.IDLE_CYCLES),
-             driven_input("rden", [0] * len(cycles), cycles),
-             driven_input("wren", [0] * len(cycles), cycles)]
-    lines += [driven_input(f"addr{i}", [0] * len(cycles), cycles) for i in range(4)]
-    lines += [driven_input(f"din{i}", [0] * len(cycles), cycles) for i in range(seq.BITS)]
-    parts += lines + [dout_load(f"dout{i}") for i in range(seq.BITS)]
-    stop = seq.edge_ns(len(cycles)) + 60.0
+    body, stop = macro_deck("leakage: macro idle with the clock stopped", cycles, tail_ns=60.0,
+                            clock_stop=seq.IDLE_CYCLES)
     measure = (f"meas tran supply_avg avg i(vdd) from={ns(stop - 20.0)} to={ns(stop)}\n"
                "let standby_ua = -supply_avg*1e6\necho \"standby_ua = $&standby_ua\"")
-    return "\n".join(parts) + "\n" + tran(stop, 2.0, fast=True) + "\n" + control(["i(vdd)"], measure)
+    return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["i(vdd)"], measure)
 
 
 # column decks: one column with the clock buffer, timing, decoder and the word-line load of the other 15
@@ -326,7 +318,7 @@ def hold_deck():
                       f"if worst{first} > low\n  let dout_flips = dout_flips + 1\nend"]
         lines.append(f"echo \"hold{bit}_worst_v = $&worst{first}\"")
     lines.append("echo \"dout_flips = $&dout_flips\"")
-    return body + "\n" + tran(stop, 2.0, fast=True) + "\n" + control(["v(dout)"], "\n".join(lines))
+    return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
 
 
 def main():
