@@ -81,13 +81,15 @@ DOUT stuck at sf
 Time step too small in the supply ramp
    Runs stopped at about 1 ns, half way up the supply ramp, inside a kit buffer. The stimulus sources stood at VDD
    while the supplies were still at 0 V, and gear at the default tolerance could not follow. The sources now ramp
-   with the supplies, every run uses reltol 1e-4, and the long runs start with a 10 ps step.
+   with the supplies, and every run uses reltol 1e-4 and starts with a 10 ps step. The long trapezoidal runs
+   still stalled in a straight ramp when their step grew, so the supplies ramp in 40 steps of 50 ps, whose
+   corners keep the step short until the kit cells are up.
 
 Function run time
    With gear at reltol 1e-4 the function run took 40.6 minutes at tt (about 30 s a cycle, 2,768 MOS), over the
-   30-minute budget. Ten cycles took 280 s with gear at 1e-4, 130 s with gear at 1e-3 and 82 s with trapezoidal
-   steps at 1e-3, with KLU in the last two. The function, power, leakage and hold runs use trapezoidal steps at
-   reltol 1e-3 with KLU, and the function run takes about 12 minutes a corner.
+   30-minute budget. The first 90 ns took 280 s with gear at 1e-4, 130 s with gear at 1e-3 and 82 s with
+   trapezoidal steps at 1e-3, with KLU in the last two. The function, power, leakage and hold runs use trapezoidal
+   steps at reltol 1e-3 with KLU, and the function run takes 9 to 11 minutes a corner in CI.
 
 Hold run time
    The hold run first idled 10 us with the clock running and 10 us with it stopped for each data value. It took
