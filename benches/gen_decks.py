@@ -61,8 +61,8 @@ def supplies():
                      for name, node in (("dd", "vdd"), ("bench", "vbench")))
 
 
-def inputs(cycles, address_bits, data_bits, clock_stop=None):
-    lines = [clock(cycles, stop_after=clock_stop),
+def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None):
+    lines = [clock(cycles, stop_after=clock_stop, running=running),
              driven_input("rden", [c.rden for c in cycles], cycles),
              driven_input("wren", [c.wren for c in cycles], cycles)]
     lines += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles)
@@ -170,11 +170,7 @@ def slice_circuit():
 
 
 def slice_deck(title, cycles, running=None):
-    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), clock(cycles, running=running)]
-    parts += [driven_input("rden", [c.rden for c in cycles], cycles),
-              driven_input("wren", [c.wren for c in cycles], cycles)]
-    parts += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles) for i in range(4)]
-    parts.append(driven_input("din0", [c.data & 1 for c in cycles], cycles))
+    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), inputs(cycles, 4, 1, running=running)]
     return "\n".join(parts), seq.edge_ns(len(cycles))
 
 
