@@ -1,47 +1,64 @@
-PYTHON ?= python3
+CONFIGS := signoff/sram16x16.toml signoff/column.toml
 CONFIG := signoff/sram16x16.toml
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: setup netlists check-netlists test signoff ci sim pulse-cycles clean
+# bench scripts that signoff starts as python3 find the packages of the virtual environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-setup:
+.PHONY: setup netlists check-netlists test layout signoff ci sim pulse-cycles crossings clean
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
-netlists:
-	cd cells && $(PYTHON) gen_arrays.py && $(PYTHON) wl_load.py && $(PYTHON) row_decoder.py
-	cd benches && $(PYTHON) gen_decks.py
+netlists: setup
+	cd cells && $(CURDIR)/$(PYTHON) gen_arrays.py && $(CURDIR)/$(PYTHON) wl_load.py && $(CURDIR)/$(PYTHON) row_decoder.py
+	cd benches && $(CURDIR)/$(PYTHON) gen_decks.py
 
 # the netlists and decks must be what their generators write
-check-netlists:
+check-netlists: setup
 	rm -rf build/before && mkdir -p build/before && cp -r cells benches build/before/
-	$(MAKE) netlists PYTHON=$(PYTHON)
+	$(MAKE) netlists
 	diff -r -x __pycache__ build/before/cells cells
 	diff -r -x __pycache__ build/before/benches benches
 
-test: check-netlists
+test: setup check-netlists
 	$(PYTHON) -m pytest -q tests
+
+layout: setup
+	$(PYTHON) layout/column.py build/gds/column.gds
 
 RUNS := build/signoff/sram16x16/spec
 
 # the run times and the device count of the long benches go to the log, whatever the verdict
-signoff:
-	signoff run $(CONFIG); status=$$?; \
+signoff: layout
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) scripts/run_times.py $(RUNS)/function; \
 	$(PYTHON) scripts/run_times.py $(RUNS)/hold; \
+	$(PYTHON) scripts/run_times.py $(RUNS)/setup_hold; \
 	$(PYTHON) scripts/device_count.py $(RUNS)/function/tt/cells.spice $(RUNS)/function/tt/run.sp; \
 	exit $$status
 
-ci: test
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
-	$(MAKE) signoff PYTHON=$(PYTHON)
+ci: test signoff
 
 # one bench at one corner while designing: make sim BENCH=strobe CORNER=ss
-sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 pulse-cycles:
-	signoff sim $(CONFIG) pulse_gen_cycles --corner ss
+	signoff sim $(CONFIG) pulse_gen_cycles --corner ss --out build/sim/pulse_gen_cycles
+
+# the shortest bench of each block at the crossings of the ranges, outside CI
+crossings: layout
+	$(PYTHON) scripts/crossings.py build/crossings
 
 clean:
 	rm -rf build spec

@@ -34,11 +34,11 @@ XLD din0 clki clk_n d vdd 0 in_latch
 * estimated clock load of the 15 data latches left out
 CCKI clki 0 25f
 CCKN clk_n 0 25f
-XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing
+XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vdd 0 timing
 XDEC a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wrp sns_n stb d dout vdd 0 column
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n spre_n wrp sns_n stb d dout vdd 0 column
 XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
-XCTL pre_n wrp sns_n stb vdd 0 control_load
+XCTL pre_n spre_n wrp sns_n stb vdd 0 control_load
 * estimated word-line wire over this column's own pitch; wl_load carries the rest
 CWWL0 wl0 0 0.64f
 CWWL1 wl1 0 0.64f
@@ -170,5 +170,39 @@ if missing = 0
 else
   echo "reads without a DOUT edge: $&missing"
 end
+let read_errors = 0
+meas tran dout_at4 find v(dout) at=59.0000n
+if dout_at4 < high
+  let read_errors = read_errors + 1
+end
+meas tran dout_at6 find v(dout) at=79.0000n
+if dout_at6 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at7 find v(dout) at=89.0000n
+if dout_at7 < high
+  let read_errors = read_errors + 1
+end
+meas tran dout_at8 find v(dout) at=99.0000n
+if dout_at8 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at11 find v(dout) at=129.0000n
+if dout_at11 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at13 find v(dout) at=149.0000n
+if dout_at13 < high
+  let read_errors = read_errors + 1
+end
+meas tran dout_at14 find v(dout) at=159.0000n
+if dout_at14 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at15 find v(dout) at=169.0000n
+if dout_at15 < high
+  let read_errors = read_errors + 1
+end
+echo "read_errors = $&read_errors"
 .endc
 .end

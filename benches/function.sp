@@ -472,7 +472,7 @@ save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dou
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1)
 + v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9)
 + v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.pre_n)
-+ v(xdut.enwl) v(xdut.sns_n) v(xdut.stb)
++ v(xdut.enwl) v(xdut.sns_n) v(xdut.stb) v(xdut.wrp)
 let supply = vdd
 let vh = vdd/2
 let vlow = vdd/10
@@ -486,6 +486,6 @@ wrdata function.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0)
 + v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8)
 + v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-+ v(xdut.pre_n) v(xdut.enwl) v(xdut.sns_n) v(xdut.stb)
++ v(xdut.pre_n) v(xdut.enwl) v(xdut.sns_n) v(xdut.stb) v(xdut.wrp)
 .endc
 .end

@@ -6,7 +6,6 @@ from pathlib import Path
 import sequences as seq
 import waveforms as wv
 
-SAMPLE_NS = 9.0          # DOUT is read just before the next edge
 IDLE_WL_SHARE = 0.25     # an unselected word line must stay below this share of VDD
 
 
@@ -18,7 +17,7 @@ def check(waves, cycles, vdd):
     for index, cycle in enumerate(cycles):
         edge = seq.edge_ns(index) * 1e-9
         if cycle.op == "read":
-            at = edge + SAMPLE_NS * 1e-9
+            at = edge + seq.DOUT_SAMPLE_NS * 1e-9
             for bit in range(seq.BITS):
                 level = wv.value_at(time, wv.signal(waves, f"dout{bit}"), at)
                 expected = (cycle.data >> bit) & 1
@@ -40,16 +39,20 @@ def check(waves, cycles, vdd):
     enable = spans("xdut.enwl")
     sense = spans("xdut.sns_n", True)
     strobe = spans("xdut.stb")
+    write = spans("xdut.wrp")
     reads = sum(cycle.op == "read" for cycle in cycles)
-    active = sum(cycle.op != "idle" for cycle in cycles)
-    if len(precharge) != active or len(enable) != active or len(sense) != reads or len(strobe) != reads:
+    writes = sum(cycle.op == "write" for cycle in cycles)
+    active = reads + writes
+    if (len(precharge) != active or len(enable) != active or len(sense) != reads or len(strobe) != reads
+            or len(write) != writes):
         raise wv.WaveformError(
             f"pulse count: {len(precharge)} precharge, {len(enable)} EnableWL, {len(sense)} SensePulse, "
-            f"{len(strobe)} Strobe for {active} operations and {reads} reads")
+            f"{len(strobe)} Strobe, {len(write)} WritePulse for {reads} reads and {writes} writes")
     gap = wv.least_separation(precharge, enable + sense)
     sense_to_strobe = min(stb[0] - sns[1] for sns, stb in zip(sense, strobe))
     return {"bit_errors": bit_errors + wl_errors, "wl_errors": wl_errors,
-            "precharge_gap_ns": gap * 1e9, "sns_to_stb_ns": sense_to_strobe * 1e9}
+            "precharge_gap_ns": gap * 1e9, "sns_to_stb_ns": sense_to_strobe * 1e9,
+            "precharge_to_write_ns": wv.least_separation(precharge, write) * 1e9}
 
 
 def main():

@@ -119,7 +119,7 @@ def function_deck():
     body, stop = macro_deck("function: checkerboard and complement written to every word and read back", cycles)
     saves = (["v(clk)"] + [f"v(dout{i})" for i in range(seq.BITS)]
              + [f"v(xdut.wl{i})" for i in range(seq.WORDS)]
-             + ["v(xdut.pre_n)", "v(xdut.enwl)", "v(xdut.sns_n)", "v(xdut.stb)"])
+             + ["v(xdut.pre_n)", "v(xdut.enwl)", "v(xdut.sns_n)", "v(xdut.stb)", "v(xdut.wrp)"])
     write = ("set wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
              + wrap(saves, "wrdata function.dat"))
     return body + "\n" + tran(stop, 0.5, long_run=True) + "\n" + control(saves, write)
@@ -158,11 +158,11 @@ def slice_circuit():
               "* estimated clock load of the 15 data latches left out",
               "CCKI clki 0 25f",
               "CCKN clk_n 0 25f",
-              "XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing",
+              "XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vdd 0 timing",
               f"XDEC a0 a1 a2 a3 enwl {wl} vdd 0 row_decoder",
-              f"XCOL {wl} pre_n wrp sns_n stb d dout vdd 0 column",
+              f"XCOL {wl} pre_n spre_n wrp sns_n stb d dout vdd 0 column",
               f"XWLL {wl} vdd 0 wl_load",
-              "XCTL pre_n wrp sns_n stb vdd 0 control_load",
+              "XCTL pre_n spre_n wrp sns_n stb vdd 0 control_load",
               "* estimated word-line wire over this column's own pitch; wl_load carries the rest"]
     lines += [f"CWWL{i} wl{i} 0 0.64f" for i in range(seq.WORDS)]
     lines.append(dout_load("dout"))
@@ -206,10 +206,41 @@ def access_measures(cycles):
     return "\n".join(lines)
 
 
+def read_checks(cycles):
+    """DOUT against the data of every read, sampled just before the next edge; the count of wrong reads."""
+    lines = ["let read_errors = 0"]
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        at = ns(seq.edge_ns(index) + seq.DOUT_SAMPLE_NS)
+        lines.append(f"meas tran dout_at{index} find v(dout) at={at}")
+        if cycle.data & 1:
+            lines.append(f"if dout_at{index} < high\n  let read_errors = read_errors + 1\nend")
+        else:
+            lines.append(f"if dout_at{index} > low\n  let read_errors = read_errors + 1\nend")
+    lines.append("echo \"read_errors = $&read_errors\"")
+    return "\n".join(lines)
+
+
+def sense_imbalance(cycles):
+    """Largest |S - SB| as SensePulse opens the isolation, over every read; the deck defines sense as S - SB."""
+    lines = ["let sense_imbalance_mv = 0"]
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        lines += [when(f"open{index}", "v(sns_n)", "fall", index),
+                  f"meas tran imbalance{index} find sense at=$&open{index}",
+                  f"let imbalance{index} = abs(imbalance{index})*1000",
+                  f"if imbalance{index} > sense_imbalance_mv\n  let sense_imbalance_mv = imbalance{index}\nend"]
+    lines.append("echo \"sense_imbalance_mv = $&sense_imbalance_mv\"")
+    return "\n".join(lines)
+
+
 def access_deck():
     cycles = seq.access_cycles()
     body, stop = slice_deck("access: clock to DOUT of the far cell, every timed read moving DOUT", cycles)
-    return body + "\n" + tran(stop, 0.5) + "\n" + control(["v(clk)", "v(dout)"], access_measures(cycles))
+    measures = access_measures(cycles) + "\n" + read_checks(cycles)
+    return body + "\n" + tran(stop, 0.5) + "\n" + control(["v(clk)", "v(dout)"], measures)
 
 
 def strobe_deck():
@@ -255,8 +286,10 @@ def strobe_deck():
     for index in reads:
         lines.append(f"echo \"read{index}_bl_diff_mv = $&bldiff{index}\"")
     lines += ["echo \"bl_diff_mv = $&bl_diff_mv\"", "echo \"sense_diff_mv = $&sense_diff_mv\"",
-              "echo \"sns_to_stb_ns = $&sns_to_stb_ns\"", "echo \"strobe_shift_ps = $&strobe_shift_ps\""]
-    saves = ["v(clk)", "v(stb)", "v(sns_n)", "v(pre_n)", "v(enwl)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.s)", "v(xcol.sb)"]
+              "echo \"sns_to_stb_ns = $&sns_to_stb_ns\"", "echo \"strobe_shift_ps = $&strobe_shift_ps\"",
+              sense_imbalance(cycles), read_checks(cycles)]
+    saves = ["v(clk)", "v(stb)", "v(sns_n)", "v(pre_n)", "v(enwl)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.s)", "v(xcol.sb)",
+             "v(dout)"]
     return body + "\n" + tran(stop, 0.5) + "\n" + control(saves, "\n".join(lines))
 
 
@@ -265,9 +298,10 @@ def write_deck():
     body, stop = slice_deck("write: WritePulse against the flip time of the far cell", cycles)
     row = seq.FAR_ROW
     lines = [f"let cell = v(xcol.xc{row}.q) - v(xcol.xc{row}.qb)"]
-    writes = list(range(len(cycles) - 2, len(cycles)))
+    writes = [index for index, cycle in enumerate(cycles) if cycle.op == "write"][1:]
     for index in writes:
         direction = "rise" if cycles[index].data & 1 else "fall"
+        high_bitline = "v(xcol.bl)" if cycles[index].data & 1 else "v(xcol.blb)"
         lines += [when(f"wlr{index}", f"v(wl{row})", "rise", index),
                   when(f"wlf{index}", f"v(wl{row})", "fall", index),
                   when(f"wpr{index}", "v(wrp)", "rise", index),
@@ -280,15 +314,22 @@ def write_deck():
                   f"let fliptime{index} = flip{index} - open{index}",
                   f"let ratio{index} = window{index}/fliptime{index}",
                   f"let width{index} = (wpf{index} - wpr{index})*1e9",
-                  f"let flipns{index} = fliptime{index}*1e9"]
-    lines.append(f"let pulse_to_flip = ratio{writes[0]}")
+                  f"let flipns{index} = fliptime{index}*1e9",
+                  f"let wpwl{index} = (wlr{index} - wpr{index})*1e9",
+                  # the bitline that the write leaves high, while the word line is on
+                  f"meas tran highbl{index} min {high_bitline} from=$&wlr{index} to=$&wlf{index}"]
+    lines += [f"let pulse_to_flip = ratio{writes[0]}", f"let high_bitline_min_v = highbl{writes[0]}"]
     for index in writes[1:]:
-        lines.append(f"if ratio{index} < pulse_to_flip\n  let pulse_to_flip = ratio{index}\nend")
+        lines += [f"if ratio{index} < pulse_to_flip\n  let pulse_to_flip = ratio{index}\nend",
+                  f"if highbl{index} < high_bitline_min_v\n  let high_bitline_min_v = highbl{index}\nend"]
     for index in writes:
         lines += [f"echo \"write{index}_width_ns = $&width{index}\"",
-                  f"echo \"write{index}_flip_ns = $&flipns{index}\""]
-    lines.append("echo \"pulse_to_flip = $&pulse_to_flip\"")
-    saves = ["v(wrp)", f"v(wl{row})", f"v(xcol.xc{row}.q)", f"v(xcol.xc{row}.qb)"]
+                  f"echo \"write{index}_flip_ns = $&flipns{index}\"",
+                  f"echo \"write{index}_wrp_before_wl_ns = $&wpwl{index}\""]
+    lines += ["echo \"pulse_to_flip = $&pulse_to_flip\"", "echo \"high_bitline_min_v = $&high_bitline_min_v\"",
+              read_checks(cycles)]
+    saves = ["v(wrp)", f"v(wl{row})", f"v(xcol.xc{row}.q)", f"v(xcol.xc{row}.qb)", "v(xcol.bl)", "v(xcol.blb)",
+             "v(dout)"]
     return body + "\n" + tran(stop, 0.5) + "\n" + control(saves, "\n".join(lines))
 
 
@@ -313,7 +354,7 @@ def hold_deck():
             lines += [f"meas tran worst{first} max v(dout) from={start} to={end}",
                       f"if worst{first} > low\n  let dout_flips = dout_flips + 1\nend"]
         lines.append(f"echo \"hold{bit}_worst_v = $&worst{first}\"")
-    lines.append("echo \"dout_flips = $&dout_flips\"")
+    lines += ["echo \"dout_flips = $&dout_flips\"", read_checks(cycles)]
     return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
 
 

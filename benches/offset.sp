@@ -23,6 +23,7 @@ Rblb blb_src blb 2k
 Cbl bl 0 25f
 Cblb blb 0 25f
 
+* the sense-node precharge line follows Precharge here
 Xsa sns_n stb pre_n bl blb s sb vdd 0 sense_amp
 Xlatch s sb stb dout vdd 0 dout_latch
 Xload load dout vbench 0 sg13g2_inv_1

@@ -5,6 +5,7 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 10.0
 RAMP_NS = 2.0
 EDGE_NS = 0.1
+DOUT_SAMPLE_NS = 9.0    # DOUT is read just before the next edge
 IDLE_CYCLES = 2
 WORDS = 16
 BITS = 16
@@ -94,10 +95,10 @@ def timed_reads(cycles, row=FAR_ROW):
 
 
 def write_cycles():
-    """The far cell is set, then written with each value in turn."""
+    """The far cell is set, then written with each value in turn and read back."""
     return [Cycle("idle")] * IDLE_CYCLES + [
-        Cycle("write", FAR_ROW, 0xFFFF), Cycle("write", FAR_ROW, 0),
-        Cycle("write", FAR_ROW, 0xFFFF)]
+        Cycle("write", FAR_ROW, 0xFFFF), Cycle("write", FAR_ROW, 0), Cycle("read", FAR_ROW, 0),
+        Cycle("write", FAR_ROW, 0xFFFF), Cycle("read", FAR_ROW, 0xFFFF)]
 
 
 HOLD_ROW = 3

@@ -34,11 +34,11 @@ XLD din0 clki clk_n d vdd 0 in_latch
 * estimated clock load of the 15 data latches left out
 CCKI clki 0 25f
 CCKN clk_n 0 25f
-XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing
+XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vdd 0 timing
 XDEC a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wrp sns_n stb d dout vdd 0 column
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n spre_n wrp sns_n stb d dout vdd 0 column
 XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
-XCTL pre_n wrp sns_n stb vdd 0 control_load
+XCTL pre_n spre_n wrp sns_n stb vdd 0 control_load
 * estimated word-line wire over this column's own pitch; wl_load carries the rest
 CWWL0 wl0 0 0.64f
 CWWL1 wl1 0 0.64f
@@ -103,7 +103,7 @@ Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 65.0000n 0 65.
 XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
 .tran 10p 170.0000n 0 0.5000n
 .control
-save v(clk) v(stb) v(sns_n) v(pre_n) v(enwl) v(xcol.bl) v(xcol.blb) v(xcol.s) v(xcol.sb)
+save v(clk) v(stb) v(sns_n) v(pre_n) v(enwl) v(xcol.bl) v(xcol.blb) v(xcol.s) v(xcol.sb) v(dout)
 let supply = vdd
 let vh = vdd/2
 let vlow = vdd/10
@@ -225,5 +225,89 @@ echo "bl_diff_mv = $&bl_diff_mv"
 echo "sense_diff_mv = $&sense_diff_mv"
 echo "sns_to_stb_ns = $&sns_to_stb_ns"
 echo "strobe_shift_ps = $&strobe_shift_ps"
+let sense_imbalance_mv = 0
+meas tran open4 when v(sns_n)=$&vh fall=1 from=49.5000n to=58.5000n
+meas tran imbalance4 find sense at=$&open4
+let imbalance4 = abs(imbalance4)*1000
+if imbalance4 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance4
+end
+meas tran open6 when v(sns_n)=$&vh fall=1 from=69.5000n to=78.5000n
+meas tran imbalance6 find sense at=$&open6
+let imbalance6 = abs(imbalance6)*1000
+if imbalance6 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance6
+end
+meas tran open7 when v(sns_n)=$&vh fall=1 from=79.5000n to=88.5000n
+meas tran imbalance7 find sense at=$&open7
+let imbalance7 = abs(imbalance7)*1000
+if imbalance7 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance7
+end
+meas tran open8 when v(sns_n)=$&vh fall=1 from=89.5000n to=98.5000n
+meas tran imbalance8 find sense at=$&open8
+let imbalance8 = abs(imbalance8)*1000
+if imbalance8 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance8
+end
+meas tran open11 when v(sns_n)=$&vh fall=1 from=119.5000n to=128.5000n
+meas tran imbalance11 find sense at=$&open11
+let imbalance11 = abs(imbalance11)*1000
+if imbalance11 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance11
+end
+meas tran open13 when v(sns_n)=$&vh fall=1 from=139.5000n to=148.5000n
+meas tran imbalance13 find sense at=$&open13
+let imbalance13 = abs(imbalance13)*1000
+if imbalance13 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance13
+end
+meas tran open14 when v(sns_n)=$&vh fall=1 from=149.5000n to=158.5000n
+meas tran imbalance14 find sense at=$&open14
+let imbalance14 = abs(imbalance14)*1000
+if imbalance14 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance14
+end
+meas tran open15 when v(sns_n)=$&vh fall=1 from=159.5000n to=168.5000n
+meas tran imbalance15 find sense at=$&open15
+let imbalance15 = abs(imbalance15)*1000
+if imbalance15 > sense_imbalance_mv
+  let sense_imbalance_mv = imbalance15
+end
+echo "sense_imbalance_mv = $&sense_imbalance_mv"
+let read_errors = 0
+meas tran dout_at4 find v(dout) at=59.0000n
+if dout_at4 < high
+  let read_errors = read_errors + 1
+end
+meas tran dout_at6 find v(dout) at=79.0000n
+if dout_at6 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at7 find v(dout) at=89.0000n
+if dout_at7 < high
+  let read_errors = read_errors + 1
+end
+meas tran dout_at8 find v(dout) at=99.0000n
+if dout_at8 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at11 find v(dout) at=129.0000n
+if dout_at11 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at13 find v(dout) at=149.0000n
+if dout_at13 < high
+  let read_errors = read_errors + 1
+end
+meas tran dout_at14 find v(dout) at=159.0000n
+if dout_at14 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at15 find v(dout) at=169.0000n
+if dout_at15 < high
+  let read_errors = read_errors + 1
+end
+echo "read_errors = $&read_errors"
 .endc
 .end

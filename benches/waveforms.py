@@ -52,19 +52,19 @@ def value_at(time, values, at):
 def intervals(time, values, level, active_low=False):
     """Spans in which a signal is past level (below it for an active-low one)."""
     active = values < level if active_low else values > level
+    changes = np.nonzero(active[1:] != active[:-1])[0] + 1
+    t0, t1 = time[changes - 1], time[changes]
+    v0, v1 = values[changes - 1], values[changes]
+    crossings = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     spans, start = [], None
-    for index in range(1, len(time)):
-        if active[index] != active[index - 1]:
-            t0, t1 = time[index - 1], time[index]
-            v0, v1 = values[index - 1], values[index]
-            crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if active[index]:
-                start = crossing
-            elif start is not None:
-                spans.append((start, crossing))
-                start = None
+    for index, crossing in zip(changes, crossings):
+        if active[index]:
+            start = crossing
+        elif start is not None:
+            spans.append((float(start), float(crossing)))
+            start = None
     if start is not None:
-        spans.append((start, time[-1]))
+        spans.append((float(start), float(time[-1])))
     return spans
 
 

@@ -34,11 +34,11 @@ XLD din0 clki clk_n d vdd 0 in_latch
 * estimated clock load of the 15 data latches left out
 CCKI clki 0 25f
 CCKN clk_n 0 25f
-XT clkt rden_l wren_l pre_n enwl wrp sns_n stb vdd 0 timing
+XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vdd 0 timing
 XDEC a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wrp sns_n stb d dout vdd 0 column
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n spre_n wrp sns_n stb d dout vdd 0 column
 XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
-XCTL pre_n wrp sns_n stb vdd 0 control_load
+XCTL pre_n spre_n wrp sns_n stb vdd 0 control_load
 * estimated word-line wire over this column's own pitch; wl_load carries the rest
 CWWL0 wl0 0 0.64f
 CWWL1 wl1 0 0.64f
@@ -61,11 +61,14 @@ CW_dout dout 0 10f
 Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n
 + {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd}
 + 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n
-+ {vdd} )
++ {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0
++ 75.0500n {vdd} )
 XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
-Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} )
+Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n
++ {vdd} 65.1000n 0 )
 XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
-Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} )
 XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
 Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
 XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
@@ -75,12 +78,12 @@ Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
 XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
 Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
 XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
-Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
-+ {vdd} 45.1000n 0 )
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 )
 XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
-.tran 10p 60.0000n 0 0.5000n
+.tran 10p 80.0000n 0 0.5000n
 .control
-save v(wrp) v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb)
+save v(wrp) v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb) v(xcol.bl) v(xcol.blb) v(dout)
 let supply = vdd
 let vh = vdd/2
 let vlow = vdd/10
@@ -100,26 +103,47 @@ let fliptime3 = flip3 - open3
 let ratio3 = window3/fliptime3
 let width3 = (wpf3 - wpr3)*1e9
 let flipns3 = fliptime3*1e9
-meas tran wlr4 when v(wl15)=$&vh rise=1 from=49.5000n to=58.5000n
-meas tran wlf4 when v(wl15)=$&vh fall=1 from=49.5000n to=58.5000n
-meas tran wpr4 when v(wrp)=$&vh rise=1 from=49.5000n to=58.5000n
-meas tran wpf4 when v(wrp)=$&vh fall=1 from=49.5000n to=58.5000n
-meas tran flip4 when cell=0 rise=1 from=49.5000n to=58.5000n
-let open4 = (wlr4 + wpr4 + abs(wlr4 - wpr4))/2
-let close4 = (wlf4 + wpf4 - abs(wlf4 - wpf4))/2
-let window4 = close4 - open4
-let fliptime4 = flip4 - open4
-let ratio4 = window4/fliptime4
-let width4 = (wpf4 - wpr4)*1e9
-let flipns4 = fliptime4*1e9
+let wpwl3 = (wlr3 - wpr3)*1e9
+meas tran highbl3 min v(xcol.blb) from=$&wlr3 to=$&wlf3
+meas tran wlr5 when v(wl15)=$&vh rise=1 from=59.5000n to=68.5000n
+meas tran wlf5 when v(wl15)=$&vh fall=1 from=59.5000n to=68.5000n
+meas tran wpr5 when v(wrp)=$&vh rise=1 from=59.5000n to=68.5000n
+meas tran wpf5 when v(wrp)=$&vh fall=1 from=59.5000n to=68.5000n
+meas tran flip5 when cell=0 rise=1 from=59.5000n to=68.5000n
+let open5 = (wlr5 + wpr5 + abs(wlr5 - wpr5))/2
+let close5 = (wlf5 + wpf5 - abs(wlf5 - wpf5))/2
+let window5 = close5 - open5
+let fliptime5 = flip5 - open5
+let ratio5 = window5/fliptime5
+let width5 = (wpf5 - wpr5)*1e9
+let flipns5 = fliptime5*1e9
+let wpwl5 = (wlr5 - wpr5)*1e9
+meas tran highbl5 min v(xcol.bl) from=$&wlr5 to=$&wlf5
 let pulse_to_flip = ratio3
-if ratio4 < pulse_to_flip
-  let pulse_to_flip = ratio4
+let high_bitline_min_v = highbl3
+if ratio5 < pulse_to_flip
+  let pulse_to_flip = ratio5
+end
+if highbl5 < high_bitline_min_v
+  let high_bitline_min_v = highbl5
 end
 echo "write3_width_ns = $&width3"
 echo "write3_flip_ns = $&flipns3"
-echo "write4_width_ns = $&width4"
-echo "write4_flip_ns = $&flipns4"
+echo "write3_wrp_before_wl_ns = $&wpwl3"
+echo "write5_width_ns = $&width5"
+echo "write5_flip_ns = $&flipns5"
+echo "write5_wrp_before_wl_ns = $&wpwl5"
 echo "pulse_to_flip = $&pulse_to_flip"
+echo "high_bitline_min_v = $&high_bitline_min_v"
+let read_errors = 0
+meas tran dout_at4 find v(dout) at=59.0000n
+if dout_at4 > low
+  let read_errors = read_errors + 1
+end
+meas tran dout_at6 find v(dout) at=79.0000n
+if dout_at6 < high
+  let read_errors = read_errors + 1
+end
+echo "read_errors = $&read_errors"
 .endc
 .end

@@ -1,5 +1,5 @@
 * written by cells/gen_arrays.py; edit the script, not this file
-.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D DOUT VDD VSS
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D DOUT VDD VSS
 * row 0 sits next to the periphery, row 15 is the far cell
 XC0 WL0 BL BLB VDD VSS bitcell
 XC1 WL1 BL BLB VDD VSS bitcell
@@ -20,7 +20,7 @@ XC15 WL15 BL BLB VDD VSS bitcell
 
 XP PRE_N BL BLB VDD precharge
 XW WRP D BL BLB VSS VDD write_driver
-XS SNS_N STB PRE_N BL BLB S SB VDD VSS sense_amp
+XS SNS_N STB SPRE_N BL BLB S SB VDD VSS sense_amp
 XL S SB STB DOUT VDD VSS dout_latch
 
 * estimated bitline wire; goes once the column is drawn

@@ -1,14 +1,16 @@
-.subckt control_load PRE_N WRP SNS_N STB VDD VSS
+.subckt control_load PRE_N SPRE_N WRP SNS_N STB VDD VSS
 
 * gates of 15 columns on each pulse line, for benches that hold one column;
 * each device is as wide as the 15 columns' gates together and sits at their source and drain voltage
-XPRE VDD PRE_N VDD VDD sg13_lv_pmos w=49.5u l=0.13u    ; 15 x (2 x 0.8 + 0.5 precharge, 3 x 0.4 sense node)
+XPRE VDD PRE_N VDD VDD sg13_lv_pmos w=31.5u l=0.13u    ; 15 x (2 x 0.8 + 0.5) precharge
+XSPRE VDD SPRE_N VDD VDD sg13_lv_pmos w=18u l=0.13u    ; 15 x 3 x 0.4 sense-node precharge
 XWRP VDD WRP VSS VSS sg13_lv_nmos w=30u l=0.13u        ; 15 x 2 x 1.0 write stack, drain on a bitline
 XSNS VDD SNS_N VDD VDD sg13_lv_pmos w=18u l=0.13u      ; 15 x 2 x 0.6 isolation, on bitlines near VDD
 XSTB VSS STB VSS VSS sg13_lv_nmos w=67.5u l=0.13u      ; 15 x (1.5 tail, 2 x 1.5 output latch)
 
 * estimated wire: 15 pitches of 3.2 um at 0.2 fF/um
 CWPRE PRE_N VSS 9.6f
+CWSPRE SPRE_N VSS 9.6f
 CWWRP WRP VSS 9.6f
 CWSNS SNS_N VSS 9.6f
 CWSTB STB VSS 9.6f

@@ -18,13 +18,13 @@ def words(prefix, count):
 
 def column():
     lines = [NOTICE,
-             f".subckt column {words('WL', ROWS)} PRE_N WRP SNS_N STB D DOUT VDD VSS",
+             f".subckt column {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D DOUT VDD VSS",
              "* row 0 sits next to the periphery, row 15 is the far cell"]
     lines += [f"XC{row} WL{row} BL BLB VDD VSS bitcell" for row in range(ROWS)]
     lines += ["",
               "XP PRE_N BL BLB VDD precharge",
               "XW WRP D BL BLB VSS VDD write_driver",
-              "XS SNS_N STB PRE_N BL BLB S SB VDD VSS sense_amp",
+              "XS SNS_N STB SPRE_N BL BLB S SB VDD VSS sense_amp",
               "XL S SB STB DOUT VDD VSS dout_latch",
               "",
               "* estimated bitline wire; goes once the column is drawn",
@@ -45,11 +45,11 @@ def sram16x16():
     lines += [f"XLA{i} ADDR{i} CLKI CLK_N A{i} VDD VSS in_latch" for i in range(4)]
     lines += [f"XLD{i} DIN{i} CLKI CLK_N D{i} VDD VSS in_latch" for i in range(BITS)]
     lines += ["",
-              "XT CLKT RDEN_L WREN_L PRE_N ENWL WRP SNS_N STB VDD VSS timing",
+              "XT CLKT RDEN_L WREN_L PRE_N SPRE_N ENWL WRP SNS_N STB VDD VSS timing",
               f"XDEC A0 A1 A2 A3 ENWL {words('WL', ROWS)} VDD VSS row_decoder",
               "",
               "* array"]
-    lines += [f"XCOL{bit} {words('WL', ROWS)} PRE_N WRP SNS_N STB D{bit} DOUT{bit} VDD VSS column"
+    lines += [f"XCOL{bit} {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D{bit} DOUT{bit} VDD VSS column"
               for bit in range(BITS)]
     lines += ["", "* estimated word-line wire"]
     lines += [f"CWWL{row} WL{row} VSS {WORDLINE_WIRE_F}" for row in range(ROWS)]

@@ -26,26 +26,26 @@ XLD13 DIN13 CLKI CLK_N D13 VDD VSS in_latch
 XLD14 DIN14 CLKI CLK_N D14 VDD VSS in_latch
 XLD15 DIN15 CLKI CLK_N D15 VDD VSS in_latch
 
-XT CLKT RDEN_L WREN_L PRE_N ENWL WRP SNS_N STB VDD VSS timing
+XT CLKT RDEN_L WREN_L PRE_N SPRE_N ENWL WRP SNS_N STB VDD VSS timing
 XDEC A0 A1 A2 A3 ENWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
 * array
-XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D0 DOUT0 VDD VSS column
-XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D1 DOUT1 VDD VSS column
-XCOL2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D2 DOUT2 VDD VSS column
-XCOL3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D3 DOUT3 VDD VSS column
-XCOL4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D4 DOUT4 VDD VSS column
-XCOL5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D5 DOUT5 VDD VSS column
-XCOL6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D6 DOUT6 VDD VSS column
-XCOL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D7 DOUT7 VDD VSS column
-XCOL8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D8 DOUT8 VDD VSS column
-XCOL9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D9 DOUT9 VDD VSS column
-XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D10 DOUT10 VDD VSS column
-XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D11 DOUT11 VDD VSS column
-XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D12 DOUT12 VDD VSS column
-XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D13 DOUT13 VDD VSS column
-XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D14 DOUT14 VDD VSS column
-XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WRP SNS_N STB D15 DOUT15 VDD VSS column
+XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D0 DOUT0 VDD VSS column
+XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D1 DOUT1 VDD VSS column
+XCOL2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D2 DOUT2 VDD VSS column
+XCOL3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D3 DOUT3 VDD VSS column
+XCOL4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D4 DOUT4 VDD VSS column
+XCOL5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D5 DOUT5 VDD VSS column
+XCOL6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D6 DOUT6 VDD VSS column
+XCOL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D7 DOUT7 VDD VSS column
+XCOL8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D8 DOUT8 VDD VSS column
+XCOL9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D9 DOUT9 VDD VSS column
+XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D10 DOUT10 VDD VSS column
+XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D11 DOUT11 VDD VSS column
+XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D12 DOUT12 VDD VSS column
+XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D13 DOUT13 VDD VSS column
+XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D14 DOUT14 VDD VSS column
+XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D15 DOUT15 VDD VSS column
 
 * estimated word-line wire
 CWWL0 WL0 VSS 10.2f

@@ -1,4 +1,4 @@
-.subckt timing CLK RDEN WREN PRE_N ENWL WRP SNS_N STB VDD VSS
+.subckt timing CLK RDEN WREN PRE_N SPRE_N ENWL WRP SNS_N STB VDD VSS
 
 * enable gating, WREN wins
 XMaip RDENB RDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; enables settle in the low phase, so minimum strength
@@ -20,17 +20,24 @@ XMdn2 READ WREN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * the smallest that can be drawn.
 XPRE CLK ACCESS PRE_OUT PRE_OUTB VDD VSS pulse_gen delay_length=2.0u width_length=16.0u delay_side=2.0u width_side=3.6u
 XENWL CLK ACCESS ENWL_OUT ENWL_OUTB VDD VSS pulse_gen delay_length=38.2u width_length=36.6u delay_side=6.3u width_side=6.3u
-XWRP CLK WREN WRP_OUT WRP_OUTB VDD VSS pulse_gen delay_length=52.4u width_length=23.3u delay_side=6.3u width_side=5.2u
+XWRP CLK WREN WRP_OUT WRP_OUTB VDD VSS pulse_gen delay_length=38.2u width_length=44.1u delay_side=6.3u width_side=5.2u
 XSNS CLK READ SNS_OUT SNS_OUTB VDD VSS pulse_gen delay_length=36.5u width_length=22.5u delay_side=6.3u width_side=5.2u
 XSTB CLK READ STB_OUT STB_OUTB VDD VSS pulse_gen delay_length=60.0u width_length=40.0u delay_side=7.3u width_side=3.6u
 
 * line drivers
-XMpre_p PRE_N PRE_OUT VDD VDD sg13_lv_pmos w=8u l=0.13u ; about 80 fF: 80 PMOS gates and the wire
+XMpre_p PRE_N PRE_OUT VDD VDD sg13_lv_pmos w=8u l=0.13u ; about 60 fF: 48 PMOS gates and the wire
 XMpre_n PRE_N PRE_OUT VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMenwl_p ENWL ENWL_OUTB VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 50 fF: 16 row gates and the wire
 XMenwl_n ENWL ENWL_OUTB VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMwrp_p WRP WRP_OUTB VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 70 fF: 64 write-driver gates and the wire
 XMwrp_n WRP WRP_OUTB VSS VSS sg13_lv_nmos w=3u l=0.13u
+* sense-node precharge, low while CLK is low or Precharge is on: NAND of CLK and PRE_OUTB, then the line driver
+XMspa SPRE CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives the 6 um line driver
+XMspb SPRE PRE_OUTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMspc SPRE CLK SPM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.19p ps=0.38u
+XMspd SPM PRE_OUTB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.19p pd=0.38u as=0.34p ps=2.68u
+XMspre_p SPRE_N SPRE VDD VDD sg13_lv_pmos w=4u l=0.13u ; about 40 fF: 48 sense-node PMOS gates and the wire
+XMspre_n SPRE_N SPRE VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMsns_p SNS_N SNS_OUT VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 45 fF: 32 isolation gates and the wire
 XMsns_n SNS_N SNS_OUT VSS VSS sg13_lv_nmos w=3u l=0.13u
 * Strobe drives 16 tails and 32 output-latch stacks, about 90 fF with the wire, so it gets two stages

@@ -3,12 +3,17 @@ import sys
 from pathlib import Path
 
 
+# a deck bench leaves run.sp and run.log, a command bench header.spice and command.log
+PAIRS = [("run.sp", "run.log"), ("header.spice", "command.log")]
+
+
 def run_minutes(folder):
     """From the deck's writing to the log's last line."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise FileNotFoundError(f"{folder} has no run.sp or run.log")
-    return (log.stat().st_mtime - deck.stat().st_mtime) / 60
+    for first, last in PAIRS:
+        deck, log = folder / first, folder / last
+        if deck.is_file() and log.is_file():
+            return (log.stat().st_mtime - deck.stat().st_mtime) / 60
+    raise FileNotFoundError(f"{folder} has neither run.sp and run.log nor header.spice and command.log")
 
 
 def main(arguments):

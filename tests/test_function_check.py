@@ -23,7 +23,7 @@ def sample(points, time_ns):
     return np.interp(time_ns, t, v)
 
 
-def ideal_run(cycles, gap=0.3, strobe_after=0.2, alias=None, flip=None, overlap_cycle=None):
+def ideal_run(cycles, gap=0.3, strobe_after=0.2, alias=None, flip=None, overlap_cycle=None, early_write=None):
     """Waveforms of a macro that works, with timing in ns from each edge."""
     stop = seq.edge_ns(len(cycles))
     time_ns = np.arange(0.0, stop, 0.02)
@@ -39,6 +39,9 @@ def ideal_run(cycles, gap=0.3, strobe_after=0.2, alias=None, flip=None, overlap_
     waves["xdut.sns_n"] = sample(pulse_points([(e + 1.3, e + 2.6) for i, e in reads], 0, VDD), time_ns)
     waves["xdut.stb"] = sample(pulse_points([(e + 2.6 + strobe_after, e + 3.4) for i, e in reads], VDD, 0),
                                time_ns)
+    writes = [(i, e) for i, (c, e) in enumerate(zip(cycles, edges)) if c.op == "write"]
+    waves["xdut.wrp"] = sample(pulse_points([(e + (0.7 if i == early_write else 1.2), e + 2.6) for i, e in writes],
+                                            VDD, 0), time_ns)
     for row in range(seq.WORDS):
         spans = [(e + 1.4, e + 2.9) for i, e in active
                  if cycles[i].address == row or (alias and cycles[i].address == alias[0] and row == alias[1])]
@@ -69,6 +72,14 @@ def test_working_macro_has_no_error_and_the_designed_gaps():
     assert figures["bit_errors"] == 0
     assert figures["precharge_gap_ns"] == pytest.approx(0.3, abs=0.005)
     assert figures["sns_to_stb_ns"] == pytest.approx(0.2, abs=0.005)
+    assert figures["precharge_to_write_ns"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_write_pulse_inside_precharge_is_negative_in_either_order():
+    writes = [i for i, c in enumerate(CYCLES) if c.op == "write"]
+    for cycle in (writes[0], writes[-1]):
+        figures = fc.check(ideal_run(CYCLES, early_write=cycle), CYCLES, VDD)
+        assert figures["precharge_to_write_ns"] == pytest.approx(-0.2, abs=0.005)
 
 
 def test_one_wrong_bit_is_one_error():
