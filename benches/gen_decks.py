@@ -358,10 +358,55 @@ def hold_deck():
     return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
 
 
+# the column alone, for the drawn column's own configuration
+
+def pulse_line(node, cycles, fires):
+    """A pulse line behind a kit inverter, active in the cycles where fires(cycle) holds, at the column times."""
+    start, end = seq.COLUMN_PULSES_NS["wl" if node.startswith("wl") else node]
+    active_low = node.endswith("_n")
+    idle, active = ("0", VDD) if active_low else (VDD, "0")
+    points = ["0", "0", ns(seq.RAMP_NS), idle]
+    for index, cycle in enumerate(cycles):
+        if fires(cycle):
+            edge = seq.edge_ns(index)
+            points += [ns(edge + start), idle, ns(edge + start + seq.EDGE_NS), active,
+                       ns(edge + end), active, ns(edge + end + seq.EDGE_NS), idle]
+    return wrap(points, f"V{node} {node}_src 0 pwl(") + f" )\nXDRV_{node} {node} {node}_src vbench 0 sg13g2_inv_4"
+
+
+def column_deck():
+    cycles = seq.column_cycles()
+    rows = sorted({cycle.address for cycle in cycles if cycle.op != "idle"})
+    word_lines = " ".join(f"wl{row}" if row in rows else "0" for row in range(seq.WORDS))
+    parts = [header("column: the drawn column alone, written and read through kit drivers", []), supplies(),
+             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd 0 column", dout_load("dout"),
+             driven_input("d", [cycle.data & 1 for cycle in cycles], cycles)]
+    active = lambda cycle: cycle.op != "idle"
+    reading = lambda cycle: cycle.op == "read"
+    parts += [pulse_line("pre_n", cycles, active), pulse_line("spre_n", cycles, active),
+              pulse_line("wrp", cycles, lambda cycle: cycle.op == "write"),
+              pulse_line("sns_n", cycles, reading), pulse_line("stb", cycles, reading)]
+    parts += [pulse_line(f"wl{row}", cycles, lambda cycle, row=row: active(cycle) and cycle.address == row)
+              for row in rows]
+    lines = ["let bitline = v(xcol.bl) - v(xcol.blb)", "let bl_diff_mv = 1e6"]
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        sign = "" if cycle.data & 1 else "-"
+        lines += [when(f"stb{index}", "v(stb)", "rise", index),
+                  f"meas tran bl{index} find bitline at=$&stb{index}",
+                  f"let bldiff{index} = {sign}bl{index}*1000",
+                  f"if bldiff{index} < bl_diff_mv\n  let bl_diff_mv = bldiff{index}\nend"]
+    lines += ["echo \"bl_diff_mv = $&bl_diff_mv\"", read_checks(cycles)]
+    saves = ["v(stb)", "v(xcol.bl)", "v(xcol.blb)", "v(dout)"]
+    stop = seq.edge_ns(len(cycles))
+    return "\n".join(parts) + "\n" + tran(stop, 0.5) + "\n" + control(saves, "\n".join(lines))
+
+
 def main():
     for name, deck in (("function", function_deck), ("power", power_deck), ("leakage", leakage_deck),
                        ("access", access_deck), ("strobe", strobe_deck),
-                       ("write", write_deck), ("hold", hold_deck)):
+                       ("write", write_deck), ("hold", hold_deck), ("column_read", column_deck)):
         (HERE / f"{name}.sp").write_text(deck())
 
 

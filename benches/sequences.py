@@ -110,3 +110,16 @@ def hold_cycles(bit):
     """Read a cell, write the opposite value into it, then idle. DOUT must keep the read."""
     return [Cycle("write", HOLD_ROW, 0xFFFF * bit), Cycle("read", HOLD_ROW, 0xFFFF * bit),
             Cycle("write", HOLD_ROW, 0xFFFF * (1 - bit))]
+
+
+# the column alone: its pulse lines from kit drivers, at the typical times of the timing budget (ns from the edge)
+COLUMN_PULSES_NS = {"pre_n": (0.2, 0.9), "spre_n": (0.2, 0.9), "wl": (1.2, 2.8), "wrp": (1.2, 2.6),
+                    "sns_n": (1.2, 2.25), "stb": (2.4, 3.2)}
+
+
+def column_cycles():
+    """Writes of both values into the far and the near cell, each read back, the far one after the near one."""
+    return [Cycle("idle")] * IDLE_CYCLES + [
+        Cycle("write", FAR_ROW, 1), Cycle("write", NEAR_ROW, 0), Cycle("read", FAR_ROW, 1),
+        Cycle("read", NEAR_ROW, 0), Cycle("write", FAR_ROW, 0), Cycle("write", NEAR_ROW, 1),
+        Cycle("read", FAR_ROW, 0), Cycle("read", NEAR_ROW, 1), Cycle("read", FAR_ROW, 0)]

@@ -22,8 +22,4 @@ XP PRE_N BL BLB VDD precharge
 XW WRP D BL BLB VSS VDD write_driver
 XS SNS_N STB SPRE_N BL BLB S SB VDD VSS sense_amp
 XL S SB STB DOUT VDD VSS dout_latch
-
-* estimated bitline wire; goes once the column is drawn
-CWBL BL VSS 9f
-CWBLB BLB VSS 9f
 .ends

@@ -5,8 +5,7 @@ HERE = Path(__file__).resolve().parent
 ROWS = 16
 BITS = 16
 
-# estimated wire loads: 0.2 fF/um
-BITLINE_WIRE_F = "9f"      # 45 um of bitline
+# estimated word-line wire, 0.2 fF/um; the bitline wire comes from the drawn column
 WORDLINE_WIRE_F = "10.2f"  # 16 column pitches of 3.2 um
 
 NOTICE = "* written by cells/gen_arrays.py; edit the script, not this file"
@@ -26,10 +25,6 @@ def column():
               "XW WRP D BL BLB VSS VDD write_driver",
               "XS SNS_N STB SPRE_N BL BLB S SB VDD VSS sense_amp",
               "XL S SB STB DOUT VDD VSS dout_latch",
-              "",
-              "* estimated bitline wire; goes once the column is drawn",
-              f"CWBL BL VSS {BITLINE_WIRE_F}",
-              f"CWBLB BLB VSS {BITLINE_WIRE_F}",
               ".ends"]
     return "\n".join(lines) + "\n"
 

@@ -97,9 +97,11 @@ part of ``make ci`` now.
      - Inputs latched by transparent-low latches behind the clock buffer need a positive hold time, which no
        bench measures, while every bench changes inputs at the falling edge.
      - medium
-     - Setup and hold of ADDR, DIN, RDEN and WREN are to be measured at every corner and given in the datasheet.
-     - a setup and hold bench
-     - no, listed as pending
+     - Setup and hold of ADDR, DIN, RDEN and WREN are measured against CLK at every corner, with every input
+       driven through a kit inverter. The hold time must stay below the least clock-to-Q of a kit
+       sg13g2_dfrbp_1 on the same clock in the same bench.
+     - ``setup_hold`` (row ``input_hold``), ``tests/test_setup_hold.py``
+     - yes
    * - C4
      - The second of two reads of the same cell cannot move DOUT, so a last-wrong-time measure passes whatever
        the access time.
@@ -107,4 +109,48 @@ part of ``make ci`` now.
      - DOUT is first set to the opposite value by a read of another cell. Each timed read must produce a DOUT
        edge in the expected direction, for both data values, after a write and after a read.
      - ``access`` (``tests/test_sequences.py`` checks that every timed read moves DOUT)
+     - yes
+   * - D1
+     - After a read that leaves S at 0 V, the next Precharge (0.39 ns at ss with fast passives) restores S only to
+       0.58 V. The isolation then dumps the imbalance onto the bitlines, and at ss with fast passives every read
+       of data opposite to the last one fails.
+     - high
+     - The sense nodes are precharged and equalised by SPRE_N, which is low while CLK is low as well as during
+       Precharge (AND of CLK and the Precharge generator's output, in the timing block).
+     - row ``sense_restore`` (largest \|S - SB\| as the isolation opens, every read) from ``strobe``; corner
+       ``ss_bcs`` in the configuration, so that ``function``, ``strobe`` and every row without corners of its
+       own also run at ss with fast passives
+     - yes
+   * - D2
+     - The strobe and access benches measured differentials and times but never DOUT, so the failing reads of D1
+       passed.
+     - high
+     - Every read of every column bench compares DOUT with the written data just before the next edge. The
+       count of wrong reads is a figure held to 0.
+     - rows ``read_data_strobe``, ``read_data_access`` and ``read_data_write`` at every corner, ``read_data_hold``
+       at the corners of ``dout_hold``; ``tests/test_read_measures.py``
+     - yes
+   * - D3
+     - In a write the word line rose 0.22 ns before WritePulse at ss and fs, -40 C, so the cell first read and the
+       bitline that must end high fell to 0.33 V.
+     - low
+     - The WritePulse delay section now equals the EnableWL one (38.2 um of rppd on the same capacitor), so
+       WritePulse rises with EnableWL and ahead of the word line at every corner. Its width section was lengthened
+       so that it still ends where it did.
+     - ``write`` prints ``write*_wrp_before_wl_ns`` and ``high_bitline_min_v``; row ``precharge_before_write``
+       from ``function``
+     - yes
+   * - D4
+     - On a fresh machine ``make test`` had no pytest, and ``bash .ci/run`` made a virtual environment that the
+       Makefile did not use.
+     - medium
+     - The Makefile makes and uses ``build/venv``, and puts it first on the path of every bench script that
+       signoff starts. ``.ci/run`` calls ``make setup``, ``make test`` and ``make signoff``.
+     - ``bash .ci/run`` on a fresh clone with an empty HOME
+     - yes
+   * - D5
+     - Stability and start-up were not addressed.
+     - low
+     - The macro has no feedback amplifier and no self-biased block, so neither applies. The README says so.
+     - none needed
      - yes
