@@ -32,7 +32,7 @@ BENCHES = {
     "sense_check": ("sense amplifier and output latch", [("read_errors", "max", 0), ("hold_errors", "max", 0)]),
     "pulse_gen_cycles": ("pulse generator", [("delay_spread_ps", "max", 20)]),
     "timing_check": ("generators and enable gating", [("wrong_pulses", "max", 0), ("precharge_gap_ns", "min", 0),
-                                                      ("sns_to_stb_ns", "min", 0), ("wrp_in_wl_ns", "min", 0),
+                                                      ("sns_to_stb_ns", "min", 0), ("wrp_order_ns", "min", 0),
                                                       ("latest_end_ns", "max", 4.5)]),
     "decoder_check": ("row decoder", [("wrong_word_lines", "max", 0)]),
     "write": ("column, write", [("pulse_to_flip", "min", 1.5)]),
@@ -63,8 +63,9 @@ def run(config, folder, bench, corner):
         command += ["--samples", "0"]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (folder / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
+    # a missed row also ends signoff sim with a non-zero status, so only a run without rows failed
     rows = ROW.findall(done.stdout)
-    if done.returncode != 0 or not rows:
+    if not rows:
         return bench, corner, [("run", "failed", f"exit {done.returncode}, see {bench}_{corner}.log")]
     return bench, corner, rows
 

@@ -8,8 +8,12 @@ around a circle, so the distance reads at most 0.2% high.
 Wide metal: for each rule, the parts of a layer wider than the rule's width are found by shrinking and
 growing the layer back, and their spacing to every other shape of the layer is measured where the two
 run side by side for more than the rule's run. Notches inside one shape are not measured.
+
+Under signoff the extracted netlist of the cell is given as well, and its ports must be the labels of the
+layout measured, so that the figures belong to the circuit that the other benches simulate.
 """
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -111,8 +115,35 @@ def wide_spacing(layout, cell):
     return results
 
 
-def measure(path, cell_name=None):
+def top_labels(layout, cell):
+    names = set()
+    for text_layer in layers.TEXT.values():
+        index = layout.find_layer(*text_layer)
+        if index is not None:
+            names |= {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
+    return names
+
+
+def check_ports(layout, cell, netlist):
+    """The extracted netlist's ports of the cell must be the labels of the layout measured here."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise LayoutError(f"cannot read {netlist}: {error.strerror}") from None
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    ports = next((words[2:] for words in heads if words[1] == cell.name), None)
+    if ports is None:
+        raise LayoutError(f"{netlist} has no subcircuit {cell.name}")
+    labels = top_labels(layout, cell)
+    if set(ports) != labels:
+        raise LayoutError(f"ports of {cell.name} in {netlist} differ from the labels of the layout: "
+                          f"{sorted(set(ports) ^ labels)}")
+
+
+def measure(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
+    if netlist:
+        check_ports(layout, cell, netlist)
     distance = tie_distance(layout, cell)
     spacing = wide_spacing(layout, cell)
     margin = min((item[5] for item in spacing), default=SEARCH_UM)
@@ -124,7 +155,7 @@ def main(arguments):
         print("usage: layout_rules.py GDS [CELL]", file=sys.stderr)
         return 2
     try:
-        distance, spacing, margin = measure(*arguments)
+        distance, spacing, margin = measure(*arguments, netlist=os.environ.get("SIGNOFF_NETLIST"))
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

@@ -108,3 +108,29 @@ def test_metal1_has_its_own_rule(tmp_path):
     metal1 = [item for item in spacing if item[0] == "Metal1"]
     assert metal1[0][4] == pytest.approx(0.21, abs=0.001)
     assert margin == pytest.approx(-0.01, abs=0.001)
+
+
+def labelled(tmp_path, names):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("top")
+    cell.shapes(layout.layer(*layers.ACTIV)).insert(kdb.DBox(0, 0, 1, 1))
+    for number, name in enumerate(names):
+        cell.shapes(layout.layer(*layers.TEXT[layers.METAL1])).insert(kdb.DText(name, kdb.DTrans(kdb.DVector(number, 0))))
+    path = tmp_path / "labelled.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_netlist_ports_must_be_the_layout_labels(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt top A B VSS\n.ends\n")
+    path = labelled(tmp_path, ["A", "B", "VSS"])
+    layout_rules.check_ports(*layout_rules.load(path), netlist)
+    with pytest.raises(layout_rules.LayoutError):
+        layout_rules.check_ports(*layout_rules.load(labelled(tmp_path, ["A", "VSS"])), netlist)
+    netlist.write_text("* extracted\n.subckt other A B VSS\n.ends\n")
+    with pytest.raises(layout_rules.LayoutError):
+        layout_rules.check_ports(*layout_rules.load(path), netlist)
+    with pytest.raises(layout_rules.LayoutError):
+        layout_rules.check_ports(*layout_rules.load(path), tmp_path / "none.spice")
