@@ -153,7 +153,8 @@ while k < 8
       meas tran wrp_end when v(wrp)=$&vh fall=1 td=$&tc
       meas tran wl_start when v(wl5)=$&vh rise=1 td=$&tc
       meas tran wl_end when v(wl5)=$&vh fall=1 td=$&tc
-      let x = wrp_start - wl_start
+      * WritePulse starts with or before the word line and ends before it
+      let x = wl_start - wrp_start
       let wl_margin = (wl_margin + x - abs(wl_margin - x)) / 2
       let x = wl_end - wrp_end
       let wl_margin = (wl_margin + x - abs(wl_margin - x)) / 2
@@ -187,7 +188,7 @@ end
 
 let precharge_gap_ns = (gaps gt 0) * gap * 1e9 - (gaps eq 0)
 let sns_to_stb_ns = (separations gt 0) * separation * 1e9 - (separations eq 0)
-let wrp_in_wl_ns = (wl_margins gt 0) * wl_margin * 1e9 - (wl_margins eq 0)
+let wrp_order_ns = (wl_margins gt 0) * wl_margin * 1e9 - (wl_margins eq 0)
 let latest_end_ns = latest * 1e9
 
 * energy of the second read and the second write
@@ -223,7 +224,7 @@ echo "write_wl_start_ns = $&write_wl_start_ns"
 echo "write_wl_end_ns = $&write_wl_end_ns"
 echo "precharge_gap_ns = $&precharge_gap_ns"
 echo "sns_to_stb_ns = $&sns_to_stb_ns"
-echo "wrp_in_wl_ns = $&wrp_in_wl_ns"
+echo "wrp_order_ns = $&wrp_order_ns"
 echo "latest_end_ns = $&latest_end_ns"
 echo "timing_uw = $&timing_uw"
 echo "decoder_uw = $&decoder_uw"
