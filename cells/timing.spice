@@ -19,10 +19,10 @@ XMdn2 READ WREN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * (1.5 fF/um2). Precharge starts on logic delay alone, so its delay section is
 * the smallest that can be drawn.
 XPRE CLK ACCESS PRE_OUT PRE_OUTB VDD VSS pulse_gen delay_length=2.0u width_length=16.0u delay_side=2.0u width_side=3.6u
-XENWL CLK ACCESS ENWL_OUT ENWL_OUTB VDD VSS pulse_gen delay_length=38.2u width_length=36.6u delay_side=6.3u width_side=6.3u
-XWRP CLK WREN WRP_OUT WRP_OUTB VDD VSS pulse_gen delay_length=38.2u width_length=44.1u delay_side=6.3u width_side=5.2u
-XSNS CLK READ SNS_OUT SNS_OUTB VDD VSS pulse_gen delay_length=36.5u width_length=22.5u delay_side=6.3u width_side=5.2u
-XSTB CLK READ STB_OUT STB_OUTB VDD VSS pulse_gen delay_length=60.0u width_length=40.0u delay_side=7.3u width_side=3.6u
+XENWL CLK ACCESS ENWL_OUT ENWL_OUTB VDD VSS pulse_gen delay_length=31.8u width_length=36.6u delay_side=6.3u width_side=6.3u
+XWRP CLK WREN WRP_OUT WRP_OUTB VDD VSS pulse_gen delay_length=31.8u width_length=44.1u delay_side=6.3u width_side=5.2u
+XSNS CLK READ SNS_OUT SNS_OUTB VDD VSS pulse_gen delay_length=30.4u width_length=22.5u delay_side=6.3u width_side=5.2u
+XSTB CLK READ STB_OUT STB_OUTB VDD VSS pulse_gen delay_length=52.8u width_length=40.0u delay_side=7.3u width_side=3.6u
 
 * line drivers
 XMpre_p PRE_N PRE_OUT VDD VDD sg13_lv_pmos w=8u l=0.13u ; about 60 fF: 48 PMOS gates and the wire
