@@ -6,52 +6,20 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import layers  # noqa: E402
 import plan  # noqa: E402
+from drawing import Drawing  # noqa: E402
+from drawing import GATE, ENDCAP, CONT, CONT_ACTIV, CONT_GATE, PCONT_ACTIV, POLY_ACTIV, M1_ENDCAP, VIA, NWELL_PACTIV, PSD_PACTIV, PSD_NTAP, PSD_PTAP, PSD_GATE, PAD, STRAP  # noqa: E402
 
 # drawing rules used here (um)
-GATE = 0.13
-ENDCAP = 0.18
 POLY_SPACE = 0.18
-CONT = 0.16
-CONT_ACTIV = 0.07          # activ and poly enclosure of a contact
-CONT_GATE = 0.11
 NARROW_CONT_GATE = 0.14    # contact to gate where the device is narrower than a contact pad
-PCONT_ACTIV = 0.14         # poly contact to activ
-POLY_ACTIV = 0.07
 HEAD = CONT + 2 * CONT_ACTIV
-M1_ENDCAP = 0.05
-VIA = 0.19
-NWELL_PACTIV = 0.31
 NWELL_NACTIV = 0.31
-NWELL_NTAP = 0.24
-PSD_PACTIV = 0.18
-PSD_NTAP = 0.03
-PSD_PTAP = 0.03
-PSD_GATE = 0.30
 
-PAD = 0.6                  # supply pad under the metal4 lines
-STRAP = 0.3
 METAL_SPACE = 0.21
 
 STACK_W = 1.0
 INV_N_W = 0.2
 INV_P_W = 0.3
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, metal, text, x, y):
-        index = self.layout.layer(*layers.TEXT[metal])
-        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 def draw(layout):
