@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and fix. Figures are schematic simulations.
+Failures met while designing, with their cause and fix. Figures are schematic simulations unless a note says
+that they come from the extracted column. Runs named ``signoff sim`` are single benches at one corner, made
+outside CI with the configuration of the time.
 
 Bit cell and array
 ------------------
@@ -37,8 +39,56 @@ Offset plant on one device reads 0.89 of its size
    the unshifted voltage. A shift in series with the isolation input reads 25.0 mV, which confirms the scale and
    sign of the search. The test holds the device plant to 21 to 29 mV and the input plant to 0.5 mV.
 
+Sense nodes left low after a read
+   At ss with fast passives a read of the data opposite to the last read failed (256 wrong bits of 256 in the
+   function run). The sense-node precharge and equaliser ran only during Precharge, 0.39 ns long there, and
+   restored a node from 0 V only to 0.58 V, because it also charges the floating tail through the input pair.
+   When the isolation opened, the imbalance was dumped onto the bitlines. The sense nodes now have their own
+   precharge line, SPRE_N, low while CLK is low as well as during Precharge. ``signoff sim`` of ``strobe`` at
+   ``ss_bcs`` then read every word right, with 175 mV on the sense nodes and 3.4 uV of imbalance as the
+   isolation opened. On the extracted column the imbalance is 1.1 to 1.4 mV at the six corners, from the
+   small difference in the coupling of S and SB.
+
 Generators and decoder
 ----------------------
+
+WritePulse after the word line
+   In a write the word line rose 0.24 ns before WritePulse at ss, -40 C, so the cell first read and the
+   bitline to be left high fell to 0.33 V before the flip. The WritePulse delay resistor was cut from 52.4 to
+   38.2 um, the same as EnableWL's, and its width resistor lengthened from 23.3 to 44.1 um so that the pulse
+   still ends where it did. WritePulse then rose 0.23 ns ahead of the word line at ss, -40 C and 0.07 ns
+   ahead at ff, and the high bitline stayed above 0.87 V (``signoff sim`` of ``write``). The timing check
+   now holds WritePulse to start with or before the word line and to end before it (``wrp_order_ns``).
+
+Access time over 4 ns on the extracted column
+   With the column extracted, the read at ss took 4.06 ns (``signoff sim`` of ``access`` at ss), 62 ps over
+   the stretch limit, against 3.99 ns on the schematic before the sense-node and WritePulse changes. The read
+   of the far cell after a read of the near one spent its time as follows, from the clock edge at the pin:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Interval
+        - ns
+      * - clock to Precharge start
+        - 0.82
+      * - Precharge
+        - 0.49
+      * - Precharge end to EnableWL and SensePulse start
+        - 0.71
+      * - SensePulse (sense window)
+        - 0.86
+      * - SensePulse end to Strobe start
+        - 0.48
+      * - Strobe start to DOUT (falling DOUT)
+        - 0.71
+
+   The gap after Precharge was 0.71 ns at ss against 0.36 ns at ff, since the RC delays grow less than the
+   logic there. The delay resistors of EnableWL and WritePulse went from 38.2 to 31.8 um, of SensePulse from
+   36.5 to 30.4 um and of Strobe from 60.0 to 52.8 um, moving the read about 0.27 ns earlier at ss. The
+   extracted read then took 3.80 ns at ss and 1.82 ns at ff. The timing check gives a Precharge gap of
+   0.36 ns and 0.29 ns from SensePulse end to Strobe at ff, its tightest corner, and the strobe run on the
+   extracted column keeps at least 164 mV on the sense nodes (ss with fast passives).
 
 Resistor driver sags
    A minimum inverter driving the delay resistor had an on-resistance comparable to the resistor, so the RC node
@@ -97,6 +147,28 @@ Hold run time
    clock cycles. The run in ``make ci`` idles 5 us with the clock running and 15 us stopped for each value,
    which halves the cost and keeps 20 us of idle.
 
+Layout
+------
+
+Via cuts merged in the extraction
+   Three Via1 cuts of S, VDD and SB at the 0.22 um minimum spacing passed the kit's DRC but Magic merged them,
+   and LVS showed the three nets shorted. Via cuts of different nets are kept at least 0.23 um apart.
+
+Dummies that LVS kept
+   The input pair was first drawn ABBA with a dummy at each end, gate on VSS and both sides on S. LVS keeps a
+   device unless its gate, drain and source are one net, so it found four input devices against three. The
+   pair is now one strip of four 0.75 um fingers each, A A B B B B A A, which ends on TAIL at both sides, and
+   each dummy has gate, drain and source on TAIL.
+
+Unequal coupling of the sense nodes
+   The Strobe and SPRE_N wiring first ran beside S only. It is mirrored about the column's centre line, the
+   tail gate and the SPRE_N bar are contacted at both ends, and the extracted coupling of S and SB to Strobe is
+   0.714 and 0.704 fF.
+
+Module name clash
+   The array's drawing module was first named ``array``, which the standard library's module of that name
+   hides once NumPy is loaded. It is ``layout/cell_array.py``.
+
 Benches
 -------
 
@@ -105,3 +177,126 @@ Inequalities in ngspice control lines
    work inside ``if``. ngspice has no two-argument ``min`` and ``max``, so the write deck uses
    (a + b -/+ \|a - b\|)/2. After ``run`` a name such as ``vdd`` means the node's vector, so the decks set their
    levels before it.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow, by
+``scripts/crossings.py`` (``make crossings``), which adds the crossings as corners of a copy of the configuration
+and the benches' own pass criteria as rows. The column benches ran on the extracted column, the others on
+their schematics. The read SNM is the nominal cell without mismatch. Every run worked; the figures are the
+worst of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, bench, figure
+     - ss, 1.0 V, -40 C, wcs
+     - ff, 1.0 V, 125 C, bcs
+     - ss, 1.0 V, 125 C, bcs
+     - fs, 1.0 V, 125 C, bcs
+     - ff, 1.32 V, -40 C, wcs
+     - sf, 1.0 V, -40 C, wcs
+   * - bit cell, ``rsnm``, read SNM (mV)
+     - 249
+     - 165
+     - 215
+     - 165
+     - 257
+     - 255
+   * - precharge and write driver, ``bitline_check``, cell read current (uA)
+     - 24.4
+     - 42.2
+     - 25.0
+     - 37.5
+     - 104
+     - 28.5
+   * - sense amplifier and latch, ``sense_check``, wrong reads
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pulse generator, ``pulse_gen_cycles``, delay spread over ten cycles (ps)
+     - 0.98
+     - 0.34
+     - 0.64
+     - 1.32
+     - 0.38
+     - 1.64
+   * - generators, ``timing_check``, Precharge gap (ns)
+     - 0.66
+     - 0.32
+     - 0.33
+     - 0.29
+     - 0.54
+     - 0.67
+   * - generators, ``timing_check``, SensePulse end to Strobe (ns)
+     - 0.45
+     - 0.23
+     - 0.20
+     - 0.17
+     - 0.44
+     - 0.50
+   * - generators, ``timing_check``, WritePulse ahead of and inside the word line (ns)
+     - 0.23
+     - 0.13
+     - 0.21
+     - 0.16
+     - 0.07
+     - 0.18
+   * - generators, ``timing_check``, latest pulse end after the edge (ns, at most 4.5)
+     - 4.03
+     - 2.27
+     - 2.89
+     - 2.44
+     - 2.59
+     - 3.69
+   * - row decoder, ``decoder_check``, wrong word lines
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - column, ``write``, WritePulse over flip time
+     - 5.69
+     - 5.80
+     - 4.08
+     - 5.02
+     - 13.3
+     - 6.43
+   * - column, ``strobe``, bitline differential at Strobe (mV)
+     - 969
+     - 914
+     - 725
+     - 866
+     - 1279
+     - 969
+   * - column, ``strobe``, sense-node differential (mV)
+     - 230
+     - 234
+     - 164
+     - 196
+     - 527
+     - 276
+   * - column, ``strobe``, \|S - SB\| as the isolation opens (mV)
+     - 1.25
+     - 0.95
+     - 1.21
+     - 1.18
+     - 1.39
+     - 1.15
+   * - input latches, ``setup_hold``, flip-flop clock-to-Q less hold (ns)
+     - 0.20
+     - 0.11
+     - 0.20
+     - 0.14
+     - 0.06
+     - 0.14
+
+Every read of ``strobe`` and ``write`` at these crossings gave the written data. Before the sense-node fix the
+strobe run failed at ss and fs with fast passives (see Sense nodes left low after a read). The case of ss with fast
+passives is kept as the corner ``ss_bcs`` of the configuration, where ``function`` read back every bit
+(``signoff sim`` of ``function`` at ``ss_bcs`` on the extracted column, 10.7 minutes).
