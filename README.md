@@ -9,61 +9,137 @@ multiplexer, so a word is one row.
 ```
  ADDR[3:0] -> in_latch x4 --> row_decoder --> WL[15:0] ------------------------+
  CLK -> clock_buffer --+--> timing: 5 x pulse_gen                               |
- RDEN, WREN -> in_latch+     PRE_N  ENWL  WRP  SNS_N  STB ---------------------+
+ RDEN, WREN -> in_latch+     PRE_N  SPRE_N  ENWL  WRP  SNS_N  STB --------------+
  DIN[15:0] -> in_latch x16 --------------------------> 16 x column ------------+--> DOUT[15:0]
                          column: 16 bitcell, precharge, write_driver, sense_amp, dout_latch
 ```
 
+The sense nodes of every column have their own precharge line, SPRE_N, which is low while CLK is low and during
+Precharge, so that a node left at 0 V by a read is back at VDD before the next SensePulse. One column is drawn
+(`layout/`), 3.2 um wide and 66.9 um tall, with a 3.2 by 1.8 um bit cell (5.76 um2).
+
 ## Results
 
-All figures are from the schematic (no block is drawn yet). They were made by the sign-off run in `bash .ci/run`
-(`make ci`), which simulates every bench with the kit's models at the corners of the specification, and the
-bench of each figure is named in the last column.
+The figures below come from one `bash .ci/run` on a fresh clone of commit 3e800ae with an empty HOME (`make signoff`,
+which runs `signoff run` on `signoff/sram16x16.toml` and then on `signoff/column.toml`).
+The sram16x16 configuration ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and the column
+configuration SIGNOFF PASS. Every bench that holds the column (function, power, leakage, access, strobe, write,
+hold, setup_hold) simulates the column extracted from its layout with its wiring capacitance, and the rest of the
+macro (decoder, generators, latches, clock buffer) from its schematic. The offset, read SNM and pulse generator
+benches hold no column and are schematic. The corners are those of the specification plus ss with fast passives
+(`ss_bcs`).
 
-| row | limit | result | worst corner | view | run |
+| row | limit | result | worst corner | view | bench |
 |---|---|---|---|---|---|
-| function (checkerboard and complement, 16 words, 100 MHz) | 0 bit errors | 0 at all five corners | | schematic | `make ci`, bench `function` |
-| precharge gap to EnableWL and SensePulse | at least 0 ns | 0.44 ns | ff | schematic | `make ci`, bench `function` |
-| read access, clock to DOUT | at most 6 ns (stretch 4 ns) | 3.99 ns | ss | schematic column | `make ci`, bench `access` |
-| bitline differential at Strobe | at least 80 mV | 813 mV | ss | schematic | `make ci`, bench `strobe` |
-| sense offset, \|mean\| + 3 sigma, 30 samples | at most 40 mV | 17.4 mV | tt | schematic | `make ci`, bench `offset` |
-| read SNM, mean - 3 sigma, 30 samples | at least 80 mV | 126 mV | fs | schematic | `make ci`, bench `rsnm` |
-| WritePulse over cell flip time | at least 1.5 | 2.71 | ss, -40 C | schematic | `make ci`, bench `write` |
-| average power, reads and writes alternating | at most 600 uW | 297 uW | tt | schematic | `make ci`, bench `power` |
-| standby leakage (stretch) | at most 1 uA | 6.04 uA, missed | ff, 125 C | schematic | `make ci`, bench `leakage` |
+| function (checkerboard and complement, 16 words, 100 MHz) | 0 bit errors | 0 at all six corners | | extracted column | `function` |
+| Precharge to EnableWL and SensePulse | at least 0 ns | 0.32 ns | ss_bcs | extracted column | `function` |
+| read access, clock to DOUT | at most 6 ns (stretch 4 ns) | 3.80 ns | ss | extracted column | `access` |
+| bitline differential at Strobe | at least 80 mV | 725 mV | ss_bcs | extracted column | `strobe` |
+| sense offset, \|mean\| + 3 sigma, 30 samples | at most 40 mV | 17.4 mV | tt | schematic | `offset` |
+| read SNM, mean - 3 sigma, 30 samples | at least 80 mV | 126 mV | fs | schematic | `rsnm` |
+| WritePulse over cell flip time | at least 1.5 | 5.69 | ss, -40 C | extracted column | `write` |
+| average power, reads and writes alternating | at most 600 uW | 326 uW | tt | extracted column | `power` |
+| standby leakage (stretch) | at most 1 uA | 5.14 uA, missed | ff, 125 C | extracted column | `leakage` |
 | model against transistors | at most 15% | not built | | | |
 | march C- bench, reset test, flow | | not built | | | |
 
-Rows of the project's own, from the design review, also from the schematic:
+Rows of the project's own, from the design reviews, in the same run:
 
-| row | limit | result | worst corner | run |
+| row | limit | result | worst corner | bench |
 |---|---|---|---|---|
-| sense-node differential as Strobe starts | at least 80 mV | 95.5 mV | sf | bench `strobe` |
-| Strobe shift between back-to-back reads | at most 20 ps | 0.4 ps | fs | bench `strobe` |
-| SensePulse end to Strobe start | at least 0 ns | 0.34 ns | ff | bench `function` |
-| one generator over ten cycles, delay spread | at most 20 ps | 0.46 ps | ss | bench `pulse_gen_cycles` |
-| DOUT changes in 20 us of idle after a write of the opposite data | 0 | 0 | fs and ff, 125 C | bench `hold` |
+| sense-node differential as Strobe starts | at least 80 mV | 164 mV | ss_bcs | `strobe` |
+| \|S - SB\| as SensePulse opens the isolation, every read | at most 20 mV | 1.37 mV | ff | `strobe` |
+| wrong DOUT in the reads of strobe, access and write | 0 | 0 at all six corners | | `strobe`, `access`, `write` |
+| wrong DOUT in the reads of hold | 0 | 0 | fs and ff, 125 C | `hold` |
+| Strobe shift between back-to-back reads | at most 20 ps | 0.8 ps | sf | `strobe` |
+| SensePulse end to Strobe start | at least 0 ns | 0.28 ns | ss_bcs | `function` |
+| Precharge to WritePulse | at least 0 ns | 0.35 ns | ss_bcs | `function` |
+| one generator over ten cycles, delay spread | at most 20 ps | 0.46 ps | ss | `pulse_gen_cycles` |
+| DOUT changes in 20 us of idle after a write of the opposite data | 0 | 0 | fs and ff, 125 C | `hold` |
+| sg13g2_dfrbp_1 clock-to-Q less the largest input hold | at least 0 ns | 0.064 ns | ff | `setup_hold` |
+| sense offset at every corner, 30 samples each | at most 40 mV | 17.7 mV | sf | `offset` |
+| column alone: bitline differential and wrong reads | at least 80 mV, 0 | 929 mV, 0 | | `column_read` (column configuration) |
+| LU.b: N+ area outside a well to a substrate tie | at most 20 um | 14.7 um | | `layout_rules` (column configuration) |
+| space beside wide metal less the rule | at least 0 um | 0.000 um (Metal3) | | `layout_rules` (column configuration) |
+
+The drawn column is clean in the kit's KLayout DRC and matches its schematic in LVS (column configuration).
+
+### Schematic and extracted column
+
+The same benches at ss, 1.0 V, 125 C, once with the column from its schematic (`signoff sim ... --schematic`,
+outside CI, on the same design) and once extracted (the CI run above):
+
+| figure | schematic | extracted |
+|---|---|---|
+| read access, clock to DOUT | 3.67 ns | 3.80 ns |
+| bitline differential at Strobe | 979 mV | 923 mV |
+| sense-node differential as Strobe starts | 281 mV | 235 mV |
+| \|S - SB\| as the isolation opens | 0.03 mV | 1.15 mV |
+| bitline wiring capacitance, BL and BLB | 9 fF estimated | 8.8 fF |
+| column wiring capacitance, all nets | | 88.9 fF |
+| bit cell area | 5.76 um2 sketched | 5.76 um2 drawn |
+
+At ss on the extracted column, the read of the far cell after a read of the near one spends its time as
+follows, from the clock edge at the pin (CI run, `strobe` and `access`):
+
+| interval | ns |
+|---|---|
+| clock to Precharge start | 0.82 |
+| Precharge | 0.49 |
+| Precharge end to EnableWL and SensePulse start | 0.52 |
+| SensePulse (sense window) | 0.86 |
+| SensePulse end to Strobe start | 0.39 |
+| Strobe start to DOUT | 0.71 |
+
+### Setup and hold
+
+Setup and hold of the inputs against CLK, at the pins, from `setup_hold` in the CI run above (extracted column).
+Each input is driven through a kit sg13g2_inv_2, and a cycle passes when the macro does what the captured value
+asks with no pulse and no word line more than 20 ps later than with settled inputs. A negative setup means that
+the input may change after the clock edge, a negative hold that it may change before it. The bisection leaves
+each figure at most 25 ps above the true one.
+
+| input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ADDR | -0.06 | 0.08 | -0.08 | 0.15 | -0.03 | 0.06 | -0.08 | 0.16 | -0.07 | 0.10 |
+| DIN | -0.06 | 0.08 | -0.10 | 0.15 | -0.03 | 0.06 | -0.08 | 0.16 | -0.07 | 0.13 |
+| WREN | 0.22 | -0.05 | 0.42 | -0.10 | 0.14 | -0.02 | 0.32 | -0.06 | 0.35 | -0.05 |
+| RDEN | 0.25 | -0.09 | 0.45 | -0.22 | 0.14 | -0.07 | 0.32 | -0.16 | 0.38 | -0.15 |
+| sg13g2_dfrbp_1 clock-to-Q | 0.18 | | 0.35 | | 0.12 | | 0.30 | | 0.27 | |
+
+All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps.
+
+### Stability and start-up
+
+The macro holds no feedback amplifier and no self-biased block: the sense amplifier is a clocked latch and
+nothing is biased from a reference. No stability or start-up row applies. Every run starts from a supply ramp
+and two idle cycles, which covers the generators' power-up.
 
 The rows still open, with their measured figures and reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and run
 
-On a fresh machine with the tools below:
+On a fresh machine with the tools below, from the project's root:
 
 ```
-bash .ci/run                  # installs the Python packages, then runs the tests and the sign-off
+bash .ci/run                  # installs what is missing, makes build/venv, runs the tests and the sign-off
 make test                     # the tests alone: generated netlists unchanged, measurement scripts
 ```
 
-`make signoff` runs the sign-off alone, and `make sim BENCH=strobe CORNER=ss` one bench at one corner.
+Both work with an empty HOME. `.ci/run` calls `make setup`, `make test` and `make signoff`. `make layout` writes
+the column's GDS to `build/gds/column.gds`, `make sim BENCH=strobe CORNER=ss` runs one bench at one corner, and
+`make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive
+ranges (outside CI, results in `doc/notes.rst`). `scripts/plot_layout.py` draws `doc/column_layout.png` from the
+GDS.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
-corners of `signoff/sram16x16.limits.toml` and holds each figure to its limit. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The benches run in
-ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, and the scripts need Python 3 with NumPy and pytest
-(`requirements.txt`).
+corners of the configurations in `signoff/` and holds each figure to its limit, and for the drawn column it runs
+the kit's DRC deck and an LVS with Magic and netgen. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`. The benches run in ngspice with the IHP SG13G2
+PDK under `$PDK_ROOT`, the layout is drawn with KLayout's Python module, and the scripts need Python 3 with NumPy,
+pytest and klayout (`requirements.txt`, installed into `build/venv`).
 
 ## Ports
 
@@ -76,32 +152,37 @@ ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, and the scripts need Python 3
 | DOUT[15:0] | output | read data, held until the next read |
 | VDD, VSS | supply | 1.0 to 1.32 V |
 
-The input latches are transparent while CLK is low, so inputs must be stable from before the rising edge until the
-latches close behind the clock buffer. The testbenches change inputs at the falling edge. Setup and hold times
-are not characterised yet. The first two cycles after power-up must be idle.
+The input latches are transparent while CLK is low and close behind the clock buffer, so ADDR and DIN may
+change shortly after the rising edge and must then hold for up to 0.16 ns. RDEN and WREN go on to the
+generators' own latches, which close earlier, so they need up to 0.45 ns of setup and no hold. A kit
+sg13g2_dfrbp_1 on the same clock edge drives every input safely at every corner (see Setup and hold). The first
+two cycles after power-up must be idle.
 
 ## Repository
 
 | folder | content |
 |---|---|
 | `cells/` | one subcircuit a file; `column`, `sram16x16`, `row_decoder` and `wl_load` are written by the scripts beside them |
-| `benches/` | ngspice decks; the macro and column decks are written by `gen_decks.py` from `sequences.py` |
+| `benches/` | ngspice decks and command benches; the macro and column decks are written by `gen_decks.py` from `sequences.py` |
+| `layout/` | the column's drawing, one block a file, stacked by `column.py` on the floorplan of `plan.py` |
+| `scripts/` | layout rules, crossings, layout plot, run times and device count |
 | `tests/` | pytest tests of the measurement scripts and generators, planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `doc/` | the design review table, the design notes and the column's layout plot |
 
 ## Simulation cost
 
-The flattened function deck holds 2,774 MOS: 1,536 in the array and the rest in the periphery, the input latches,
+The flattened function deck holds 2,908 MOS: 1,536 in the array and the rest in the periphery, the input latches,
 the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`, printed by `make signoff`). It runs
 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol 1e-4 took 40.6 minutes at tt.
 
-A `bash .ci/run` on a fresh clone with an empty HOME took 17 minutes 33 seconds of wall time on 8 cores
-(91 minutes of CPU), and ended SIGNOFF OPEN. Its log gives these run times:
+The `bash .ci/run` of the Results took 33 minutes 15 seconds of wall time on 8 cores (232 minutes of CPU). Its
+log gives these run times in minutes:
 
-| run | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| function (minutes) | 10.5 | 9.8 | 11.0 | 10.0 | 9.0 |
-| hold at 125 C (minutes) | | | 12.2 | | 12.4 |
+| run | tt | ss | ff | sf | fs | ss_bcs |
+|---|---|---|---|---|---|---|
+| function | 12.9 | 11.4 | 13.2 | 12.2 | 11.0 | 11.6 |
+| setup_hold | 13.2 | 12.2 | 12.5 | 12.6 | 11.6 | 11.3 |
+| hold at 125 C | | | 15.5 | | 15.2 | |
 
-On a 2-core machine the same CPU time would take at least 46 minutes. That has not been run.
+On a 2-core machine the same CPU time would take at least 116 minutes. That has not been run.
