@@ -2,6 +2,7 @@
 import klayout.db as db
 
 import layers
+import plan
 
 # drawing rules
 GATE = 0.13
@@ -38,3 +39,18 @@ class Drawing:
     def label(self, metal, text, x, y):
         index = self.layout.layer(*layers.TEXT[metal])
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def through_tracks(self, height):
+        """The bitlines on Metal2 from the bottom edge to the top edge."""
+        half = plan.TRACK_WIDTH / 2
+        for x, name in ((plan.X_BL, "BL"), (plan.X_BLB, "BLB")):
+            self.box(layers.METAL2, x - half, 0, x + half, height)
+            self.label(layers.METAL2, name, x, height / 2)
+
+
+def write_block(draw, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, height = draw(layout)
+    layout.write(path)
+    print(f"{cell.name}: {plan.PITCH} x {height} um")

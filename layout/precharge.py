@@ -1,12 +1,10 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import layers  # noqa: E402
 import plan  # noqa: E402
-from drawing import Drawing  # noqa: E402
+from drawing import Drawing, write_block  # noqa: E402
 from drawing import GATE, ENDCAP, CONT, CONT_ACTIV, CONT_GATE, PCONT_ACTIV, POLY_ACTIV, M1_ENDCAP, VIA, NWELL_PACTIV, NWELL_NTAP, PSD_PACTIV, PSD_NTAP, PSD_PTAP, PSD_GATE, PAD, STRAP  # noqa: E402
 
 # drawing rules used here (um)
@@ -139,17 +137,10 @@ def draw(layout):
     d.box(layers.METAL3, 0, top - STRAP, plan.PITCH, top)
     d.label(layers.METAL3, "PRE_N", plan.PITCH / 2, top - STRAP / 2)
 
-    # through tracks
-    for x, name in ((plan.X_BL, "BL"), (plan.X_BLB, "BLB")):
-        d.box(layers.METAL2, x - half, 0, x + half, height)
-        d.label(layers.METAL2, name, x, height / 2)
+    d.through_tracks(height)
 
     return cell, height
 
 
 if __name__ == "__main__":
-    out = db.Layout()
-    out.dbu = 0.001
-    top_cell, block_height = draw(out)
-    out.write(sys.argv[1])
-    print(f"{top_cell.name}: {plan.PITCH} x {block_height} um")
+    write_block(draw, sys.argv[1])
