@@ -103,10 +103,8 @@ def wide_spacing(layout, cell):
             if wide.is_empty():
                 continue
             least = SEARCH_UM
-            for piece in metal.each():
+            for piece in metal.interacting(wide).each():
                 part = wide & kdb.Region(piece)
-                if part.is_empty():
-                    continue
                 others = metal - kdb.Region(piece)
                 pairs = part.separation_check(others, round(SEARCH_UM / dbu), min_projection=round(run / dbu) + 1)
                 for pair in pairs.each():

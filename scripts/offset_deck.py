@@ -6,12 +6,12 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
-                    r"no such (vector|variable|command)|undefined parameter", re.I | re.M)
+sys.path.insert(0, str(ROOT / "benches"))
+from spice_run import ERRORS, KIT  # noqa: E402
 
 
 class OffsetError(RuntimeError):
