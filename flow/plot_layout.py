@@ -1,0 +1,47 @@
+"""Draws the routed march C- controller from the flow's final GDS to a PNG.
+
+    python flow/plot_layout.py build/flow/results/ihp-sg13g2/march_bist/base/6_final.gds doc/march_bist_layout.png
+"""
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+SIZE_PX = 800
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: plot_layout.py GDS PNG", file=sys.stderr)
+        return 2
+    source, target = arguments
+    layout = db.Layout()
+    layout.read(source)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        print(f"plot_layout: {source} has {len(tops)} top cells, expected one", file=sys.stderr)
+        return 1
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell = view.cellview(index).layout().cell(tops[0].name)
+    if LAYER_PROPERTIES.is_file():
+        view.load_layer_props(str(LAYER_PROPERTIES))
+    else:
+        view.add_missing_layers()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(target, SIZE_PX, SIZE_PX)
+    print(f"plot_layout: {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
