@@ -1,0 +1,127 @@
+"""Bitline and sense-node differential of a read from the model, against the strobe bench's deck at the same corner.
+
+The model takes the bit cell's read current, the isolation's current, the charge of the bitline and of the
+sense node, and the word-line, SensePulse and Strobe waveforms of the generators and decoder from block runs
+made here. `--cell` runs the bit cell alone, for the spread of its current over mismatch samples, and
+`--noise` estimates the sampled noise on the sense nodes from .noise.
+"""
+import os
+import sys
+from pathlib import Path
+
+import gen_decks
+import sequences as seq
+import spice_run
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
+from model.bitline import ModelError, discharge, error_pct  # noqa: E402
+
+READ_CYCLES = [seq.Cycle("idle")] * seq.IDLE_CYCLES + [
+    seq.Cycle("write", seq.FAR_ROW, 0), seq.Cycle("read", seq.NEAR_ROW, 0xFFFF),
+    seq.Cycle("read", seq.FAR_ROW, 0)]
+READ_INDEX = len(READ_CYCLES) - 1
+
+
+def with_includes(deck, includes):
+    """A generated deck with the run's models and cells included below its title line."""
+    title, rest = deck.replace("$ROOT", str(ROOT)).split("\n", 1)
+    return "\n".join([title] + [f".include {path}" for path in includes] + [rest])
+
+
+def read_deck():
+    body, stop = gen_decks.slice_deck("model block: generators and decoder timing one read of the far word",
+                                      READ_CYCLES)
+    saves = ["v(clk)", f"v(wl{seq.FAR_ROW})", "v(sns_n)", "v(stb)"]
+    write = "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n" + gen_decks.wrap(saves, "wrdata read.dat")
+    return body + "\n" + gen_decks.tran(stop, 0.5) + "\n" + gen_decks.control(saves, write)
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    return spice_run.run(path)
+
+
+def model_read(folder, header, netlist, vdd):
+    simulate(folder, "cell_current", blocks.cell_current_deck(header, netlist, vdd))
+    current = blocks.cell_current(folder, vdd)
+    simulate(folder, "isolation", blocks.isolation_deck(header, netlist, vdd))
+    isolation = blocks.isolation(folder, vdd)
+    charges = {}
+    for node in ("bl", "s"):
+        result = f"charge_{node}.dat"
+        simulate(folder, f"charge_{node}", blocks.node_charge_deck(header, netlist, vdd, node, result))
+        charges[node] = blocks.node_charge(folder / result, vdd)
+    coupling = blocks.coupling(folder / "charge_s.dat", charges["s"], vdd)
+    simulate(folder, "read", with_includes(read_deck(), [header, netlist, spice_run.kit_paths()["cells"]]))
+    window = blocks.read_window(folder / "read.dat", vdd, seq.edge_ns(READ_INDEX) * 1e-9)
+    read = discharge(current, isolation, charges["bl"], charges["s"], window, vdd, coupling)
+
+    print(f"cell_current_ua = {current(vdd, vdd) * 1e6:.3f}")
+    print(f"bitline_cap_ff = {charges['bl'].capacitance(vdd / 2) * 1e15:.3f}")
+    print(f"sense_node_cap_ff = {charges['s'].capacitance(vdd * 0.8) * 1e15:.3f}")
+    print(f"sense_coupling_ff = {coupling * 1e15:.3f}")
+    print(f"strobe_ns = {window.strobe * 1e9:.4f}")
+    print(f"sense_diff_mv = {read.sense_differential * 1000:.2f}")
+    print(f"bl_diff_mv = {read.bitline_differential * 1000:.2f}")
+    return read
+
+
+def compare(folder, header, netlist, read):
+    includes = [header, netlist, spice_run.kit_paths()["cells"]]
+    log = simulate(folder, "strobe", with_includes(gen_decks.strobe_deck(), includes))
+    wrong = blocks.figure(log, "read_errors")
+    if wrong != 0:
+        print(f"transistor_read_errors = {wrong:.0f}")
+        raise ModelError("the strobe deck read wrong data, so its differential is no reference")
+    transistors_mv = blocks.figure(log, "bl_diff_mv")
+    print(f"transistor_sense_diff_mv = {blocks.figure(log, 'sense_diff_mv'):.2f}")
+    print(f"transistor_bl_diff_mv = {transistors_mv:.2f}")
+    print(f"bl_diff_error_pct = {error_pct(read.bitline_differential * 1000, transistors_mv):.2f}")
+
+
+def cell_spread(folder, header, netlist, vdd):
+    simulate(folder, "cell_current", blocks.cell_current_deck(header, netlist, vdd, word_line_levels=[vdd]))
+    current = blocks.cell_current(folder, vdd, word_line_levels=[vdd])
+    print(f"cell_current_ua = {current(vdd, vdd) * 1e6:.4f}")
+    print(f"cell_current_half_ua = {current(vdd / 2, vdd) * 1e6:.4f}")
+
+
+def sense_noise(folder, header, netlist, vdd):
+    simulate(folder, "cell_current", blocks.cell_current_deck(header, netlist, vdd, word_line_levels=[vdd]))
+    current = blocks.cell_current(folder, vdd, word_line_levels=[vdd])
+    log = simulate(folder, "noise", blocks.noise_deck(header, netlist, vdd, current(0.7 * vdd, vdd)))
+    print(f"sense_noise_uv = {blocks.figure(log, 'sense_noise_v') * 1e6:.2f}")
+    print(f"noise_bitline_v = {blocks.figure(log, 'noise_bitline_v'):.4f}")
+
+
+def main(argv):
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, ValueError) as error:
+        print(f"model: no signoff run environment: {error}", file=sys.stderr)
+        return 1
+    try:
+        if argv == ["--cell"]:
+            cell_spread(folder, header, netlist, vdd)
+        elif argv == ["--noise"]:
+            sense_noise(folder, header, netlist, vdd)
+        elif not argv:
+            read = model_read(folder, header, netlist, vdd)
+            compare(folder, header, netlist, read)
+        else:
+            print(f"model: unknown arguments {argv}", file=sys.stderr)
+            return 2
+    except (spice_run.SpiceError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
