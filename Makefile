@@ -7,7 +7,8 @@ PYTHON := $(VENV)/bin/python
 # bench scripts that signoff starts as python3 find the packages of the virtual environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup netlists check-netlists test layout signoff ci sim pulse-cycles crossings clean
+.PHONY: setup netlists check-netlists test layout signoff ci sim pulse-cycles crossings flow access-sweep \
+	read-failures clean
 
 setup: $(VENV)/installed
 
@@ -59,6 +60,18 @@ pulse-cycles:
 # the shortest bench of each block at the crossings of the ranges, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py build/crossings
+
+# the march C- controller through the stock OpenROAD flow, then its layout picture
+flow: setup
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/run.py
+	$(PYTHON) flow/plot_layout.py build/flow/results/ihp-sg13g2/march_bist/base/6_final.gds doc/march_bist_layout.png
+
+# sweeps outside CI; their tables in doc/ name the runs that made them
+access-sweep: layout
+	$(PYTHON) scripts/access_sweep.py build/access_sweep doc/access_sweep.csv
+
+read-failures: layout
+	$(PYTHON) scripts/read_failures.py build/failures doc/read_failures.csv
 
 clean:
 	rm -rf build spec

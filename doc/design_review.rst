@@ -28,9 +28,11 @@ part of ``make ci`` now.
      - A constant-current bitline model reads 25 to 30% high at ff and 15 to 20% high at tt, since the pass gate
        leaves saturation.
      - high
-     - The model integrates C dV/dt = -I(V) with I(V) from a DC sweep of one cell at the same corner.
-     - model unit tests and the ``model`` bench
-     - no, the model is not built yet
+     - The model integrates C dV/dt = -I(V, V_WL) with I from a DC sweep of one cell at the same corner, and
+       the sense node as a second node that the isolation connects only while it conducts.
+     - ``tests/test_model.py`` (flat current, current that stops at 0 V, current linear in V), the ``model``
+       bench at every corner (row ``model_agreement``)
+     - yes
    * - R3
      - The function run with flip-flop registers passes the 30-minute run limit at every corner.
      - high
@@ -43,7 +45,7 @@ part of ``make ci`` now.
      - medium
      - The column is listed in ``[library]``. It gets its layout and ``parasitics = "c"`` once drawn.
      - ``access`` on the extracted column
-     - no, the column is not drawn yet
+     - yes
    * - R5
      - A systematic offset of -20 mV with 8 mV sigma gives mean plus 3 sigma of +4 mV although reads of one
        polarity fail.
@@ -90,8 +92,9 @@ part of ``make ci`` now.
        carry at Strobe.
      - medium
      - The strobe bench also prints the sense-node differential as Strobe starts, held to 80 mV by a row of
-       the project's own.
-     - row ``sense_differential`` from ``strobe``
+       the project's own. The model's failure prediction compares the sense-node differential, not the
+       bitline's, with the sampled offset.
+     - row ``sense_differential`` from ``strobe``; ``model`` prints both differentials beside the strobe deck's
      - yes
    * - C3
      - Inputs latched by transparent-low latches behind the clock buffer need a positive hold time, which no

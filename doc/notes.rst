@@ -178,6 +178,38 @@ Inequalities in ngspice control lines
    (a + b -/+ \|a - b\|)/2. After ``run`` a name such as ``vdd`` means the node's vector, so the decks set their
    levels before it.
 
+Read model
+----------
+
+Sense node taken as following the bitline
+   The first model integrated the bitline alone, with the sense node added to its capacitance while SensePulse
+   was below half supply and frozen at the bitline's voltage when it rose. The bitline differential at Strobe
+   agreed with the strobe deck within 3.6% at every corner, but the sense differential read 345 mV against 164 mV
+   on the transistors at ss with fast passives (``signoff sim`` of ``model``, extracted column). The waveforms of
+   that read showed three causes. The isolation lags the bitline by about 0.1 V, it turns off before SNS_N reaches
+   half supply because the sense node is then low, and the partner sense node falls about 30 mV with the falling
+   one through the input pair. The model now integrates the sense node as a second node, with the isolation
+   current taken from a DC sweep of the sense amplifier over bitline, sense-node and gate voltage, and the
+   partner's share from the coupling measured in the sense-node discharge. The sense differential then agrees
+   within 8% (159 against 164 mV at ss with fast passives).
+
+Sense-node discharge pulled back by the latch
+   At sf the sense node, discharged by a constant current with the isolation closed, fell to 0.38 V and then
+   rose, because the restoring PMOS of the partner turned on. The charge table failed its check that the node
+   falls steadily. The table now ends where the node stops falling, and must still reach half the supply.
+
+Operating point of the noise run on a flipped cell
+   The noise run biases the bitline at 70% of the supply with a noiseless source that matches the read current.
+   With a guess on the cell's nodes alone, the operating point settled with the cell flipped and the bitline at
+   1.44 V. Guesses on the bitlines and sense nodes as well give the intended point (0.840 V at tt). The noise
+   analysis also needs an AC value on its input source.
+
+Noise band of the sense nodes
+   Integrated from 1 kHz, the noise on the sense nodes at tt was 2.24 mV, mostly flicker noise below 30 MHz that
+   the bias source shapes through the cell's output resistance. A read has no such source and collects noise
+   for about 1 ns, and slower noise moves from read to read like an offset. The estimate therefore integrates
+   from 100 MHz, the clock rate.
+
 Crossings
 ---------
 

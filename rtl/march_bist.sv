@@ -1,6 +1,6 @@
 // March C- over the 16 words, started by TEST and run once per test session:
 //   up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)
-// with a solid background (0 = 0000h) and then a checkerboard one (0 = 5555h).
+// with a solid background (0 = 0000h) and then a column-stripe one (0 = 5555h, adjacent bits opposite).
 `timescale 1ns / 1ps
 
 module march_bist (
