@@ -106,7 +106,12 @@ def plot_failures(path, out):
                         if int(float(r["temp_c"])) == temp and r["read_failure_probability"])
         if points:
             vdd, p = zip(*points)
-            ax.semilogy(vdd, np.maximum(p, 1e-30), marker="o", color=COLOURS[temp], label=f"{temp} C")
+            ax.semilogy(vdd, np.maximum(p, 1e-30), marker="o", color=COLOURS[temp], label=f"{temp} C, model")
+        # supplies at which the strobe deck itself read wrong data or did not run
+        failed = [float(r["vdd_v"]) for r in rows if int(float(r["temp_c"])) == temp and not r["bl_diff_error_pct"]]
+        if failed:
+            ax.semilogy(failed, [0.3] * len(failed), "x", color=COLOURS[temp], markersize=9,
+                        label=f"{temp} C, transistors fail")
     ax.axhline(1 / 256, color="k", linewidth=0.8)
     ax.text(1.15, 1 / 256 * 2, "one bit of 256", fontsize=8)
     ax.set_xlabel("VDD (V)")

@@ -127,10 +127,18 @@ make test                     # the tests alone: generated netlists unchanged, m
 ```
 
 Both work with an empty HOME. `.ci/run` calls `make setup`, `make test` and `make signoff`. `make layout` writes
-the column's GDS to `build/gds/column.gds`, `make sim BENCH=strobe CORNER=ss` runs one bench at one corner, and
-`make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive
-ranges (outside CI, results in `doc/notes.rst`). `scripts/plot_layout.py` draws `doc/column_layout.png` from the
-GDS.
+the column's GDS to `build/gds/column.gds`, and `make sim BENCH=strobe CORNER=ss` runs one bench at one corner.
+These targets run outside CI and record their results in `doc/`:
+
+| target | result |
+|---|---|
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`doc/notes.rst`) |
+| `make access-sweep` | access over supply and temperature at tt and ss (`doc/access_sweep.csv`) |
+| `make read-failures` | the read-failure prediction over supply and temperature (`doc/read_failures.csv`) |
+| `make flow` | the march C- controller through the OpenROAD flow, and `doc/march_bist_layout.png` |
+
+`scripts/plot_layout.py` draws `doc/column_layout.png` from the GDS, and `scripts/plot_datasheet.py` draws the
+datasheet's curves from a sign-off run and the two tables above.
 
 ## Tools
 
@@ -139,7 +147,8 @@ corners of the configurations in `signoff/` and holds each figure to its limit, 
 the kit's DRC deck and an LVS with Magic and netgen. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`. The benches run in ngspice with the IHP SG13G2
 PDK under `$PDK_ROOT`, the layout is drawn with KLayout's Python module, and the scripts need Python 3 with NumPy,
-pytest and klayout (`requirements.txt`, installed into `build/venv`).
+pytest, klayout and matplotlib (`requirements.txt`, installed into `build/venv`). The march C- controller needs
+Icarus Verilog for its benches, and Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) for its flow.
 
 ## Ports
 
@@ -165,10 +174,13 @@ two cycles after power-up must be idle.
 | `cells/` | one subcircuit a file; `column`, `sram16x16`, `row_decoder` and `wl_load` are written by the scripts beside them |
 | `benches/` | ngspice decks and command benches; the macro and column decks are written by `gen_decks.py` from `sequences.py` |
 | `layout/` | the column's drawing, one block a file, stacked by `column.py` on the floorplan of `plan.py` |
-| `scripts/` | layout rules, crossings, layout plot, run times and device count |
+| `rtl/` | the march C- controller and the behavioural model of the macro for users |
+| `model/` | the read model and the read-failure prediction, in Python |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints and the run script |
+| `scripts/` | layout rules, crossings, sweeps, plots, run times and device count |
 | `tests/` | pytest tests of the measurement scripts and generators, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | the design review table, the design notes and the column's layout plot |
+| `doc/` | the datasheet, the design review table, the design notes, the sweep tables and the plots |
 
 ## Simulation cost
 
