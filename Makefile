@@ -64,7 +64,7 @@ crossings: layout
 # the march C- controller through the stock OpenROAD flow, then its layout picture
 flow: setup
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/run.py
-	$(PYTHON) flow/plot_layout.py build/flow/results/ihp-sg13g2/march_bist/base/6_final.gds doc/march_bist_layout.png
+	$(PYTHON) scripts/plot_layout.py --square build/flow/results/ihp-sg13g2/march_bist/base/6_final.gds doc/march_bist_layout.png
 
 # sweeps outside CI; their tables in doc/ name the runs that made them
 access-sweep: layout
