@@ -205,7 +205,7 @@ module march_tb;
         memory.fault_value = lost;
     endtask
 
-    // Word 15 is the far word, where the read-failure model puts the smallest bitline differential at Strobe.
+    // Word 15 is the far word, whose read the strobe bench and the read model take as the worst.
     task automatic select_fault(int index);
         memory.clear_fault();
         fault_name = "none";

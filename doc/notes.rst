@@ -211,13 +211,14 @@ Noise band of the sense nodes
    from 100 MHz, the clock rate.
 
 Reads below the supply range fail in the output latch
-   ``make read-failures`` ran the model bench, the cell spread, the offset and the noise estimate at tt from 0.6
-   to 1.32 V at -40, 27 and 125 C. The strobe deck read wrong data at 0.8 V and below at -40 and 27 C, and at
-   0.7 V and below at 125 C, where the model still gives 77 to 91 mV of sense differential against 6 mV of offset
-   sigma. The waveforms at 0.8 V and 27 C show the cause. The sense amplifier resolves the right way, but only
-   0.4 ns after Strobe rises, and the output latch is not written in the 0.3 ns of Strobe that remain, so DOUT
+   ``make read-failures`` ran the model bench, the cell spread, the offset and the noise estimate at tt from 0.6 to
+   1.32 V at -40, 27 and 125 C. The strobe deck read wrong data at 0.8 V and below at -40 and 27 C, and at 0.7 V
+   and below at 125 C, although at 0.8 V the model still gives 77 to 91 mV of sense differential against 6 mV of
+   offset sigma. The waveforms at 0.8 V and 27 C show the cause. The sense amplifier resolves the right way, but
+   only 0.4 ns after Strobe rises, and the output latch is not written in the 0.3 ns of Strobe that remain, so DOUT
    keeps its old value. The model judges the sense margin alone and cannot see this. Inside the specified range,
-   from 1.0 V up, every read is right, and the lowest supply with right reads is 0.9 V at every temperature.
+   from 1.0 V up, every read is right. The lowest supply with right reads is 0.9 V at -40 and 27 C and 0.8 V
+   at 125 C.
 
 Longest access at the cold end
    ``make access-sweep`` gave 4.16 ns at ss, 1.0 V and -40 C against 3.80 ns at 125 C, because at low supply the

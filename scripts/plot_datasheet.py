@@ -60,7 +60,7 @@ def by_corner(runs):
 def plot_by_corner(rows, out):
     x = np.arange(len(rows))
     width = 0.2
-    fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
     series = [("transistor_bl_diff_mv", "bitline, transistors"), ("bl_diff_mv", "bitline, model"),
               ("transistor_sense_diff_mv", "sense node, transistors"), ("sense_diff_mv", "sense node, model")]
     for index, (key, label) in enumerate(series):
@@ -70,7 +70,8 @@ def plot_by_corner(rows, out):
     ax.set_xticks(x, [row["corner"] for row in rows])
     ax.set_ylabel("differential at Strobe (mV)")
     ax.set_yscale("log")
-    ax.legend(fontsize=7, ncol=2, loc="lower right")
+    ax.set_ylim(10, 3000)
+    ax.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.1))
     ax.grid(axis="y", which="both", alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
@@ -135,7 +136,7 @@ def main():
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     with open(doc / "differential_by_corner.csv", "w", newline="") as handle:
-        handle.write(f"# written by scripts/plot_datasheet.py from the model and offset benches in {runs}\n")
+        handle.write("# written by scripts/plot_datasheet.py from the model and offset runs of signoff/sram16x16.toml\n")
         writer = csv.DictWriter(handle, list(rows[0]))
         writer.writeheader()
         for row in rows:

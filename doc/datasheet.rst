@@ -1,0 +1,539 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16 word by 16 bit static RAM hard macro for IHP SG13G2. Its 256 cells are 6T cells of sg13_lv MOS,
+and it runs from 1.0 to 1.32 V and from -40 to 125 C with a 100 MHz clock. Every operation starts at the rising
+edge of CLK and is timed inside the macro by five self-timed pulse generators, each made of two isolated RC
+sections of rppd and cap_cmim. They make Precharge, EnableWL, WritePulse, SensePulse and Strobe. A word is one
+row, so there is no column multiplexer. A march C- controller gives a production tester a one-pin test mode.
+
+Each of the 16 columns holds 16 cells, a precharge and equaliser, a write driver, a latch-type sense amplifier
+with PMOS isolation and an output latch. One column is drawn: 3.2 um wide and 66.9 um tall, with a 3.2 by
+1.8 um cell. The figures below say for each value whether it comes from the schematic, from the column extracted
+from its layout, or from the read model, and which run made it.
+
+.. image:: column_layout.png
+   :width: 30%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock; every operation starts at its rising edge
+   * - RDEN
+     - input
+     - read enable, latched at the rising edge
+   * - WREN
+     - input
+     - write enable, latched at the rising edge; a write wins when both enables are high
+   * - ADDR[3:0]
+     - input
+     - word address, latched at the rising edge
+   * - DIN[15:0]
+     - input
+     - write data, latched at the rising edge
+   * - DOUT[15:0]
+     - output
+     - read data, held until the next read
+   * - TEST
+     - input
+     - test mode: high runs the march C- test, low holds the controller in reset and passes the pins above to
+       the memory
+   * - BIST_DONE
+     - output
+     - high once the test has finished
+   * - BIST_PASS
+     - output
+     - high with BIST_DONE when every read of the test returned the written data
+   * - BIST_ADDR[3:0]
+     - output
+     - first word that returned wrong data; 0 when the test passes
+   * - VDD, VSS
+     - supply
+     - 1.0 to 1.32 V
+
+Operation
+---------
+
+RDEN, WREN, ADDR and DIN pass through latches that are transparent while CLK is low and close behind the clock
+buffer at the rising edge. A read (RDEN high) fires Precharge, EnableWL, SensePulse and Strobe. Precharge pulls
+both bitlines to VDD, EnableWL raises the addressed word line, and the selected cells discharge one bitline of
+each column. SensePulse opens the isolation so that the sense nodes follow the bitlines, and closes it shortly
+before Strobe fires the sense amplifiers. The output latches take the result while Strobe is high and drive
+DOUT, which then holds until the next read.
+
+A write (WREN high) fires Precharge, EnableWL and WritePulse. WritePulse starts with EnableWL and ends inside the
+word-line pulse, and the write drivers pull one bitline of each column to ground while it lasts. DOUT holds
+through a write. A cycle with both enables low fires no pulse and changes nothing.
+
+The sense nodes have their own precharge, which is active while CLK is low and during Precharge. Each generator
+discharges its capacitors while CLK is low, so every cycle starts from the same state whatever the cycle before
+it did.
+
+Two rules follow from the generators. The first two cycles after power-up must be idle, because the generator
+latches start in an unknown state. CLK must stay high for at least 4.5 ns, because each capacitor starts to
+discharge at the falling edge and the latest pulse ends 4.03 ns after the rising edge (ss, 1.0 V, -40 C with
+slow passives, ``timing_check`` in the crossings runs). The macro is characterised at 100 MHz with a 50% duty
+cycle. Shorter low phases are not characterised.
+
+Timing diagram
+--------------
+
+A read at tt, 1.2 V, 27 C. Times are in ns from the rising edge of CLK at half supply to each signal at half
+supply (strobe deck, extracted column, CI run).
+
+.. code-block:: text
+
+   ns             0         1         2         3         4         5  
+   CLK         __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   PRE_N       ‾‾‾‾‾‾\___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   ENWL        ______________/‾‾‾‾‾‾‾‾‾‾\______________________________
+   SNS_N       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   STB         _______________________/‾‾‾‾‾\__________________________
+   DOUT        ===========================X============================
+
+Each character is 0.1 ns. DOUT takes the new word 2.47 ns after the edge.
+
+ADDR, DIN, RDEN and WREN may change from the falling edge of CLK on (they are latched at the rising edge), and
+the addressed word line rises with ENWL. A write replaces SNS_N and STB by WRP, which rises with ENWL and ends
+inside it, and DOUT holds.
+
+Read pulse timing at each corner, from the same read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PRE_N low
+     - ENWL high
+     - SNS_N low
+     - STB high
+     - Access
+   * - tt, 1.2 V, 27 C
+     - 0.44 to 0.76
+     - 1.21 to 2.29
+     - 1.20 to 1.77
+     - 2.13 to 2.68
+     - 2.47
+   * - ss, 1.0 V, 125 C, slow passives
+     - 0.82 to 1.31
+     - 1.83 to 3.36
+     - 1.83 to 2.69
+     - 3.08 to 3.87
+     - 3.80
+   * - ff, 1.32 V, -40 C, fast passives
+     - 0.30 to 0.53
+     - 0.90 to 1.71
+     - 0.89 to 1.30
+     - 1.60 to 2.02
+     - 1.82
+   * - sf, 1.0 V, -40 C, fast passives
+     - 0.67 to 1.02
+     - 1.46 to 2.61
+     - 1.46 to 2.09
+     - 2.43 to 3.03
+     - 3.01
+   * - fs, 1.0 V, 125 C, slow passives
+     - 0.66 to 1.07
+     - 1.53 to 2.84
+     - 1.53 to 2.25
+     - 2.60 to 3.27
+     - 3.15
+   * - ss, 1.0 V, 125 C, fast passives
+     - 0.81 to 1.21
+     - 1.52 to 2.70
+     - 1.54 to 2.22
+     - 2.46 to 3.09
+     - 3.20
+
+All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run, on the extracted
+column. Access is for a read of the far word (row 15) that moves DOUT, after a write and after a read.
+
+Setup, hold and access
+----------------------
+
+Setup and hold are measured at the pins, with every input driven through a kit sg13g2_inv_2 (``setup_hold``,
+extracted column, CI run). A cycle passes when the macro does what the captured value asks, with no pulse and no
+word line more than 20 ps later than with settled inputs. A negative setup means that the input may change after
+the rising edge, and a negative hold that it may change before it. Each figure lies at most 25 ps above the true
+one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt setup
+     - tt hold
+     - ss setup
+     - ss hold
+     - ff setup
+     - ff hold
+     - sf setup
+     - sf hold
+     - fs setup
+     - fs hold
+   * - ADDR
+     - -0.06
+     - 0.08
+     - -0.08
+     - 0.15
+     - -0.03
+     - 0.06
+     - -0.08
+     - 0.16
+     - -0.07
+     - 0.10
+   * - DIN
+     - -0.06
+     - 0.08
+     - -0.10
+     - 0.15
+     - -0.03
+     - 0.06
+     - -0.08
+     - 0.16
+     - -0.07
+     - 0.13
+   * - WREN
+     - 0.22
+     - -0.05
+     - 0.42
+     - -0.10
+     - 0.14
+     - -0.02
+     - 0.32
+     - -0.06
+     - 0.35
+     - -0.05
+   * - RDEN
+     - 0.25
+     - -0.09
+     - 0.45
+     - -0.22
+     - 0.14
+     - -0.07
+     - 0.32
+     - -0.16
+     - 0.38
+     - -0.15
+
+All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps. For design, ADDR and
+DIN need no setup and 0.16 ns of hold, and RDEN and WREN need 0.45 ns of setup and no hold.
+
+A kit sg13g2_dfrbp_1 on the same clock edge drives every input safely: its clock-to-Q exceeds the longest hold
+at every corner, by 0.064 ns at ff.
+
+Access is the time from CLK at half supply to DOUT at half supply, for a read of the far word (row 15) that
+moves DOUT, after a write and after a read (``access``, extracted column). The table of pulse timing above
+gives it at each corner.
+
+Access over supply and temperature at tt and ss (``make access-sweep``, extracted column, 24 runs of
+``access``, ``doc/access_sweep.csv``):
+
+.. image:: access_sweep.png
+
+The longest access of the sweep is 4.16 ns, at ss, 1.0 V and -40 C, because at low supply the cold transistors
+are slower while the RC sections are faster. The specification's limit of 6 ns at ss, 1.0 V and 125 C is met
+with 3.80 ns. Its stretch row of 4 ns at the same corner is met as well.
+
+Power and leakage
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+     - Source
+   * - Average power, reads and writes alternating at 100 MHz
+     - 326 uW
+     - tt, 1.2 V, 27 C
+     - ``power``, extracted column, macro supply alone
+   * - Standby current, clock stopped
+     - 5.14 uA
+     - ff, 1.32 V, 125 C
+     - ``leakage``, extracted column
+
+The specification limits power to 600 uW. Its stretch row of 1 uA of standby current is missed: the 256 cells
+alone leak about 1.7 uA (6.6 nA a cell, from a DC run of the cell), and the periphery's wide line drivers most of
+the rest.
+
+Test mode
+---------
+
+TEST high starts the march C- test. The controller runs six elements over the 16 words, one operation a clock
+cycle, first with a solid background (0 is 0000h, 1 is FFFFh) and then with a column-stripe background (0 is
+5555h, 1 is AAAAh), so that adjacent bits of a word hold opposite values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Order
+     - Operations
+   * - M0
+     - either
+     - write 0
+   * - M1
+     - up
+     - read 0, write 1
+   * - M2
+     - up
+     - read 1, write 0
+   * - M3
+     - down
+     - read 0, write 1
+   * - M4
+     - down
+     - read 1, write 0
+   * - M5
+     - either
+     - read 0
+
+The controller's registers run on the falling edge of CLK, so the memory's input latches see half a cycle of
+setup and hold. Each read is sampled at the next rising edge and compared at the falling edge after it. One test
+is 320 operations. BIST_DONE rises at the 328th falling edge after TEST rises (about 3.3 us at 100 MHz): two edges
+release the reset, two are idle, and the last compare and the result follow the last operation. BIST_DONE,
+BIST_PASS and BIST_ADDR change at falling edges and hold until TEST falls. TEST must be low at power-up, and it
+must change only while the pins are idle and outside 0.45 ns before to 0.16 ns after a rising edge, because it
+switches the memory's inputs directly. While TEST is low the controller adds one multiplexer between the pins
+and the memory and nothing else.
+
+March C- detects stuck-at, transition, coupling between words, address-decoder and incorrect-read faults. The march
+bench injects 51 faults into a behavioural memory, including incorrect reads of bits 0 and 15 in word 15, the far
+word whose read the strobe bench and the read model take as the worst, and checks that BIST_PASS falls and
+BIST_ADDR names the first failing word. It detects 48. The other three are listed misses: two coupling faults
+between bits 0 and 2 of one word, which both backgrounds write to equal values, and a cell that loses its data
+after 500 cycles, for which march C- has no pause.
+
+The controller goes through the kit's stock OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries with a 5% derate. It routes with no routing or antenna violation, with a worst setup slack of 1.95 ns
+(slow) and a worst hold slack of 0.069 ns (fast), on a 148 by 148 um die with 353 cells besides the fill. The kit
+has no 1.0 V library, so the low end of the supply range is not timed for the controller.
+
+.. image:: march_bist_layout.png
+   :width: 40%
+
+``rtl/sram16x16_model.sv`` is a behavioural model of the macro for simulation, with the ports above and the
+real controller. DOUT turns unknown 1.5 ns after the rising edge of a read and takes the word 4.20 ns after it.
+An operation in the first two cycles, or one whose inputs break the setup or hold times above, gives unknown
+data.
+
+Read model and failure prediction
+---------------------------------
+
+The read model (``model/``) integrates the bitline and its sense node from the clock edge to Strobe,
+C_BL(V_BL) dV_BL/dt = -I_cell(V_BL, V_WL) + I_iso and C_S(V_S) dV_S/dt = -I_iso, where the isolation current
+I_iso(V_BL, V_S, V_SNS_N) flows only while SNS_N lets it. Its parameters come from block runs that the ``model``
+bench makes at the same corner through the run's own models and netlists: a DC sweep of one cell over bitline and
+word-line voltage, a DC sweep of the sense amplifier's isolation, the charge of the bitline and of the sense node
+of the extracted column under a constant current, and the word-line, SensePulse and Strobe waveforms of the
+generators and decoder. The same bench runs the strobe deck and compares. The partner sense node follows the
+falling one through their coupling (about 8 fF, from the sense-node run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bitline, transistors (mV)
+     - Bitline, model (mV)
+     - Error (%)
+     - Sense node, transistors (mV)
+     - Sense node, model (mV)
+     - Offset, \|mean\| + 3 sigma (mV)
+   * - tt
+     - 1157
+     - 1199
+     - 3.6
+     - 385
+     - 367
+     - 17.4
+   * - ss
+     - 923
+     - 956
+     - 3.6
+     - 235
+     - 225
+     - 17.4
+   * - ff
+     - 1267
+     - 1320
+     - 4.1
+     - 454
+     - 428
+     - 17.4
+   * - sf
+     - 905
+     - 936
+     - 3.4
+     - 198
+     - 190
+     - 17.7
+   * - fs
+     - 958
+     - 988
+     - 3.2
+     - 257
+     - 255
+     - 17.3
+   * - ss, fast passives
+     - 725
+     - 764
+     - 5.5
+     - 164
+     - 159
+     - 17.4
+
+The transistor figures are the strobe deck's, the worst of four reads of the far cell, on the extracted column.
+The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``). All come
+from the CI run. The specification asks for agreement within 15% on the bitline differential.
+
+.. image:: differential_by_corner.png
+
+A read fails when the sense differential is smaller than the amplifier's input error against it. The
+prediction (``make read-failures``, ``doc/read_failures.csv``, typical process) takes at each supply and
+temperature the model's sense differential with the cell current scaled, the spread of the cell current over 30
+mismatch samples (3.6 to 13% sigma), the offset of 30 samples (mean below 0.3 mV, sigma 5.7 to 6.5 mV) and the
+sampled noise on the sense nodes. The noise is an estimate from ``.noise`` with the bitline held at 70% of the
+supply by a noiseless source, integrated from 100 MHz to 1 THz: 0.43 to 0.92 mV. It leaves out slower noise,
+which moves from read to read like an offset, and the latch's own noise while it regenerates.
+
+.. image:: read_failures.png
+
+From 1.0 V up the predicted probability of a wrong bit is below 1e-140 at every temperature, and at 0.9 V below
+1e-44. Figures that small rest on the Gaussian tails of 30 samples and only say that the sense margin does not
+limit reads there. The strobe deck itself reads wrong data at 0.8 V and below at -40 and 27 C, and at 0.7 V and
+below at 125 C (crosses in the plot), although at 0.8 V the model still gives 77 to 91 mV. At these supplies the
+sense amplifier resolves the right way, but too late for the output latch to be written while Strobe is high, which
+the model does not judge. The lowest supply with every read right is 0.9 V at -40 and 27 C and 0.8 V at 125 C. At
+0.6 V the generators no longer fire Strobe at -40 and 27 C.
+
+Results
+-------
+
+Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit 39d7a20 with an empty HOME (36
+minutes on 8 cores), in which both configurations ended SIGNOFF PASS. "Extracted" means that the column was
+simulated from its layout with its wiring capacitance and the rest of the macro from its schematic; "schematic"
+means that the bench holds no column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 12 18
+
+   * - Row
+     - Limit
+     - Result
+     - Worst corner
+     - Bench, view
+   * - Checkerboard and complement in 16 words at 100 MHz, bits wrong
+     - 0
+     - 0 at every corner
+     -
+     - ``function``, extracted
+   * - Precharge to EnableWL and SensePulse
+     - at least 0 ns
+     - 0.32 ns
+     - ss, fast passives
+     - ``function``, extracted
+   * - Read access, clock to DOUT
+     - at most 6 ns (stretch 4 ns)
+     - 3.80 ns
+     - ss
+     - ``access``, extracted
+   * - Bitline differential at Strobe
+     - at least 80 mV
+     - 725 mV
+     - ss, fast passives
+     - ``strobe``, extracted
+   * - Sense offset, \|mean\| + 3 sigma, 30 samples
+     - at most 40 mV
+     - 17.4 mV (17.7 mV at sf)
+     - tt
+     - ``offset``, schematic
+   * - Read SNM, mean - 3 sigma, 30 samples
+     - at least 80 mV
+     - 126 mV
+     - fs
+     - ``rsnm``, schematic
+   * - WritePulse over cell flip time
+     - at least 1.5
+     - 5.69
+     - ss, -40 C
+     - ``write``, extracted
+   * - Average power
+     - at most 600 uW
+     - 326 uW
+     - tt
+     - ``power``, extracted
+   * - Standby current (stretch)
+     - at most 1 uA
+     - 5.14 uA, missed
+     - ff, 125 C
+     - ``leakage``, extracted
+   * - Model against transistors, bitline differential
+     - at most 15%
+     - 5.5%
+     - ss, fast passives
+     - ``model``, model against extracted
+   * - March C- bench, failed checks
+     - 0
+     - 0
+     -
+     - ``march``, RTL
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     - ``march``, RTL
+   * - Flow: routing and antenna violations
+     - 0
+     - 0
+     -
+     - ``flow``, routed controller
+   * - Flow: worst setup and hold slack, 5% derate
+     - at least 0 ns
+     - 1.95 and 0.069 ns
+     - slow, fast
+     - ``flow``, routed controller
+   * - Sense-node differential as Strobe starts
+     - at least 80 mV
+     - 164 mV
+     - ss, fast passives
+     - ``strobe``, extracted
+   * - \|S - SB\| as the isolation opens
+     - at most 20 mV
+     - 1.37 mV
+     - ff
+     - ``strobe``, extracted
+   * - Wrong DOUT in the reads of strobe, access, write and hold
+     - 0
+     - 0
+     -
+     - extracted
+   * - Flip-flop clock-to-Q less the longest input hold
+     - at least 0 ns
+     - 0.064 ns
+     - ff
+     - ``setup_hold``, extracted
+   * - Column alone: bitline differential, wrong reads
+     - at least 80 mV, 0
+     - 929 mV, 0
+     -
+     - ``column_read``, extracted
+   * - Column layout: DRC, LVS, N+ to tie, wide-metal spacing
+     - clean, match, at most 20 um, at least 0 um
+     - clean, match, 14.7 um, 0.000 um
+     -
+     - column configuration
+
+The standby current is the one row not met. It is a stretch row and is listed with its reason in the project's
+pending list, beside the three faults that march C- cannot detect.

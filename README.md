@@ -4,7 +4,9 @@ amethyst-bank is a 16 word by 16 bit static RAM hard macro for IHP SG13G2, built
 from 1.0 to 1.32 V and from -40 to 125 C with a 100 MHz clock, and holds classification and flow-lookup tables.
 Every operation starts at the rising edge of CLK. Five self-timed RC pulse generators, each timed by two isolated
 sections of rppd and cap_cmim, then make Precharge, EnableWL, WritePulse, SensePulse and Strobe. There is no column
-multiplexer, so a word is one row.
+multiplexer, so a word is one row. A march C- controller (`rtl/`) gives production testers a one-pin test mode, and a
+Python read model (`model/`) relates the bitline differential at Strobe to the sense offset and predicts read
+failures over supply and temperature.
 
 ```
  ADDR[3:0] -> in_latch x4 --> row_decoder --> WL[15:0] ------------------------+
@@ -20,10 +22,10 @@ Precharge, so that a node left at 0 V by a read is back at VDD before the next S
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a fresh clone of commit 3e800ae with an empty HOME (`make signoff`,
-which runs `signoff run` on `signoff/sram16x16.toml` and then on `signoff/column.toml`).
-The sram16x16 configuration ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and the column
-configuration SIGNOFF PASS. Every bench that holds the column (function, power, leakage, access, strobe, write,
+The figures below come from one `bash .ci/run` on a fresh clone of commit 39d7a20 with an empty HOME (`make signoff`,
+which runs `signoff run` on `signoff/sram16x16.toml` and then on `signoff/column.toml`). Both configurations ended
+SIGNOFF PASS. The reference manual is the sram16x16 datasheet (`doc/datasheet.rst`), which gives these figures
+by corner with the timing, the test mode and the read model. Every bench that holds the column (function, power, leakage, access, strobe, write,
 hold, setup_hold) simulates the column extracted from its layout with its wiring capacitance, and the rest of the
 macro (decoder, generators, latches, clock buffer) from its schematic. The offset, read SNM and pulse generator
 benches hold no column and are schematic. The corners are those of the specification plus ss with fast passives
@@ -40,8 +42,11 @@ benches hold no column and are schematic. The corners are those of the specifica
 | WritePulse over cell flip time | at least 1.5 | 5.69 | ss, -40 C | extracted column | `write` |
 | average power, reads and writes alternating | at most 600 uW | 326 uW | tt | extracted column | `power` |
 | standby leakage (stretch) | at most 1 uA | 5.14 uA, missed | ff, 125 C | extracted column | `leakage` |
-| model against transistors | at most 15% | not built | | | |
-| march C- bench, reset test, flow | | not built | | | |
+| model against transistors, bitline differential | at most 15% | 5.5% | ss_bcs | model against extracted column | `model` |
+| march C- bench, failed checks | 0 | 0 | | RTL | `march` |
+| unknown outputs after reset, Icarus | 0 | 0 | | RTL | `march` |
+| flow: routing and antenna violations | 0 | 0 | | routed controller | `flow` |
+| flow: worst setup and hold slack, 5% derate | at least 0 ns | 1.95 ns, 0.069 ns | slow, fast | routed controller | `flow` |
 
 Rows of the project's own, from the design reviews, in the same run:
 
@@ -115,7 +120,9 @@ The macro holds no feedback amplifier and no self-biased block: the sense amplif
 nothing is biased from a reference. No stability or start-up row applies. Every run starts from a supply ramp
 and two idle cycles, which covers the generators' power-up.
 
-The rows still open, with their measured figures and reasons, are listed in `signoff/pending`, which CI prints.
+The one row not met, the standby stretch row, is listed with its figure and reason in `signoff/pending`, which
+CI prints, beside the three faults that the march bench keeps as listed misses because march C- cannot detect
+them.
 
 ## Set-up and run
 
@@ -159,6 +166,8 @@ Icarus Verilog for its benches, and Yosys, OpenROAD and OpenROAD-flow-scripts (`
 | ADDR[3:0] | input | word address, latched at the rising edge |
 | DIN[15:0] | input | write data, latched at the rising edge |
 | DOUT[15:0] | output | read data, held until the next read |
+| TEST | input | high runs the march C- test; low holds the controller in reset and passes the pins above through |
+| BIST_DONE, BIST_PASS, BIST_ADDR[3:0] | output | test finished, every read right, first failing word |
 | VDD, VSS | supply | 1.0 to 1.32 V |
 
 The input latches are transparent while CLK is low and close behind the clock buffer, so ADDR and DIN may
@@ -188,13 +197,14 @@ The flattened function deck holds 2,908 MOS: 1,536 in the array and the rest in 
 the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`, printed by `make signoff`). It runs
 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol 1e-4 took 40.6 minutes at tt.
 
-The `bash .ci/run` of the Results took 33 minutes 15 seconds of wall time on 8 cores (232 minutes of CPU). Its
-log gives these run times in minutes:
+The `bash .ci/run` of the Results took 36 minutes 4 seconds of wall time on 8 cores; its CPU time was not
+recorded. Its log gives these run times in minutes:
 
 | run | tt | ss | ff | sf | fs | ss_bcs |
 |---|---|---|---|---|---|---|
-| function | 12.9 | 11.4 | 13.2 | 12.2 | 11.0 | 11.6 |
-| setup_hold | 13.2 | 12.2 | 12.5 | 12.6 | 11.6 | 11.3 |
-| hold at 125 C | | | 15.5 | | 15.2 | |
+| function | 11.9 | 10.5 | 12.5 | 11.2 | 10.5 | 10.7 |
+| setup_hold | 12.2 | 11.4 | 12.3 | 12.6 | 11.5 | 11.0 |
+| hold at 125 C | | | 15.1 | | 15.4 | |
 
-On a 2-core machine the same CPU time would take at least 116 minutes. That has not been run.
+The sram16x16 specification check took 1,782 s and its four planted faults 320 s. A run on a 2-core machine has
+not been made.
