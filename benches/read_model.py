@@ -17,12 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
-from model.bitline import ModelError, discharge, error_pct  # noqa: E402
+from model.bitline import ModelError, error_pct  # noqa: E402
 
 READ_CYCLES = [seq.Cycle("idle")] * seq.IDLE_CYCLES + [
     seq.Cycle("write", seq.FAR_ROW, 0), seq.Cycle("read", seq.NEAR_ROW, 0xFFFF),
     seq.Cycle("read", seq.FAR_ROW, 0)]
-READ_INDEX = len(READ_CYCLES) - 1
+READ_EDGE_S = seq.edge_ns(len(READ_CYCLES) - 1) * 1e-9
 
 
 def with_includes(deck, includes):
@@ -47,24 +47,18 @@ def simulate(folder, name, deck):
 
 def model_read(folder, header, netlist, vdd):
     simulate(folder, "cell_current", blocks.cell_current_deck(header, netlist, vdd))
-    current = blocks.cell_current(folder, vdd)
     simulate(folder, "isolation", blocks.isolation_deck(header, netlist, vdd))
-    isolation = blocks.isolation(folder, vdd)
-    charges = {}
     for node in ("bl", "s"):
-        result = f"charge_{node}.dat"
-        simulate(folder, f"charge_{node}", blocks.node_charge_deck(header, netlist, vdd, node, result))
-        charges[node] = blocks.node_charge(folder / result, vdd)
-    coupling = blocks.coupling(folder / "charge_s.dat", charges["s"], vdd)
+        simulate(folder, f"charge_{node}", blocks.node_charge_deck(header, netlist, vdd, node, f"charge_{node}.dat"))
     simulate(folder, "read", with_includes(read_deck(), [header, netlist, spice_run.kit_paths()["cells"]]))
-    window = blocks.read_window(folder / "read.dat", vdd, seq.edge_ns(READ_INDEX) * 1e-9)
-    read = discharge(current, isolation, charges["bl"], charges["s"], window, vdd, coupling)
+    model = blocks.load(folder, vdd, READ_EDGE_S)
+    read = model.read()
 
-    print(f"cell_current_ua = {current(vdd, vdd) * 1e6:.3f}")
-    print(f"bitline_cap_ff = {charges['bl'].capacitance(vdd / 2) * 1e15:.3f}")
-    print(f"sense_node_cap_ff = {charges['s'].capacitance(vdd * 0.8) * 1e15:.3f}")
-    print(f"sense_coupling_ff = {coupling * 1e15:.3f}")
-    print(f"strobe_ns = {window.strobe * 1e9:.4f}")
+    print(f"cell_current_ua = {model.current(vdd, vdd) * 1e6:.3f}")
+    print(f"bitline_cap_ff = {model.bitline.capacitance(vdd / 2) * 1e15:.3f}")
+    print(f"sense_node_cap_ff = {model.sense.capacitance(vdd * 0.8) * 1e15:.3f}")
+    print(f"sense_coupling_ff = {model.coupling * 1e15:.3f}")
+    print(f"strobe_ns = {model.window.strobe * 1e9:.4f}")
     print(f"sense_diff_mv = {read.sense_differential * 1000:.2f}")
     print(f"bl_diff_mv = {read.bitline_differential * 1000:.2f}")
     return read

@@ -34,9 +34,11 @@ class NodeCharge:
     voltage: np.ndarray        # V, ascending
     charge: np.ndarray         # C removed, falling as the voltage rises
 
+    def __post_init__(self):
+        self.slope = np.gradient(self.charge, self.voltage)
+
     def capacitance(self, v):
-        slope = np.gradient(self.charge, self.voltage)
-        return float(-np.interp(v, self.voltage, slope))
+        return float(-np.interp(v, self.voltage, self.slope))
 
 
 @dataclass

@@ -1,10 +1,11 @@
 """Block runs that give the model its parameters, and readers of their results."""
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .bitline import CellCurrent, Isolation, ModelError, NodeCharge, ReadWindow
+from .bitline import CellCurrent, Isolation, ModelError, NodeCharge, ReadWindow, discharge
 
 SINK_A = 20e-6
 SINK_START_S = 1.2e-9
@@ -53,26 +54,34 @@ def read_table(path, columns):
     return table
 
 
-def cell_current(folder, vdd, word_line_levels=None):
-    levels = word_line_levels or sweep_levels(vdd)
-    bitline, rows = None, []
-    for index, level in enumerate(levels):
-        table = read_table(Path(folder) / f"cell_current_{index}.dat", 3)
-        if np.any(table[:, 2] > vdd / 2):
-            raise ModelError(f"the bit cell flipped in the sweep at a word line of {level} V")
+def swept_currents(folder, names, columns):
+    """Currents of DC sweeps that share one bitline axis, with the tables they came from; the source delivers
+    the current, so its own is negative."""
+    bitline, rows, tables = None, [], []
+    for name in names:
+        table = read_table(Path(folder) / name, columns)
         if bitline is None:
             bitline = table[:, 0]
         elif len(table) != len(bitline) or not np.allclose(table[:, 0], bitline):
-            raise ModelError(f"cell_current_{index}.dat sweeps other bitline voltages")
-        # the source delivers the cell current, so its own current is negative
+            raise ModelError(f"{name} sweeps other bitline voltages")
         rows.append(-table[:, 1])
+        tables.append(table)
+    return bitline, rows, tables
+
+
+def cell_current(folder, vdd, word_line_levels=None):
+    levels = word_line_levels or sweep_levels(vdd)
+    bitline, rows, tables = swept_currents(folder, [f"cell_current_{index}.dat" for index in range(len(levels))], 3)
+    for level, table in zip(levels, tables):
+        if np.any(table[:, 2] > vdd / 2):
+            raise ModelError(f"the bit cell flipped in the sweep at a word line of {level} V")
     if len(levels) == 1:
         # one level: a flat table over the word line
         levels, rows = [0.0, levels[0]], rows * 2
     return CellCurrent(bitline=bitline, word_line=np.array(levels), current=np.array(rows))
 
 
-# bitline: a constant current drawn from the column's bitline, with the isolation open or closed
+# bitline and sense node: a constant current drawn from either, with the isolation closed
 
 def column_with_bitlines(netlist):
     """The column's subcircuit from the netlist, renamed and with its bitlines and sense nodes as ports."""
@@ -174,18 +183,14 @@ def isolation_deck(header, netlist, vdd):
 
 
 def isolation(folder, vdd):
+    count = len(sweep_levels(vdd))
     bitline, planes = None, []
     for gate in range(GATE_LEVELS):
-        rows = []
-        for index in range(len(sweep_levels(vdd))):
-            name = f"isolation_{gate}_{index}.dat"
-            table = read_table(Path(folder) / name, 2)
-            if bitline is None:
-                bitline = table[:, 0]
-            elif len(table) != len(bitline) or not np.allclose(table[:, 0], bitline):
-                raise ModelError(f"{name} sweeps other bitline voltages")
-            # current out of the sense-node source flows through the isolation into the bitline
-            rows.append(-table[:, 1])
+        # current out of the sense-node source flows through the isolation into the bitline
+        axis, rows, _ = swept_currents(folder, [f"isolation_{gate}_{index}.dat" for index in range(count)], 2)
+        if bitline is not None and (len(axis) != len(bitline) or not np.allclose(axis, bitline)):
+            raise ModelError(f"isolation_{gate}_*.dat sweep other bitline voltages")
+        bitline = axis
         planes.append(rows)
     return Isolation(bitline=bitline, sense=np.array(sweep_levels(vdd)), gate=np.array(gate_levels(vdd)),
                      current=np.array(planes))
@@ -250,3 +255,46 @@ def figure(log, name):
         return float(found[-1])
     except ValueError:
         raise ModelError(f"{name} is not a number: {found[-1]}") from None
+
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def figures(text):
+    """Every 'name = number' line of a bench's output; the last of a name counts."""
+    values = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{name} is not a number: {value}") from None
+    return values
+
+
+# all block results of one run
+
+@dataclass
+class Blocks:
+    current: CellCurrent
+    isolation: Isolation
+    bitline: NodeCharge
+    sense: NodeCharge
+    coupling: float
+    window: ReadWindow
+    vdd: float
+
+    def read(self, current_factor=1.0):
+        """The model's read, with the cell current scaled by current_factor."""
+        current = self.current
+        if current_factor != 1.0:
+            current = CellCurrent(current.bitline, current.word_line, current.current * current_factor)
+        return discharge(current, self.isolation, self.bitline, self.sense, self.window, self.vdd, self.coupling)
+
+
+def load(folder, vdd, edge_s):
+    folder = Path(folder)
+    sense = node_charge(folder / "charge_s.dat", vdd)
+    return Blocks(current=cell_current(folder, vdd), isolation=isolation(folder, vdd),
+                  bitline=node_charge(folder / "charge_bl.dat", vdd), sense=sense,
+                  coupling=coupling(folder / "charge_s.dat", sense, vdd),
+                  window=read_window(folder / "read.dat", vdd, edge_s), vdd=vdd)

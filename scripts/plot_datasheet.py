@@ -6,7 +6,6 @@ RUNS is the spec folder of a `signoff run` of signoff/sram16x16.toml (build/sign
 and read-failure curves come from the tables that `make access-sweep` and `make read-failures` write in doc/.
 """
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -16,8 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.blocks import figures as printed  # noqa: E402
+from model.bitline import ModelError  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ss_bcs")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 COLOURS = {-40: "tab:blue", 27: "tab:green", 125: "tab:red"}
 
 
@@ -30,7 +32,10 @@ def figures(path):
         text = Path(path).read_text()
     except OSError as error:
         raise DataError(f"missing {path}") from error
-    return {name: float(value) for name, value in FIGURE.findall(text)}
+    try:
+        return printed(text)
+    except ModelError as error:
+        raise DataError(f"{path}: {error}") from error
 
 
 def table(path):

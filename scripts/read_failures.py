@@ -8,7 +8,6 @@ sampled noise on the sense nodes. The probability that one read of one bit fails
 """
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,9 +20,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import read_model  # noqa: E402
-import sequences  # noqa: E402
 from model import blocks  # noqa: E402
-from model.bitline import CellCurrent, ModelError, discharge  # noqa: E402
+from model.bitline import ModelError  # noqa: E402
 from model.failures import read_failure_probability  # noqa: E402
 
 MACRO = "signoff/sram16x16.toml"
@@ -32,7 +30,6 @@ TEMPS = (-40, 27, 125)
 SUPPLIES = (1.32, 1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6)
 SAMPLES = 30
 FACTORS = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 COLUMNS = ["temp_c", "vdd_v", "cell_current_ua", "current_sigma_pct", "sense_diff_mv", "transistor_sense_diff_mv",
            "bl_diff_error_pct", "offset_mean_mv", "offset_sigma_mv", "noise_uv", "read_failure_probability",
            "note"]
@@ -56,16 +53,6 @@ def sim(config, bench, temp, vdd, out, samples=0):
     return done.returncode
 
 
-def figures(text):
-    values = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise ModelError(f"{name} is not a number: {value}") from None
-    return values
-
-
 def read_log(path):
     try:
         return Path(path).read_text()
@@ -76,7 +63,7 @@ def read_log(path):
 def sampled(out, bench, temp, vdd, log, name):
     values = []
     for sample in range(1, SAMPLES + 1):
-        found = figures(read_log(run_folder(out, bench, temp, vdd, sample) / log))
+        found = blocks.figures(read_log(run_folder(out, bench, temp, vdd, sample) / log))
         if name in found:
             values.append(found[name])
     return np.array(values)
@@ -84,23 +71,14 @@ def sampled(out, bench, temp, vdd, log, name):
 
 def sense_table(folder, vdd):
     """The model's sense differential with the cell current scaled, from the block results of its run."""
-    current = blocks.cell_current(folder, vdd)
-    isolation = blocks.isolation(folder, vdd)
-    bitline = blocks.node_charge(folder / "charge_bl.dat", vdd)
-    sense = blocks.node_charge(folder / "charge_s.dat", vdd)
-    coupling = blocks.coupling(folder / "charge_s.dat", sense, vdd)
-    window = blocks.read_window(folder / "read.dat", vdd, sequences.edge_ns(read_model.READ_INDEX) * 1e-9)
-    table = []
-    for factor in FACTORS:
-        scaled = CellCurrent(current.bitline, current.word_line, current.current * factor)
-        table.append(discharge(scaled, isolation, bitline, sense, window, vdd, coupling).sense_differential)
-    return table
+    model = blocks.load(folder, vdd, read_model.READ_EDGE_S)
+    return [model.read(factor).sense_differential for factor in FACTORS]
 
 
 def point(out, temp, vdd):
     row = {"temp_c": temp, "vdd_v": vdd, "note": ""}
     notes = []
-    model_log = figures(read_log(run_folder(out, "model", temp, vdd) / "command.log"))
+    model_log = blocks.figures(read_log(run_folder(out, "model", temp, vdd) / "command.log"))
     if "sense_diff_mv" not in model_log:
         row["note"] = "the model's block runs did not finish"
         return row
@@ -115,7 +93,7 @@ def point(out, temp, vdd):
 
     currents = sampled(out, "cell_spread", temp, vdd, "command.log", "cell_current_ua")
     offsets = sampled(out, "offset", temp, vdd, "run.log", "offset_mv")
-    noise = figures(read_log(run_folder(out, "sense_noise", temp, vdd) / "command.log")).get("sense_noise_uv")
+    noise = blocks.figures(read_log(run_folder(out, "sense_noise", temp, vdd) / "command.log")).get("sense_noise_uv")
     if len(currents) < SAMPLES or len(offsets) < SAMPLES or noise is None:
         notes.append(f"{len(currents)} cell and {len(offsets)} offset samples of {SAMPLES}"
                      + ("" if noise is not None else ", no noise figure"))
