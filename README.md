@@ -24,7 +24,7 @@ Precharge, so that a node left at 0 V by a read is back at VDD before the next S
 
 The figures below come from one `bash .ci/run` on a fresh clone of commit 39d7a20 with an empty HOME (`make signoff`,
 which runs `signoff run` on `signoff/sram16x16.toml` and then on `signoff/column.toml`). Both configurations ended
-SIGNOFF PASS. The reference manual is the sram16x16 datasheet (`doc/datasheet.rst`), which gives these figures
+SIGNOFF PASS. The reference manual is the sram16x16 datasheet, which gives these figures
 by corner with the timing, the test mode and the read model. Every bench that holds the column (function, power, leakage, access, strobe, write,
 hold, setup_hold) simulates the column extracted from its layout with its wiring capacitance, and the rest of the
 macro (decoder, generators, latches, clock buffer) from its schematic. The offset, read SNM and pulse generator
