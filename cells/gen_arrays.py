@@ -17,14 +17,16 @@ def words(prefix, count):
 
 def column():
     lines = [NOTICE,
-             f".subckt column {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D DOUT VDD VSS",
-             "* row 0 sits next to the periphery, row 15 is the far cell"]
-    lines += [f"XC{row} WL{row} BL BLB VDD VSS bitcell" for row in range(ROWS)]
+             f".subckt column {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D DOUT VDD VDDP VSSA VSS",
+             "* row 0 sits next to the periphery, row 15 is the far cell",
+             "* cell pull-ups stay on VDD and pull-down sources on VSSA through sleep"]
+    lines += [f"XC{row} WL{row} BL BLB VDD VSSA VSS bitcell" for row in range(ROWS)]
     lines += ["",
-              "XP PRE_N BL BLB VDD precharge",
-              "XW WRP D BL BLB VSS VDD write_driver",
-              "XS SNS_N STB SPRE_N BL BLB S SB VDD VSS sense_amp",
-              "XL S SB STB DOUT VDD VSS dout_latch",
+              "* periphery on the switched supply",
+              "XP PRE_N BL BLB VDDP precharge",
+              "XW WRP D BL BLB VSS VDDP write_driver",
+              "XS SNS_N STB SPRE_N BL BLB S SB VDDP VSS sense_amp",
+              "XL S SB STB DOUT VDDP VSS dout_latch",
               ".ends"]
     return "\n".join(lines) + "\n"
 
