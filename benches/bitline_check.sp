@@ -5,22 +5,22 @@ VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 
 * column slice: 16 cells, 45 um of bitline wire at 0.2 fF/um on each side, no sense amplifier
-XC0 WL0 BL BLB VDD 0 bitcell
-XC1 0 BL BLB VDD 0 bitcell
-XC2 0 BL BLB VDD 0 bitcell
-XC3 0 BL BLB VDD 0 bitcell
-XC4 0 BL BLB VDD 0 bitcell
-XC5 0 BL BLB VDD 0 bitcell
-XC6 0 BL BLB VDD 0 bitcell
-XC7 0 BL BLB VDD 0 bitcell
-XC8 0 BL BLB VDD 0 bitcell
-XC9 0 BL BLB VDD 0 bitcell
-XC10 0 BL BLB VDD 0 bitcell
-XC11 0 BL BLB VDD 0 bitcell
-XC12 0 BL BLB VDD 0 bitcell
-XC13 0 BL BLB VDD 0 bitcell
-XC14 0 BL BLB VDD 0 bitcell
-XC15 0 BL BLB VDD 0 bitcell
+XC0 WL0 BL BLB VDD 0 0 bitcell
+XC1 0 BL BLB VDD 0 0 bitcell
+XC2 0 BL BLB VDD 0 0 bitcell
+XC3 0 BL BLB VDD 0 0 bitcell
+XC4 0 BL BLB VDD 0 0 bitcell
+XC5 0 BL BLB VDD 0 0 bitcell
+XC6 0 BL BLB VDD 0 0 bitcell
+XC7 0 BL BLB VDD 0 0 bitcell
+XC8 0 BL BLB VDD 0 0 bitcell
+XC9 0 BL BLB VDD 0 0 bitcell
+XC10 0 BL BLB VDD 0 0 bitcell
+XC11 0 BL BLB VDD 0 0 bitcell
+XC12 0 BL BLB VDD 0 0 bitcell
+XC13 0 BL BLB VDD 0 0 bitcell
+XC14 0 BL BLB VDD 0 0 bitcell
+XC15 0 BL BLB VDD 0 0 bitcell
 CWIREBL BL 0 9f
 CWIREBLB BLB 0 9f
 XPRE PRE_N BL BLB VDD precharge
@@ -28,8 +28,8 @@ XWRITE WRP D BL BLB 0 VDD write_driver
 XROWS WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 wl_load
 
 * probe cells: bitlines held at VDD through ammeters, own ground for the leakage
-XP0 WLP BLP0 BLBP0 VDD VSSP0 bitcell
-XP1 WLP BLP1 BLBP1 VDD VSSP1 bitcell
+XP0 WLP BLP0 BLBP0 VDD VSSP0 VSSP0 bitcell
+XP1 WLP BLP1 BLBP1 VDD VSSP1 VSSP1 bitcell
 VBLP0 BLP0 0 {vdd}
 VBLBP0 BLBP0 0 {vdd}
 VBLP1 BLP1 0 {vdd}

@@ -21,7 +21,7 @@ Vbench vbench 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.05
 + {vdd*0.7500} 1.5500n {vdd*0.7750} 1.6000n {vdd*0.8000} 1.6500n {vdd*0.8250} 1.7000n {vdd*0.8500}
 + 1.7500n {vdd*0.8750} 1.8000n {vdd*0.9000} 1.8500n {vdd*0.9250} 1.9000n {vdd*0.9500} 1.9500n
 + {vdd*0.9750} 2.0000n {vdd*1.0000} )
-XCOL wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pre_n spre_n wrp sns_n stb d dout vdd 0 column
+XCOL wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 pre_n spre_n wrp sns_n stb d dout vdd vdd 0 0 column
 XLOAD_dout dout_load dout vbench 0 sg13g2_inv_1
 CW_dout dout 0 10f
 Vd d_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n {vdd}

@@ -17,7 +17,7 @@ Xa2 a2 ain2 vb 0 sg13g2_inv_1
 Va3 ain3 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0 159.95n 0 160.05n {vdd})
 Xa3 a3 ain3 vb 0 sg13g2_inv_1
 
-Xdut a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+Xdut a0 a1 a2 a3 enwl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * ENWL wire over 16 rows of about 3 um
 Cwenwl enwl 0 9.6f

@@ -4,6 +4,9 @@ function: checkerboard and complement written to every word and read back
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/cells/timing.spice
 .include $ROOT/cells/clock_buffer.spice
+.include $ROOT/cells/sleep_control.spice
+.include $ROOT/cells/periphery_switch.spice
+.include $ROOT/cells/column_switch.spice
 Vdd vdd 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.0500} 0.1500n {vdd*0.0750}
 + 0.2000n {vdd*0.1000} 0.2500n {vdd*0.1250} 0.3000n {vdd*0.1500} 0.3500n {vdd*0.1750} 0.4000n
 + {vdd*0.2000} 0.4500n {vdd*0.2250} 0.5000n {vdd*0.2500} 0.5500n {vdd*0.2750} 0.6000n {vdd*0.3000}
@@ -24,7 +27,7 @@ Vbench vbench 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.05
 + {vdd*0.7500} 1.5500n {vdd*0.7750} 1.6000n {vdd*0.8000} 1.6500n {vdd*0.8250} 1.7000n {vdd*0.8500}
 + 1.7500n {vdd*0.8750} 1.8000n {vdd*0.9000} 1.8500n {vdd*0.9250} 1.9000n {vdd*0.9500} 1.9500n
 + {vdd*0.9750} 2.0000n {vdd*1.0000} )
-XDUT clk rden wren addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
+XDUT clk rden wren sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
 Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n
 + {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd}
 + 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n
@@ -433,6 +436,7 @@ Vdin15 din15_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 4
 + {vdd} 605.1000n 0 615.0000n 0 615.1000n {vdd} 625.0000n {vdd} 625.1000n 0 635.0000n 0 635.1000n
 + {vdd} 645.0000n {vdd} 645.1000n 0 655.0000n 0 655.1000n {vdd} )
 XDRV_din15 din15 din15_src vbench 0 sg13g2_inv_2
+Vsleep sleep 0 0
 XLOAD_dout0 dout0_load dout0 vbench 0 sg13g2_inv_1
 CW_dout0 dout0 0 10f
 XLOAD_dout1 dout1_load dout1 vbench 0 sg13g2_inv_1

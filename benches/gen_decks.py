@@ -72,6 +72,18 @@ def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None):
     return "\n".join(lines)
 
 
+def sleep_input(changes=()):
+    """SLEEP behind a kit inverter, low from the start; changes are (time in ns, level) pairs."""
+    if not changes:
+        return "Vsleep sleep 0 0"
+    level = lambda bit: "0" if bit else VDD
+    points, previous = ["0", VDD], 0
+    for start, bit in changes:
+        points += [ns(start), level(previous), ns(start + seq.EDGE_NS), level(bit)]
+        previous = bit
+    return wrap(points, "Vsleep sleep_src 0 pwl(") + " )\nXDRV_sleep sleep sleep_src vbench 0 sg13g2_inv_2"
+
+
 def dout_load(node):
     return f"XLOAD_{node} {node}_load {node} vbench 0 sg13g2_inv_1\nCW_{node} {node} 0 10f"
 
@@ -101,14 +113,14 @@ def control(saves, body):
 
 # macro decks
 
-MACRO_PARENTS = ["sram16x16", "timing", "clock_buffer"]
+MACRO_PARENTS = ["sram16x16", "timing", "clock_buffer", "sleep_control", "periphery_switch", "column_switch"]
 
 
-def macro_deck(title, cycles, tail_ns=0.0, clock_stop=None):
+def macro_deck(title, cycles, tail_ns=0.0, clock_stop=None, sleep=()):
     words = lambda prefix: " ".join(f"{prefix}{i}" for i in range(seq.BITS))
     parts = [header(title, MACRO_PARENTS), supplies(),
-             f"XDUT clk rden wren addr0 addr1 addr2 addr3 {words('din')} {words('dout')} vdd 0 sram16x16",
-             inputs(cycles, 4, seq.BITS, clock_stop)]
+             f"XDUT clk rden wren sleep addr0 addr1 addr2 addr3 {words('din')} {words('dout')} vdd 0 sram16x16",
+             inputs(cycles, 4, seq.BITS, clock_stop), sleep_input(sleep)]
     parts += [dout_load(f"dout{i}") for i in range(seq.BITS)]
     stop = seq.edge_ns(len(cycles)) + tail_ns
     return "\n".join(parts), stop
@@ -145,32 +157,37 @@ def leakage_deck():
 
 # column decks: one column with the clock buffer, timing, decoder and the word-line load of the other 15
 
-SLICE_PARENTS = ["timing", "clock_buffer"]
+SLICE_PARENTS = ["timing", "clock_buffer", "sleep_control", "periphery_switch", "column_switch"]
 
 
 def slice_circuit():
     wl = " ".join(f"wl{i}" for i in range(seq.WORDS))
-    lines = ["XCK clk clkt clki clk_n vdd 0 clock_buffer",
-             "XLR rden clki clk_n rden_l vdd 0 in_latch",
-             "XLW wren clki clk_n wren_l vdd 0 in_latch"]
-    lines += [f"XLA{i} addr{i} clki clk_n a{i} vdd 0 in_latch" for i in range(4)]
-    lines += ["XLD din0 clki clk_n d vdd 0 in_latch",
+    lines = ["* the switches of the whole periphery and of this column on one VDDP, as in the macro",
+             "XSC sleep clk slp slpb hold awake vdd 0 sleep_control",
+             "XPS slp vdd vddp 0 periphery_switch",
+             "XSW slp slpb vdd vddp vssa 0 column_switch",
+             "XCK clk awake clkt clki clk_n vddp 0 clock_buffer",
+             "XLR rden clki clk_n rden_l vddp 0 in_latch",
+             "XLW wren clki clk_n wren_l vddp 0 in_latch"]
+    lines += [f"XLA{i} addr{i} clki clk_n a{i} vddp 0 in_latch" for i in range(4)]
+    lines += ["XLD din0 clki clk_n d vddp 0 in_latch",
               "* estimated clock load of the 15 data latches left out",
               "CCKI clki 0 25f",
               "CCKN clk_n 0 25f",
-              "XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vdd 0 timing",
-              f"XDEC a0 a1 a2 a3 enwl {wl} vdd 0 row_decoder",
-              f"XCOL {wl} pre_n spre_n wrp sns_n stb d dout vdd 0 column",
+              "XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vddp 0 timing",
+              f"XDEC a0 a1 a2 a3 enwl hold {wl} vddp 0 row_decoder",
+              f"XCOL {wl} pre_n spre_n wrp sns_n stb d dout vdd vddp vssa 0 column",
               f"XWLL {wl} vdd 0 wl_load",
-              "XCTL pre_n spre_n wrp sns_n stb vdd 0 control_load",
+              "XCTL pre_n spre_n wrp sns_n stb vddp 0 control_load",
               "* estimated word-line wire over this column's own pitch; wl_load carries the rest"]
     lines += [f"CWWL{i} wl{i} 0 0.64f" for i in range(seq.WORDS)]
     lines.append(dout_load("dout"))
     return "\n".join(lines)
 
 
-def slice_deck(title, cycles, running=None):
-    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), inputs(cycles, 4, 1, running=running)]
+def slice_deck(title, cycles, running=None, sleep=()):
+    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), inputs(cycles, 4, 1, running=running),
+             sleep_input(sleep)]
     return "\n".join(parts), seq.edge_ns(len(cycles))
 
 
@@ -379,7 +396,7 @@ def column_deck():
     rows = sorted({cycle.address for cycle in cycles if cycle.op != "idle"})
     word_lines = " ".join(f"wl{row}" if row in rows else "0" for row in range(seq.WORDS))
     parts = [header("column: the drawn column alone, written and read through kit drivers", []), supplies(),
-             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd 0 column", dout_load("dout"),
+             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd vdd 0 0 column", dout_load("dout"),
              driven_input("d", [cycle.data & 1 for cycle in cycles], cycles)]
     active = lambda cycle: cycle.op != "idle"
     reading = lambda cycle: cycle.op == "read"

@@ -1,8 +1,8 @@
 read static noise margin: the two halves of the cell with the loop opened, word line high, bitlines at VDD
 
 * half A maps Q to QB and half B maps QB to Q, both driven from the same input
-XA VIN OUTA VDD VDD VDD 0 bitcell_half
-XB VIN OUTB VDD VDD VDD 0 bitcell_half
+XA VIN OUTA VDD VDD VDD 0 0 bitcell_half
+XB VIN OUTB VDD VDD VDD 0 0 bitcell_half
 VDD VDD 0 {vdd}
 
 * the sweep runs over a fraction of the supply, so one deck serves every corner

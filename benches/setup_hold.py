@@ -103,8 +103,8 @@ def deck(cycles, times, header, netlist, kit_cells):
     flop_data = [seq.Cycle("idle", data=index % 2) for index in range(len(cycles))]
     lines = ["setup and hold: input moves near the clock edge, one bisection step",
              f".include {header}", f".include {netlist}", f".include {kit_cells}",
-             f".include {ROOT / 'cells/timing.spice'}", f".include {ROOT / 'cells/clock_buffer.spice'}",
-             ".csparam vdd={vdd}", gen_decks.supplies(), gen_decks.slice_circuit(),
+             *[f".include {ROOT / 'cells' / name}.spice" for name in gen_decks.SLICE_PARENTS],
+             ".csparam vdd={vdd}", gen_decks.supplies(), gen_decks.slice_circuit(), gen_decks.sleep_input(),
              gen_decks.clock(cycles), *[source(name, cycles, times) for name in INPUTS],
              "* kit flip-flop on the same clock, as the logic that would drive the inputs",
              gen_decks.driven_input("ffd", [c.data for c in flop_data], flop_data),

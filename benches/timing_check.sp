@@ -22,7 +22,7 @@ Xa2 a2 0 vb 0 sg13g2_inv_1
 Xa3 a3 vb vb 0 sg13g2_inv_1
 
 Xdut clk rden wren pre_n spre_n enwl wrp sns_n stb vdd 0 timing
-Xdec a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 row_decoder
+Xdec a0 a1 a2 a3 enwl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 row_decoder
 
 * estimated loads of 16 columns: gates plus 0.2 fF/um of wire
 * PRE_N: 16 x (2 x 0.8u + 0.5u) precharge PMOS, 32 um of wire

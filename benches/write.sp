@@ -3,6 +3,9 @@ write: WritePulse against the flip time of the far cell
 .csparam vdd={vdd}
 .include $ROOT/cells/timing.spice
 .include $ROOT/cells/clock_buffer.spice
+.include $ROOT/cells/sleep_control.spice
+.include $ROOT/cells/periphery_switch.spice
+.include $ROOT/cells/column_switch.spice
 Vdd vdd 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.0500} 0.1500n {vdd*0.0750}
 + 0.2000n {vdd*0.1000} 0.2500n {vdd*0.1250} 0.3000n {vdd*0.1500} 0.3500n {vdd*0.1750} 0.4000n
 + {vdd*0.2000} 0.4500n {vdd*0.2250} 0.5000n {vdd*0.2500} 0.5500n {vdd*0.2750} 0.6000n {vdd*0.3000}
@@ -23,22 +26,26 @@ Vbench vbench 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.05
 + {vdd*0.7500} 1.5500n {vdd*0.7750} 1.6000n {vdd*0.8000} 1.6500n {vdd*0.8250} 1.7000n {vdd*0.8500}
 + 1.7500n {vdd*0.8750} 1.8000n {vdd*0.9000} 1.8500n {vdd*0.9250} 1.9000n {vdd*0.9500} 1.9500n
 + {vdd*0.9750} 2.0000n {vdd*1.0000} )
-XCK clk clkt clki clk_n vdd 0 clock_buffer
-XLR rden clki clk_n rden_l vdd 0 in_latch
-XLW wren clki clk_n wren_l vdd 0 in_latch
-XLA0 addr0 clki clk_n a0 vdd 0 in_latch
-XLA1 addr1 clki clk_n a1 vdd 0 in_latch
-XLA2 addr2 clki clk_n a2 vdd 0 in_latch
-XLA3 addr3 clki clk_n a3 vdd 0 in_latch
-XLD din0 clki clk_n d vdd 0 in_latch
+* the switches of the whole periphery and of this column on one VDDP, as in the macro
+XSC sleep clk slp slpb hold awake vdd 0 sleep_control
+XPS slp vdd vddp 0 periphery_switch
+XSW slp slpb vdd vddp vssa 0 column_switch
+XCK clk awake clkt clki clk_n vddp 0 clock_buffer
+XLR rden clki clk_n rden_l vddp 0 in_latch
+XLW wren clki clk_n wren_l vddp 0 in_latch
+XLA0 addr0 clki clk_n a0 vddp 0 in_latch
+XLA1 addr1 clki clk_n a1 vddp 0 in_latch
+XLA2 addr2 clki clk_n a2 vddp 0 in_latch
+XLA3 addr3 clki clk_n a3 vddp 0 in_latch
+XLD din0 clki clk_n d vddp 0 in_latch
 * estimated clock load of the 15 data latches left out
 CCKI clki 0 25f
 CCKN clk_n 0 25f
-XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vdd 0 timing
-XDEC a0 a1 a2 a3 enwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n spre_n wrp sns_n stb d dout vdd 0 column
+XT clkt rden_l wren_l pre_n spre_n enwl wrp sns_n stb vddp 0 timing
+XDEC a0 a1 a2 a3 enwl hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n spre_n wrp sns_n stb d dout vdd vddp vssa 0 column
 XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
-XCTL pre_n spre_n wrp sns_n stb vdd 0 control_load
+XCTL pre_n spre_n wrp sns_n stb vddp 0 control_load
 * estimated word-line wire over this column's own pitch; wl_load carries the rest
 CWWL0 wl0 0 0.64f
 CWWL1 wl1 0 0.64f
@@ -81,6 +88,7 @@ XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
 Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 55.0000n
 + {vdd} 55.1000n 0 )
 XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
+Vsleep sleep 0 0
 .tran 10p 80.0000n 0 0.5000n
 .control
 save v(wrp) v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb) v(xcol.bl) v(xcol.blb) v(dout)

@@ -32,21 +32,26 @@ def column():
 
 
 def sram16x16():
-    ports = f"CLK RDEN WREN {words('ADDR', 4)} {words('DIN', BITS)} {words('DOUT', BITS)} VDD VSS"
+    ports = f"CLK RDEN WREN SLEEP {words('ADDR', 4)} {words('DIN', BITS)} {words('DOUT', BITS)} VDD VSS"
     lines = [NOTICE, f".subckt sram16x16 {ports}",
-             "XCK CLK CLKT CLKI CLK_N VDD VSS clock_buffer",
-             "",
-             "* input latches, transparent while CLK is low",
-             "XLR RDEN CLKI CLK_N RDEN_L VDD VSS in_latch",
-             "XLW WREN CLKI CLK_N WREN_L VDD VSS in_latch"]
-    lines += [f"XLA{i} ADDR{i} CLKI CLK_N A{i} VDD VSS in_latch" for i in range(4)]
-    lines += [f"XLD{i} DIN{i} CLKI CLK_N D{i} VDD VSS in_latch" for i in range(BITS)]
+             "* sleep control on VDD; every block but the cells and this control runs on the switched VDDP",
+             "XSC SLEEP CLK SLP SLPB HOLD AWAKE VDD VSS sleep_control",
+             "XPS SLP VDD VDDP VSS periphery_switch"]
+    lines += [f"XSW{bit} SLP SLPB VDD VDDP VSSA VSS column_switch" for bit in range(BITS)]
     lines += ["",
-              "XT CLKT RDEN_L WREN_L PRE_N SPRE_N ENWL WRP SNS_N STB VDD VSS timing",
-              f"XDEC A0 A1 A2 A3 ENWL {words('WL', ROWS)} VDD VSS row_decoder",
+              "XCK CLK AWAKE CLKT CLKI CLK_N VDDP VSS clock_buffer",
+              "",
+              "* input latches, transparent while CLK is low",
+              "XLR RDEN CLKI CLK_N RDEN_L VDDP VSS in_latch",
+              "XLW WREN CLKI CLK_N WREN_L VDDP VSS in_latch"]
+    lines += [f"XLA{i} ADDR{i} CLKI CLK_N A{i} VDDP VSS in_latch" for i in range(4)]
+    lines += [f"XLD{i} DIN{i} CLKI CLK_N D{i} VDDP VSS in_latch" for i in range(BITS)]
+    lines += ["",
+              "XT CLKT RDEN_L WREN_L PRE_N SPRE_N ENWL WRP SNS_N STB VDDP VSS timing",
+              f"XDEC A0 A1 A2 A3 ENWL HOLD {words('WL', ROWS)} VDDP VSS row_decoder",
               "",
               "* array"]
-    lines += [f"XCOL{bit} {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D{bit} DOUT{bit} VDD VSS column"
+    lines += [f"XCOL{bit} {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D{bit} DOUT{bit} VDD VDDP VSSA VSS column"
               for bit in range(BITS)]
     lines += ["", "* estimated word-line wire"]
     lines += [f"CWWL{row} WL{row} VSS {WORDLINE_WIRE_F}" for row in range(ROWS)]

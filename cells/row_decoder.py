@@ -30,7 +30,7 @@ def pmos(name, drain, gate, source, width, note=""):
 
 
 def netlist():
-    ports = ["A0", "A1", "A2", "A3", "ENWL"] + [f"WL{i}" for i in range(16)] + ["VDD", "VSS"]
+    ports = ["A0", "A1", "A2", "A3", "ENWL", "HOLD"] + [f"WL{i}" for i in range(16)] + ["VDD", "VSS"]
     lines = ["* written by cells/row_decoder.py; edit the script, not this file",
              f".subckt row_decoder {' '.join(ports)}", ""]
 
@@ -74,6 +74,9 @@ def netlist():
             pmos(f"w{row}p", f"WL{row}", f"WLB{row}", "VDD", 1.6,
                  "about 18 fF: 32 pass gates and 35 um of wire" if first else ""),
             nmos(f"w{row}n", f"WL{row}", f"WLB{row}", "VSS", 0.8),
+            nmos(f"c{row}", f"WL{row}", "HOLD", "VSS", 0.3,
+                 note="clamp, gated from the always-on supply, holds the line low while VDD of the decoder is off"
+                 if first else ""),
         ]
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"

@@ -1,5 +1,5 @@
 * written by cells/row_decoder.py; edit the script, not this file
-.subckt row_decoder A0 A1 A2 A3 ENWL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt row_decoder A0 A1 A2 A3 ENWL HOLD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * address complements
 XMi0p A0B A0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; two predecoder inputs
@@ -70,6 +70,7 @@ XMr0e R0M1 P0 R0M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr0f R0M2 Q0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw0p WL0 WLB0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ; about 18 fF: 32 pass gates and 35 um of wire
 XMw0n WL0 WLB0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc0 WL0 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; clamp, gated from the always-on supply, holds the line low while VDD of the decoder is off
 XMr1a WLB1 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr1b WLB1 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr1c WLB1 Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -78,6 +79,7 @@ XMr1e R1M1 P1 R1M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr1f R1M2 Q0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw1p WL1 WLB1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw1n WL1 WLB1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc1 WL1 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr2a WLB2 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr2b WLB2 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr2c WLB2 Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -86,6 +88,7 @@ XMr2e R2M1 P2 R2M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr2f R2M2 Q0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw2p WL2 WLB2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw2n WL2 WLB2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc2 WL2 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr3a WLB3 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr3b WLB3 P3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr3c WLB3 Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -94,6 +97,7 @@ XMr3e R3M1 P3 R3M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr3f R3M2 Q0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw3p WL3 WLB3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw3n WL3 WLB3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc3 WL3 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr4a WLB4 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr4b WLB4 P0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr4c WLB4 Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -102,6 +106,7 @@ XMr4e R4M1 P0 R4M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr4f R4M2 Q1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw4p WL4 WLB4 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw4n WL4 WLB4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc4 WL4 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr5a WLB5 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr5b WLB5 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr5c WLB5 Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -110,6 +115,7 @@ XMr5e R5M1 P1 R5M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr5f R5M2 Q1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw5p WL5 WLB5 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw5n WL5 WLB5 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc5 WL5 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr6a WLB6 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr6b WLB6 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr6c WLB6 Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -118,6 +124,7 @@ XMr6e R6M1 P2 R6M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr6f R6M2 Q1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw6p WL6 WLB6 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw6n WL6 WLB6 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc6 WL6 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr7a WLB7 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr7b WLB7 P3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr7c WLB7 Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -126,6 +133,7 @@ XMr7e R7M1 P3 R7M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr7f R7M2 Q1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw7p WL7 WLB7 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw7n WL7 WLB7 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc7 WL7 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr8a WLB8 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr8b WLB8 P0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr8c WLB8 Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -134,6 +142,7 @@ XMr8e R8M1 P0 R8M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr8f R8M2 Q2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw8p WL8 WLB8 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw8n WL8 WLB8 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc8 WL8 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr9a WLB9 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr9b WLB9 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr9c WLB9 Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -142,6 +151,7 @@ XMr9e R9M1 P1 R9M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.171p 
 XMr9f R9M2 Q2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw9p WL9 WLB9 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw9n WL9 WLB9 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc9 WL9 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr10a WLB10 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr10b WLB10 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr10c WLB10 Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -150,6 +160,7 @@ XMr10e R10M1 P2 R10M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.17
 XMr10f R10M2 Q2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw10p WL10 WLB10 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw10n WL10 WLB10 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc10 WL10 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr11a WLB11 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr11b WLB11 P3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr11c WLB11 Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -158,6 +169,7 @@ XMr11e R11M1 P3 R11M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.17
 XMr11f R11M2 Q2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw11p WL11 WLB11 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw11n WL11 WLB11 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc11 WL11 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr12a WLB12 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr12b WLB12 P0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr12c WLB12 Q3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -166,6 +178,7 @@ XMr12e R12M1 P0 R12M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.17
 XMr12f R12M2 Q3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw12p WL12 WLB12 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw12n WL12 WLB12 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc12 WL12 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr13a WLB13 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr13b WLB13 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr13c WLB13 Q3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -174,6 +187,7 @@ XMr13e R13M1 P1 R13M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.17
 XMr13f R13M2 Q3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw13p WL13 WLB13 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw13n WL13 WLB13 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc13 WL13 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr14a WLB14 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr14b WLB14 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr14c WLB14 Q3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -182,6 +196,7 @@ XMr14e R14M1 P2 R14M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.17
 XMr14f R14M2 Q3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw14p WL14 WLB14 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw14n WL14 WLB14 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc14 WL14 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr15a WLB15 ENWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr15b WLB15 P3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMr15c WLB15 Q3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -190,5 +205,6 @@ XMr15e R15M1 P3 R15M2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.17
 XMr15f R15M2 Q3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p pd=0.38u as=0.306p ps=2.48u
 XMw15p WL15 WLB15 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMw15n WL15 WLB15 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMc15 WL15 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 .ends

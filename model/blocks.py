@@ -25,7 +25,7 @@ def cell_current_deck(header, netlist, vdd, word_line_levels=None):
     lines = ["model block: read current of one bit cell against bitline and word-line voltage",
              f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}", "Vwl wl 0 0", "Vbl bl 0 {vdd}", "Vblb blb 0 {vdd}",
-             "XCELL wl bl blb vdd 0 bitcell",
+             "XCELL wl bl blb vdd 0 0 bitcell",
              ".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for index, level in enumerate(word_line_levels or sweep_levels(vdd)):
@@ -111,7 +111,7 @@ def node_charge_deck(header, netlist, vdd, node, result):
              "Vdd vdd 0 {vdd}", *[f"Vwl{i} wl{i} 0 0" for i in range(16)],
              f"Vpre pre_n 0 {release}", f"Vspre spre_n 0 {release}", "Vwrp wrp 0 0",
              "Vsns sns_n 0 {vdd}", "Vstb stb 0 0", "Vd d 0 0",
-             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd 0 bl blb s sb column_bitlines",
+             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd vdd 0 0 bl blb s sb column_bitlines",
              f"Isink {node} 0 {sink}",
              f".tran 5p {charge_stop_s(vdd):.4g} 0 20p",
              ".control", f"save v({node}) v({partner})", "run", "set wr_singlescale", "set wr_vecnames",
@@ -211,7 +211,7 @@ def noise_deck(header, netlist, vdd, bias_current):
              "Vdd vdd 0 {vdd}", *[f"Vwl{i} wl{i} 0 {'{vdd}' if i == 15 else 0}" for i in range(16)],
              "Vpre pre_n 0 {vdd}", "Vspre spre_n 0 {vdd}", "Vwrp wrp 0 0", "Vsns sns_n 0 0", "Vstb stb 0 0",
              "Vd d 0 dc 0 ac 1",
-             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd 0 bl blb s sb column_bitlines",
+             f"XCOL {word_lines} pre_n spre_n wrp sns_n stb d dout vdd vdd 0 0 bl blb s sb column_bitlines",
              f"Ibias vdd bl {bias_current:.6e}",
              # without a guess at every node of the read, the operating point settles on a flipped cell
              f".nodeset v({cell})=0.05 v({cell}b)={{vdd}} v(bl)={{0.7*vdd}} v(s)={{0.7*vdd}} v(blb)={{vdd}} "

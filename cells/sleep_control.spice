@@ -1,0 +1,26 @@
+.subckt sleep_control SLEEP CLK SLP SLPB HOLD AWAKE VDD VSS
+
+* always on, so every device here is small and every off path long or stacked
+
+* footer drive, about 0.1 pF of footer gates
+XMsbp SLPB SLEEP VDD VDD sg13_lv_pmos w=1u l=0.3u
+XMsbn SLPB SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* header drive, about 0.4 pF of header gates; the pull-down is a two-stack because it leaks through sleep
+XMsp SLP SLPB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMsn1 SLP SLPB SM VSS sg13_lv_nmos w=2u l=0.13u
+XMsn2 SM SLPB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* HOLD = SLEEP + HOLD.CLK: set at once by SLEEP, cleared only while CLK is low,
+* so the internal clock never starts in the middle of a high phase
+XMh1 HP SLEEP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMh2 AWAKE HOLD HP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMh3 AWAKE CLK HP VDD sg13_lv_pmos w=0.6u l=0.13u
+XMh4 AWAKE SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMh5 AWAKE HOLD HN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMh6 HN CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* HOLD gates 16 word-line clamps
+XMhp HOLD AWAKE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMhn HOLD AWAKE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends
