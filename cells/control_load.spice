@@ -4,7 +4,7 @@
 * each device is as wide as the 15 columns' gates together and sits at their source and drain voltage
 XPRE VDD PRE_N VDD VDD sg13_lv_pmos w=31.5u l=0.13u    ; 15 x (2 x 0.8 + 0.5) precharge
 XSPRE VDD SPRE_N VDD VDD sg13_lv_pmos w=18u l=0.13u    ; 15 x 3 x 0.4 sense-node precharge
-XWRP VDD WRP VSS VSS sg13_lv_nmos w=30u l=0.13u        ; 15 x 2 x 1.0 write stack, drain on a bitline
+XWRP VSS WRP VSS VSS sg13_lv_nmos w=30u l=0.13u        ; 15 x 2 x 1.0 write stack, drain low: on VDDP it would be a DC path
 XSNS VDD SNS_N VDD VDD sg13_lv_pmos w=18u l=0.13u      ; 15 x 2 x 0.6 isolation, on bitlines near VDD
 XSTB VSS STB VSS VSS sg13_lv_nmos w=67.5u l=0.13u      ; 15 x (1.5 tail, 2 x 1.5 output latch)
 

@@ -2,14 +2,17 @@
 
 * always on, so every device here is small and every off path long or stacked
 
-* footer drive, about 0.1 pF of footer gates
-XMsbp SLPB SLEEP VDD VDD sg13_lv_pmos w=1u l=0.3u
+* footer drive, about 0.1 pF of footer gates; 0.3 um cuts the off-current of the pull-up to a third in sleep
+XMsbp SLPB SLEEP VDD VDD sg13_lv_pmos w=2u l=0.3u
 XMsbn SLPB SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* header drive, about 0.4 pF of header gates; the pull-down is a two-stack because it leaks through sleep
-XMsp SLP SLPB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMsn1 SLP SLPB SM VSS sg13_lv_nmos w=2u l=0.13u
-XMsn2 SM SLPB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* header drive, about 0.45 pF of header gates
+* the pull-down is a two-stack because it leaks through sleep, and wide enough to turn the headers on in
+* about 3 ns; the pull-up is weak, so that SLP stays low while the supply ramps and the periphery comes up
+* with VDD instead of switching on later as a step
+XMsp SLP SLPB VDD VDD sg13_lv_pmos w=0.6u l=0.3u
+XMsn1 SLP SLPB SM VSS sg13_lv_nmos w=3u l=0.13u
+XMsn2 SM SLPB VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * HOLD = SLEEP + HOLD.CLK: set at once by SLEEP, cleared only while CLK is low,
 * so the internal clock never starts in the middle of a high phase
