@@ -45,6 +45,7 @@ module march_reset_tb;
         .CLK(CLK),
         .RDEN(core_rden),
         .WREN(core_wren),
+        .SLEEP(1'b0),
         .ADDR(core_addr),
         .DIN(core_din),
         .DOUT(core_dout)
@@ -88,6 +89,9 @@ module march_reset_tb;
         if (bist_done !== 1'b1) begin
             failures++;
             $display("FAIL BIST_DONE did not rise within %0d falling edges of TEST high", LIMIT_EDGES);
+        end else if (bist_pass !== 1'b1) begin
+            failures++;
+            $display("FAIL the march failed on the fault-free core at address %0d", bist_addr);
         end
         repeat (2) @(negedge CLK);
         #1 checking = 1'b0;

@@ -85,6 +85,7 @@ module march_tb;
         .CLK(CLK),
         .RDEN(model_rden),
         .WREN(model_wren),
+        .SLEEP(1'b0),
         .ADDR(model_address),
         .DIN(model_din),
         .DOUT(model_dout),
@@ -507,6 +508,194 @@ module march_tb;
             model_reads++;
     end
 
+    // user model in sleep, on a clock of its own that the tests stop at either level
+
+    localparam real SLEEP_TIME = 300.0;
+
+    logic        sleeper_clock = 1'b0;
+    logic        sleeper_sleep = 1'b0;
+    logic        sleeper_rden = 1'b0;
+    logic        sleeper_wren = 1'b0;
+    logic [3:0]  sleeper_address = 4'd0;
+    logic [15:0] sleeper_din = 16'h0000;
+    wire  [15:0] sleeper_dout;
+
+    sram16x16_model sleeper (
+        .CLK(sleeper_clock),
+        .RDEN(sleeper_rden),
+        .WREN(sleeper_wren),
+        .SLEEP(sleeper_sleep),
+        .ADDR(sleeper_address),
+        .DIN(sleeper_din),
+        .DOUT(sleeper_dout),
+        .TEST(1'b0),
+        .BIST_DONE(),
+        .BIST_PASS(),
+        .BIST_ADDR()
+    );
+
+    // the contents that the model must hold, X where it must have lost a word
+    logic [15:0] sleeper_words [0:15];
+
+    function automatic logic [15:0] sleeper_word(int word, int pass);
+        return 16'hA5C3 ^ (word * 16'h0F1E) ^ (pass * 16'h3C96);
+    endfunction
+
+    task automatic expect_sleeper(logic [15:0] expected, string what);
+        if (sleeper_dout !== expected)
+            fail($sformatf("user model sleep, %s: DOUT %h, expected %h", what, sleeper_dout, expected));
+    endtask
+
+    // falling edge and inputs, then the rising edge after low ns
+    task automatic sleeper_edge(logic rden, logic wren, int address, logic [15:0] data, real low);
+        sleeper_clock = 1'b0;
+        sleeper_rden = rden;
+        sleeper_wren = wren;
+        sleeper_address = address;
+        sleeper_din = data;
+        #(low) sleeper_clock = 1'b1;
+    endtask
+
+    task automatic sleeper_write(int address, logic [15:0] data);
+        sleeper_edge(1'b0, 1'b1, address, data, PERIOD / 2);
+        sleeper_words[address] = data;
+        #(PERIOD / 2);
+    endtask
+
+    task automatic sleeper_read(int address, string what);
+        sleeper_edge(1'b1, 1'b0, address, 16'h0000, PERIOD / 2);
+        #(ACCESS_MAX + 0.005) expect_sleeper(sleeper_words[address], $sformatf("%s, word %0d", what, address));
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+    endtask
+
+    task automatic sleeper_fill(int pass);
+        for (int word = 0; word < 16; word++)
+            sleeper_write(word, sleeper_word(word, pass));
+    endtask
+
+    task automatic sleeper_read_all(string what);
+        for (int word = 0; word < 16; word++)
+            sleeper_read(word, what);
+    endtask
+
+    // enables low, CLK stopped at its level, then SLEEP high
+    task automatic sleeper_sleep_at(logic level, string what);
+        sleeper_rden = 1'b0;
+        sleeper_wren = 1'b0;
+        sleeper_clock = level;
+        #1 sleeper_sleep = 1'b1;
+        #0.01 expect_sleeper(16'bx, {what, ", just after SLEEP rose"});
+    endtask
+
+    // SLEEP low, timed so that the rising edge of the next sleeper_edge at half a period comes just after WAKE_MIN
+    task automatic sleeper_wake();
+        sleeper_sleep = 1'b0;
+        if (sleeper.WAKE_MIN + 0.05 > PERIOD / 2)
+            #(sleeper.WAKE_MIN + 0.05 - PERIOD / 2);
+    endtask
+
+    task automatic sleep_tests();
+        logic [15:0] data;
+
+        // power-up cycles, then every word written and one read
+        repeat (2) begin
+            sleeper_edge(1'b0, 1'b0, 0, 16'h0000, PERIOD / 2);
+            #(PERIOD / 2);
+        end
+        sleeper_fill(0);
+        sleeper_read(3, "before sleep");
+
+        // retention with CLK stopped low; DOUT unknown until the first read after the wake has run
+        sleeper_sleep_at(1'b0, "CLK stopped low");
+        #(SLEEP_TIME) sleeper_sleep = 1'b0;
+        #(sleeper.WAKE_MIN / 2) expect_sleeper(16'bx, "woken with CLK low, before any read");
+        sleeper_edge(1'b1, 1'b0, 3, 16'h0000, sleeper.WAKE_MIN / 2 + 0.05);
+        #(ACCESS_MIN - 0.05) expect_sleeper(16'bx, "first read after the wake, before ACCESS_MIN");
+        #(ACCESS_MAX - ACCESS_MIN + 0.05 + 0.005) expect_sleeper(sleeper_words[3], "first read after the wake");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_read_all("retention with CLK stopped low");
+
+        // retention with CLK stopped high, entered just after a write had time to finish
+        data = sleeper_word(7, 1);
+        sleeper_edge(1'b0, 1'b1, 7, data, PERIOD / 2);
+        sleeper_words[7] = data;
+        #(ACCESS_MAX + 0.05 - 1);
+        sleeper_sleep_at(1'b1, "CLK stopped high");
+        #(SLEEP_TIME) sleeper_sleep = 1'b0;
+        #1 sleeper_edge(1'b1, 1'b0, 7, 16'h0000, sleeper.WAKE_MIN - 1 + 0.05);
+        #(ACCESS_MAX + 0.005) expect_sleeper(data, "first read after a wake with CLK high, word 7");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_read_all("retention with CLK stopped high");
+
+        // CLK running in sleep: idle edges do nothing, a read gives X, a write loses its word
+        sleeper_sleep_at(1'b0, "CLK running in sleep");
+        repeat (3) begin
+            sleeper_edge(1'b0, 1'b0, 0, 16'h0000, PERIOD / 2);
+            #(PERIOD / 2);
+        end
+        sleeper_edge(1'b1, 1'b0, 2, 16'h0000, PERIOD / 2);
+        #(ACCESS_MAX + 0.005) expect_sleeper(16'bx, "read at an edge in sleep");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_edge(1'b0, 1'b1, 9, 16'h1234, PERIOD / 2);
+        sleeper_words[9] = 'x;
+        #(PERIOD / 2) sleeper_edge(1'b0, 1'b0, 0, 16'h0000, PERIOD / 2);
+        #(PERIOD / 2) sleeper_clock = 1'b0;
+        sleeper_wake();
+        sleeper_read_all("after edges in sleep");
+        sleeper_write(9, sleeper_word(9, 1));
+
+        // edges before WAKE_MIN after SLEEP fell: a read gives X, a write loses its word; the edge after is taken
+        sleeper_sleep_at(1'b0, "early edges");
+        #(SLEEP_TIME) sleeper_sleep = 1'b0;
+        sleeper_edge(1'b1, 1'b0, 4, 16'h0000, sleeper.WAKE_MIN / 4);
+        #(sleeper.WAKE_MIN * 3 / 8 - 0.025);
+        sleeper_edge(1'b0, 1'b1, 4, 16'h4321, sleeper.WAKE_MIN * 3 / 8 - 0.025);
+        sleeper_words[4] = 'x;
+        #(ACCESS_MAX + 0.005) expect_sleeper(16'bx, "read at an edge a quarter of WAKE_MIN after the wake");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_write(6, sleeper_word(6, 1));
+        sleeper_read_all("after early edges");
+        sleeper_write(4, sleeper_word(4, 1));
+
+        // SLEEP rising while a write still runs loses that word, whether before or after the hold window
+        sleeper_edge(1'b0, 1'b1, 11, sleeper_word(11, 2), PERIOD / 2);
+        sleeper_words[11] = 'x;
+        #0.1 sleeper_sleep = 1'b1;
+        #0.2 sleeper_wren = 1'b0;
+        #(SLEEP_TIME) sleeper_wake();
+        sleeper_edge(1'b0, 1'b1, 12, sleeper_word(12, 2), PERIOD / 2);
+        sleeper_words[12] = 'x;
+        #(ACCESS_MAX - 0.05) sleeper_sleep = 1'b1;
+        #0.2 sleeper_wren = 1'b0;
+        #(SLEEP_TIME) sleeper_wake();
+        sleeper_read_all("after writes cut by SLEEP");
+
+        // SLEEP unknown while awake, and floating in sleep, loses every word
+        sleeper_fill(3);
+        sleeper_clock = 1'b0;
+        sleeper_wren = 1'b0;
+        #1 sleeper_sleep = 1'bx;
+        #0.01 expect_sleeper(16'bx, "SLEEP unknown");
+        #(PERIOD) sleeper_wake();
+        for (int word = 0; word < 16; word++)
+            sleeper_words[word] = 'x;
+        sleeper_read_all("after SLEEP unknown");
+
+        sleeper_fill(4);
+        sleeper_sleep_at(1'b0, "SLEEP floating in sleep");
+        #(PERIOD) sleeper_sleep = 1'bz;
+        #(PERIOD) sleeper_sleep = 1'b1;
+        #(PERIOD) sleeper_wake();
+        for (int word = 0; word < 16; word++)
+            sleeper_words[word] = 'x;
+        sleeper_read_all("after SLEEP floating");
+
+        // normal use again
+        sleeper_fill(5);
+        sleeper_read_all("after the sleep tests");
+        $display("NOTE user model sleep tests done");
+    endtask
+
     task automatic model_tests();
         int edges;
 
@@ -595,6 +784,7 @@ module march_tb;
 
     initial begin
         model_tests();
+        sleep_tests();
         pass_through();
 
         run_fault(0, SEED);

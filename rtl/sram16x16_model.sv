@@ -8,11 +8,13 @@ module sram16x16_model #(
     parameter real HOLD_ENABLE = 0.0,
     parameter real SETUP_DATA = 0.0,
     parameter real HOLD_DATA = 0.16,
+    parameter real WAKE_MIN = 10.0,
     parameter int IDLE_CYCLES = 2
 ) (
     input  logic        CLK,
     input  logic        RDEN,
     input  logic        WREN,
+    input  logic        SLEEP,
     input  logic [3:0]  ADDR,
     input  logic [15:0] DIN,
     output logic [15:0] DOUT,
@@ -52,11 +54,13 @@ module sram16x16_model #(
         .HOLD_ENABLE(HOLD_ENABLE),
         .SETUP_DATA(SETUP_DATA),
         .HOLD_DATA(HOLD_DATA),
+        .WAKE_MIN(WAKE_MIN),
         .IDLE_CYCLES(IDLE_CYCLES)
     ) core (
         .CLK(CLK),
         .RDEN(core_rden),
         .WREN(core_wren),
+        .SLEEP(SLEEP),
         .ADDR(core_addr),
         .DIN(core_din),
         .DOUT(DOUT)
@@ -72,11 +76,13 @@ module sram16x16_core_model #(
     parameter real HOLD_ENABLE = 0.0,
     parameter real SETUP_DATA = 0.0,
     parameter real HOLD_DATA = 0.16,
+    parameter real WAKE_MIN = 10.0,
     parameter int IDLE_CYCLES = 2
 ) (
     input  logic        CLK,
     input  logic        RDEN,
     input  logic        WREN,
+    input  logic        SLEEP,
     input  logic [3:0]  ADDR,
     input  logic [15:0] DIN,
     output logic [15:0] DOUT
@@ -105,8 +111,22 @@ module sram16x16_core_model #(
     realtime     address_change = NEVER;
     realtime     data_change = NEVER;
 
+    // sleep
+    logic        asleep = 1'b0;
+    int          sleeps = 0;
+    realtime     wake_time = NEVER;
+    logic        write_cut;
+
+    // DOUT's latch sits on the switched supply, so it is unknown from SLEEP rising until a read issued after the
+    // wake has run
+    int          edge_sleeps;
+    int          read_sleeps = 0;
+    logic [15:0] read_data;
+
+    assign DOUT = SLEEP === 1'b0 && read_sleeps == sleeps ? read_data : 16'bx;
+
     initial begin
-        DOUT = 'x;
+        read_data = 'x;
         for (int word = 0; word < 16; word++)
             words[word] = 'x;
     end
@@ -119,6 +139,57 @@ module sram16x16_core_model #(
     function automatic logic hold_broken(realtime limit);
         return edge_time != NEVER && ($realtime == edge_time || $realtime - edge_time < limit);
     endfunction
+
+    task automatic lose_contents(string cause);
+        $display("%.3f ns sram16x16_model: %s, contents unknown", $realtime, cause);
+        for (int word = 0; word < 16; word++)
+            words[word] = 'x;
+    endtask
+
+    // a write still running when SLEEP rises is cut off by the word-line clamps
+    function automatic logic writing();
+        return edge_time != NEVER && $realtime - edge_time < ACCESS_MAX && (wren_latched !== 1'b0 || write_violation);
+    endfunction
+
+    always @(SLEEP) begin
+        if (SLEEP !== 1'b0 && !asleep) begin
+            asleep = 1'b1;
+            sleeps = sleeps + 1;
+            if (writing()) begin
+                $display("%.3f ns sram16x16_model: SLEEP rose %.3f ns after a write edge, word unknown", $realtime,
+                         $realtime - edge_time);
+                write_cut = 1'b1;
+                store(address_violation ? 4'bx : address_latched, 16'bx);
+            end
+        end
+
+        if (SLEEP !== 1'b0 && SLEEP !== 1'b1)
+            lose_contents($sformatf("SLEEP %b", SLEEP));
+
+        // SLEEP driven low at time zero is power-up, which the idle cycles cover
+        if (SLEEP === 1'b0 && $realtime > 0) begin
+            asleep = 1'b0;
+            wake_time = $realtime;
+        end
+    end
+
+    // The internal clock stays low, so the macro does nothing. An access that the user counted on is made unknown.
+    task automatic ignore_edge();
+        if (SLEEP !== 1'b0)
+            $display("%.3f ns sram16x16_model: rising CLK edge with SLEEP %b ignored", $realtime, SLEEP);
+        else
+            $display("%.3f ns sram16x16_model: rising CLK edge %.3f ns after SLEEP fell ignored, %.3f ns needed",
+                     $realtime, $realtime - wake_time, WAKE_MIN);
+
+        if (WREN !== 1'b0) begin
+            $display("%.3f ns sram16x16_model: write of the ignored edge, word unknown", $realtime);
+            store(ADDR, 16'bx);
+        end
+        if (RDEN !== 1'b0) begin
+            $display("%.3f ns sram16x16_model: read of the ignored edge, DOUT unknown", $realtime);
+            read_data = 'x;
+        end
+    endtask
 
     always @(RDEN) begin
         if (hold_broken(HOLD_ENABLE) && !read_violation) begin
@@ -153,29 +224,34 @@ module sram16x16_core_model #(
     end
 
     // latch at the rising edge, act once the hold window has closed
-    always @(posedge CLK) begin
-        edges = edges + 1;
-        edge_time = $realtime;
-        rden_latched = RDEN;
-        wren_latched = WREN;
-        address_latched = ADDR;
-        data_latched = DIN;
+    always @(posedge CLK)
+        if (SLEEP !== 1'b0 || setup_broken(wake_time, WAKE_MIN))
+            ignore_edge();
+        else begin
+            edges = edges + 1;
+            edge_time = $realtime;
+            edge_sleeps = sleeps;
+            write_cut = 1'b0;
+            rden_latched = RDEN;
+            wren_latched = WREN;
+            address_latched = ADDR;
+            data_latched = DIN;
 
-        read_violation = setup_broken(read_change, SETUP_ENABLE);
-        write_violation = setup_broken(write_change, SETUP_ENABLE);
-        address_violation = setup_broken(address_change, SETUP_DATA);
-        data_violation = setup_broken(data_change, SETUP_DATA);
-        if (read_violation)
-            $display("%.3f ns sram16x16_model: setup of RDEN broken, read unknown", $realtime);
-        if (write_violation)
-            $display("%.3f ns sram16x16_model: setup of WREN broken, write unknown", $realtime);
-        if (address_violation)
-            $display("%.3f ns sram16x16_model: setup of ADDR broken, address unknown", $realtime);
-        if (data_violation)
-            $display("%.3f ns sram16x16_model: setup of DIN broken, data unknown", $realtime);
+            read_violation = setup_broken(read_change, SETUP_ENABLE);
+            write_violation = setup_broken(write_change, SETUP_ENABLE);
+            address_violation = setup_broken(address_change, SETUP_DATA);
+            data_violation = setup_broken(data_change, SETUP_DATA);
+            if (read_violation)
+                $display("%.3f ns sram16x16_model: setup of RDEN broken, read unknown", $realtime);
+            if (write_violation)
+                $display("%.3f ns sram16x16_model: setup of WREN broken, write unknown", $realtime);
+            if (address_violation)
+                $display("%.3f ns sram16x16_model: setup of ADDR broken, address unknown", $realtime);
+            if (data_violation)
+                $display("%.3f ns sram16x16_model: setup of DIN broken, data unknown", $realtime);
 
-        #(HOLD_WINDOW) operate();
-    end
+            #(HOLD_WINDOW) operate();
+        end
 
     function automatic logic reaches(logic [3:0] address, int word);
         for (int bit_index = 0; bit_index < 4; bit_index++)
@@ -203,7 +279,7 @@ module sram16x16_core_model #(
         write = write_violation ? 1'bx : wren_latched;
         read = read_violation ? 1'bx : rden_latched;
         address = address_violation ? 4'bx : address_latched;
-        data = data_violation || powering_up ? 16'bx : data_latched;
+        data = data_violation || powering_up || write_cut ? 16'bx : data_latched;
 
         if (powering_up && (write !== 1'b0 || read !== 1'b0))
             $display("%.3f ns sram16x16_model: operation in the first %0d cycles, result unknown",
@@ -223,8 +299,9 @@ module sram16x16_core_model #(
         else
             word = 'x;
 
-        DOUT <= #(edge_time + ACCESS_MIN - $realtime) 16'bx;
-        DOUT <= #(edge_time + ACCESS_MAX - $realtime) word;
+        read_data <= #(edge_time + ACCESS_MIN - $realtime) 16'bx;
+        read_data <= #(edge_time + ACCESS_MAX - $realtime) word;
+        read_sleeps <= #(edge_time + ACCESS_MIN - $realtime) edge_sleeps;
     endtask
 
 endmodule
