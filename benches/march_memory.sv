@@ -13,6 +13,7 @@ package march_faults;
         SHARED_CELL,
         TWO_CELLS,
         INCORRECT_READ,
+        UNKNOWN_READ,
         RETENTION
     } kind_t;
 
@@ -124,6 +125,14 @@ module march_fault_memory
         data = cells[copy][word];
         if (fault_kind == INCORRECT_READ && word == victim_word && data[victim_bit] === fault_value)
             data[victim_bit] = !fault_value;
+
+        // an unknown read gives fault_value (x or z) in the victim bit, or in every bit for victim_bit -1
+        if (fault_kind == UNKNOWN_READ && word == victim_word) begin
+            if (victim_bit < 0)
+                data = {16{fault_value}};
+            else
+                data[victim_bit] = fault_value;
+        end
     endtask
 
     // addresses

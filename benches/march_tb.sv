@@ -14,7 +14,9 @@ module march_tb;
     localparam int IDLE_EDGES = 2;
     localparam int RESULT_EDGES = 4;
     localparam int LIMIT_EDGES = 1000;
-    localparam int FAULTS = 52;
+    localparam int SPREAD_FIRST = 51;
+    localparam int SPREAD_CASES = 60;
+    localparam int FAULTS = SPREAD_FIRST + SPREAD_CASES;
 
     logic CLK = 1'b0;
     always #(PERIOD / 2) CLK = !CLK;
@@ -108,7 +110,8 @@ module march_tb;
     endfunction
 
     localparam int ELEMENTS = 6;
-    logic [15:0] backgrounds [0:1] = '{16'h0000, 16'h5555};
+    localparam int BACKGROUNDS = 5;
+    logic [15:0] backgrounds [0:BACKGROUNDS-1] = '{16'h0000, 16'h5555, 16'h3333, 16'h0F0F, 16'h00FF};
 
     logic        expected_write [0:1023];
     logic [3:0]  expected_address [0:1023];
@@ -123,7 +126,7 @@ module march_tb;
         detected = 1'b0;
         first_address = 4'd0;
         operations = 0;
-        for (int background = 0; background < 2; background++)
+        for (int background = 0; background < BACKGROUNDS; background++)
             for (int index = 0; index < ELEMENTS; index++) begin
                 element = march_element(index);
                 for (int step = 0; step < 16; step++) begin
@@ -198,12 +201,62 @@ module march_tb;
         memory.fault_value = stored;
     endtask
 
+    task automatic unknown_read(string name, int word, int bit_index, logic value);
+        fault_name = name;
+        memory.fault_kind = UNKNOWN_READ;
+        memory.victim_word = word;
+        memory.victim_bit = bit_index;
+        memory.fault_value = value;
+    endtask
+
     task automatic retention(string name, int word, int bit_index, logic lost);
         fault_name = name;
         memory.fault_kind = RETENTION;
         memory.victim_word = word;
         memory.victim_bit = bit_index;
         memory.fault_value = lost;
+    endtask
+
+    // Bit pairs of one word at distances 2, 4 and 8, each with every coupling fault and the aggressor below and
+    // above the victim. 0000h and 5555h write each of these pairs alike, so only the later backgrounds can
+    // detect the idempotent and state faults here.
+    task automatic spread_coupling(int number);
+        int    pair;
+        int    fault;
+        int    word;
+        int    low;
+        int    high;
+        int    aggressor;
+        int    victim;
+        kind_t kind;
+        logic  trigger;
+        logic  value;
+        string label;
+
+        pair = number / 20;
+        fault = number % 20 / 2;
+        case (pair)
+            0: begin word = 5; low = 0; high = 2; end
+            1: begin word = 10; low = 3; high = 7; end
+            default: begin word = 15; low = 7; high = 15; end
+        endcase
+        aggressor = number % 2 ? high : low;
+        victim = number % 2 ? low : high;
+
+        case (fault)
+            0: begin kind = INVERSION; trigger = 1'b1; value = 1'b0; label = "inversion_up"; end
+            1: begin kind = INVERSION; trigger = 1'b0; value = 1'b0; label = "inversion_down"; end
+            2: begin kind = IDEMPOTENT; trigger = 1'b1; value = 1'b0; label = "idempotent_up_0"; end
+            3: begin kind = IDEMPOTENT; trigger = 1'b1; value = 1'b1; label = "idempotent_up_1"; end
+            4: begin kind = IDEMPOTENT; trigger = 1'b0; value = 1'b0; label = "idempotent_down_0"; end
+            5: begin kind = IDEMPOTENT; trigger = 1'b0; value = 1'b1; label = "idempotent_down_1"; end
+            6: begin kind = STATE; trigger = 1'b0; value = 1'b0; label = "state_0_0"; end
+            7: begin kind = STATE; trigger = 1'b0; value = 1'b1; label = "state_0_1"; end
+            8: begin kind = STATE; trigger = 1'b1; value = 1'b0; label = "state_1_0"; end
+            default: begin kind = STATE; trigger = 1'b1; value = 1'b1; label = "state_1_1"; end
+        endcase
+        coupling($sformatf("%s_w%0db%0d_w%0db%0d", label, word, aggressor, word, victim), kind, word, aggressor,
+                 word, victim, trigger, value);
     endtask
 
     // Word 15 is the far word, whose read the strobe bench and the read model take as the worst.
@@ -257,37 +310,33 @@ module march_tb;
             36: coupling("state_0_1_w6b11_w6b10", STATE, 6, 11, 6, 10, 1'b0, 1'b1);
             37: coupling("state_1_0_w15b0_w15b1", STATE, 15, 0, 15, 1, 1'b1, 1'b0);
             38: coupling("state_1_1_w15b15_w15b14", STATE, 15, 15, 15, 14, 1'b1, 1'b1);
-            39: coupling("idempotent_up_0_w5b0_w5b2", IDEMPOTENT, 5, 0, 5, 2, 1'b1, 1'b0);
 
-            40: decoder("no_cell_a9", NO_CELL, 9, -1);
-            41: decoder("shared_cell_a13_w4", SHARED_CELL, 13, 4);
-            42: decoder("shared_cell_a2_w14", SHARED_CELL, 2, 14);
-            43: decoder("two_cells_a7_w12", TWO_CELLS, 7, 12);
-            44: decoder("two_cells_a12_w3", TWO_CELLS, 12, 3);
+            39: decoder("no_cell_a9", NO_CELL, 9, -1);
+            40: decoder("shared_cell_a13_w4", SHARED_CELL, 13, 4);
+            41: decoder("shared_cell_a2_w14", SHARED_CELL, 2, 14);
+            42: decoder("two_cells_a7_w12", TWO_CELLS, 7, 12);
+            43: decoder("two_cells_a12_w3", TWO_CELLS, 12, 3);
 
-            45: weak_read("incorrect_read_0_as_1_w15b0", 15, 0, 1'b0);
-            46: weak_read("incorrect_read_0_as_1_w15b15", 15, 15, 1'b0);
-            47: weak_read("incorrect_read_1_as_0_w15b0", 15, 0, 1'b1);
-            48: weak_read("incorrect_read_1_as_0_w15b15", 15, 15, 1'b1);
+            44: weak_read("incorrect_read_0_as_1_w15b0", 15, 0, 1'b0);
+            45: weak_read("incorrect_read_0_as_1_w15b15", 15, 15, 1'b0);
+            46: weak_read("incorrect_read_1_as_0_w15b0", 15, 0, 1'b1);
+            47: weak_read("incorrect_read_1_as_0_w15b15", 15, 15, 1'b1);
+
+            48: unknown_read("unknown_read_a9", 9, -1, 1'bx);
+            49: unknown_read("floating_read_w2b6", 2, 6, 1'bz);
 
             // listed misses
-            49: begin
-                coupling("idempotent_up_1_w5b0_w5b2", IDEMPOTENT, 5, 0, 5, 2, 1'b1, 1'b1);
-                miss_reason = {"both backgrounds write bits 0 and 2 to equal values, so the victim is always ",
-                               "written the value that the fault forces"};
-            end
             50: begin
-                coupling("state_0_0_w5b2_w5b0", STATE, 5, 2, 5, 0, 1'b0, 1'b0);
-                miss_reason = {"both backgrounds write bits 0 and 2 to equal values, so the victim already ",
-                               "holds 0 whenever the aggressor does"};
-            end
-            51: begin
                 retention("retention_1_w15b8", 15, 8, 1'b1);
-                miss_reason = {"march C- has no pause element, and its 320 operations take less than the ",
-                               "500-cycle retention time of the cell"};
+                miss_reason = {"march C- has no pause element, and it reads word 15 at most 46 cycles after ",
+                               "writing it, against the 500-cycle retention time of the fault"};
             end
 
-            default: fail($sformatf("fault %0d is not defined", index));
+            default:
+                if (index >= SPREAD_FIRST && index < FAULTS)
+                    spread_coupling(index - SPREAD_FIRST);
+                else
+                    fail($sformatf("fault %0d is not defined", index));
         endcase
     endtask
 

@@ -1,6 +1,7 @@
 // March C- over the 16 words, started by TEST and run once per test session:
 //   up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)
-// with a solid background (0 = 0000h) and then a column-stripe one (0 = 5555h, adjacent bits opposite).
+// over five backgrounds (0 = 0000h, 5555h, 3333h, 0F0Fh, 00FFh), so that any two bits of a word are written
+// opposite in at least one of them.
 `timescale 1ns / 1ps
 
 module march_bist (
@@ -26,7 +27,7 @@ module march_bist (
 );
 
     localparam int LAST_ELEMENT = 5;
-    localparam int LAST_BACKGROUND = 1;
+    localparam int LAST_BACKGROUND = 4;
     localparam int START_IDLE = 2;
 
     typedef enum logic [1:0] {WAIT, RUN, DRAIN, FINISHED} state_t;
@@ -48,7 +49,7 @@ module march_bist (
     logic [2:0] element;
     logic       second_op;
     logic [3:0] address;
-    logic       background;
+    logic [2:0] background;
     logic [1:0] count;
 
     // issued operation, held for the core through the next rising edge
@@ -74,7 +75,13 @@ module march_bist (
 
     always_comb begin
         descending = (element == 3'd3) || (element == 3'd4);
-        pattern = background ? 16'h5555 : 16'h0000;
+        case (background)
+            3'd1: pattern = 16'h5555;
+            3'd2: pattern = 16'h3333;
+            3'd3: pattern = 16'h0F0F;
+            3'd4: pattern = 16'h00FF;
+            default: pattern = 16'h0000;
+        endcase
         last_address = descending ? (address == 4'd0) : (address == 4'd15);
 
         case (element)
@@ -93,7 +100,7 @@ module march_bist (
             element <= 3'd0;
             second_op <= 1'b0;
             address <= 4'd0;
-            background <= 1'b0;
+            background <= 3'd0;
             count <= 2'd0;
             issue_read <= 1'b0;
             issue_write <= 1'b0;
@@ -126,7 +133,7 @@ module march_bist (
                                     state <= DRAIN;
                                     count <= 2'd0;
                                 end else
-                                    background <= 1'b1;
+                                    background <= background + 3'd1;
                             end else begin
                                 element <= element + 3'd1;
                                 // the down elements start at the top word
@@ -170,7 +177,8 @@ module march_bist (
             check_address <= issue_address;
             check_data <= issue_data;
 
-            if (check_read && dout_sampled != check_data && !failed) begin
+            // An unknown bit fails the read in simulation. Synthesis reads !== as !=.
+            if (check_read && dout_sampled !== check_data && !failed) begin
                 failed <= 1'b1;
                 BIST_ADDR <= check_address;
             end
