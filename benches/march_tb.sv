@@ -14,7 +14,9 @@ module march_tb;
     localparam int IDLE_EDGES = 2;
     localparam int RESULT_EDGES = 4;
     localparam int LIMIT_EDGES = 1000;
-    localparam int FAULTS = 52;
+    localparam int SPREAD_FIRST = 51;
+    localparam int SPREAD_CASES = 60;
+    localparam int FAULTS = SPREAD_FIRST + SPREAD_CASES;
 
     logic CLK = 1'b0;
     always #(PERIOD / 2) CLK = !CLK;
@@ -85,6 +87,7 @@ module march_tb;
         .CLK(CLK),
         .RDEN(model_rden),
         .WREN(model_wren),
+        .SLEEP(1'b0),
         .ADDR(model_address),
         .DIN(model_din),
         .DOUT(model_dout),
@@ -107,7 +110,8 @@ module march_tb;
     endfunction
 
     localparam int ELEMENTS = 6;
-    logic [15:0] backgrounds [0:1] = '{16'h0000, 16'h5555};
+    localparam int BACKGROUNDS = 5;
+    logic [15:0] backgrounds [0:BACKGROUNDS-1] = '{16'h0000, 16'h5555, 16'h3333, 16'h0F0F, 16'h00FF};
 
     logic        expected_write [0:1023];
     logic [3:0]  expected_address [0:1023];
@@ -122,7 +126,7 @@ module march_tb;
         detected = 1'b0;
         first_address = 4'd0;
         operations = 0;
-        for (int background = 0; background < 2; background++)
+        for (int background = 0; background < BACKGROUNDS; background++)
             for (int index = 0; index < ELEMENTS; index++) begin
                 element = march_element(index);
                 for (int step = 0; step < 16; step++) begin
@@ -197,12 +201,62 @@ module march_tb;
         memory.fault_value = stored;
     endtask
 
+    task automatic unknown_read(string name, int word, int bit_index, logic value);
+        fault_name = name;
+        memory.fault_kind = UNKNOWN_READ;
+        memory.victim_word = word;
+        memory.victim_bit = bit_index;
+        memory.fault_value = value;
+    endtask
+
     task automatic retention(string name, int word, int bit_index, logic lost);
         fault_name = name;
         memory.fault_kind = RETENTION;
         memory.victim_word = word;
         memory.victim_bit = bit_index;
         memory.fault_value = lost;
+    endtask
+
+    // Bit pairs of one word at distances 2, 4 and 8, each with every coupling fault and the aggressor below and
+    // above the victim. 0000h and 5555h write each of these pairs alike, so only the later backgrounds can
+    // detect the idempotent and state faults here.
+    task automatic spread_coupling(int number);
+        int    pair;
+        int    fault;
+        int    word;
+        int    low;
+        int    high;
+        int    aggressor;
+        int    victim;
+        kind_t kind;
+        logic  trigger;
+        logic  value;
+        string label;
+
+        pair = number / 20;
+        fault = number % 20 / 2;
+        case (pair)
+            0: begin word = 5; low = 0; high = 2; end
+            1: begin word = 10; low = 3; high = 7; end
+            default: begin word = 15; low = 7; high = 15; end
+        endcase
+        aggressor = number % 2 ? high : low;
+        victim = number % 2 ? low : high;
+
+        case (fault)
+            0: begin kind = INVERSION; trigger = 1'b1; value = 1'b0; label = "inversion_up"; end
+            1: begin kind = INVERSION; trigger = 1'b0; value = 1'b0; label = "inversion_down"; end
+            2: begin kind = IDEMPOTENT; trigger = 1'b1; value = 1'b0; label = "idempotent_up_0"; end
+            3: begin kind = IDEMPOTENT; trigger = 1'b1; value = 1'b1; label = "idempotent_up_1"; end
+            4: begin kind = IDEMPOTENT; trigger = 1'b0; value = 1'b0; label = "idempotent_down_0"; end
+            5: begin kind = IDEMPOTENT; trigger = 1'b0; value = 1'b1; label = "idempotent_down_1"; end
+            6: begin kind = STATE; trigger = 1'b0; value = 1'b0; label = "state_0_0"; end
+            7: begin kind = STATE; trigger = 1'b0; value = 1'b1; label = "state_0_1"; end
+            8: begin kind = STATE; trigger = 1'b1; value = 1'b0; label = "state_1_0"; end
+            default: begin kind = STATE; trigger = 1'b1; value = 1'b1; label = "state_1_1"; end
+        endcase
+        coupling($sformatf("%s_w%0db%0d_w%0db%0d", label, word, aggressor, word, victim), kind, word, aggressor,
+                 word, victim, trigger, value);
     endtask
 
     // Word 15 is the far word, whose read the strobe bench and the read model take as the worst.
@@ -256,37 +310,33 @@ module march_tb;
             36: coupling("state_0_1_w6b11_w6b10", STATE, 6, 11, 6, 10, 1'b0, 1'b1);
             37: coupling("state_1_0_w15b0_w15b1", STATE, 15, 0, 15, 1, 1'b1, 1'b0);
             38: coupling("state_1_1_w15b15_w15b14", STATE, 15, 15, 15, 14, 1'b1, 1'b1);
-            39: coupling("idempotent_up_0_w5b0_w5b2", IDEMPOTENT, 5, 0, 5, 2, 1'b1, 1'b0);
 
-            40: decoder("no_cell_a9", NO_CELL, 9, -1);
-            41: decoder("shared_cell_a13_w4", SHARED_CELL, 13, 4);
-            42: decoder("shared_cell_a2_w14", SHARED_CELL, 2, 14);
-            43: decoder("two_cells_a7_w12", TWO_CELLS, 7, 12);
-            44: decoder("two_cells_a12_w3", TWO_CELLS, 12, 3);
+            39: decoder("no_cell_a9", NO_CELL, 9, -1);
+            40: decoder("shared_cell_a13_w4", SHARED_CELL, 13, 4);
+            41: decoder("shared_cell_a2_w14", SHARED_CELL, 2, 14);
+            42: decoder("two_cells_a7_w12", TWO_CELLS, 7, 12);
+            43: decoder("two_cells_a12_w3", TWO_CELLS, 12, 3);
 
-            45: weak_read("incorrect_read_0_as_1_w15b0", 15, 0, 1'b0);
-            46: weak_read("incorrect_read_0_as_1_w15b15", 15, 15, 1'b0);
-            47: weak_read("incorrect_read_1_as_0_w15b0", 15, 0, 1'b1);
-            48: weak_read("incorrect_read_1_as_0_w15b15", 15, 15, 1'b1);
+            44: weak_read("incorrect_read_0_as_1_w15b0", 15, 0, 1'b0);
+            45: weak_read("incorrect_read_0_as_1_w15b15", 15, 15, 1'b0);
+            46: weak_read("incorrect_read_1_as_0_w15b0", 15, 0, 1'b1);
+            47: weak_read("incorrect_read_1_as_0_w15b15", 15, 15, 1'b1);
+
+            48: unknown_read("unknown_read_a9", 9, -1, 1'bx);
+            49: unknown_read("floating_read_w2b6", 2, 6, 1'bz);
 
             // listed misses
-            49: begin
-                coupling("idempotent_up_1_w5b0_w5b2", IDEMPOTENT, 5, 0, 5, 2, 1'b1, 1'b1);
-                miss_reason = {"both backgrounds write bits 0 and 2 to equal values, so the victim is always ",
-                               "written the value that the fault forces"};
-            end
             50: begin
-                coupling("state_0_0_w5b2_w5b0", STATE, 5, 2, 5, 0, 1'b0, 1'b0);
-                miss_reason = {"both backgrounds write bits 0 and 2 to equal values, so the victim already ",
-                               "holds 0 whenever the aggressor does"};
-            end
-            51: begin
                 retention("retention_1_w15b8", 15, 8, 1'b1);
-                miss_reason = {"march C- has no pause element, and its 320 operations take less than the ",
-                               "500-cycle retention time of the cell"};
+                miss_reason = {"march C- has no pause element, and it reads word 15 at most 46 cycles after ",
+                               "writing it, against the 500-cycle retention time of the fault"};
             end
 
-            default: fail($sformatf("fault %0d is not defined", index));
+            default:
+                if (index >= SPREAD_FIRST && index < FAULTS)
+                    spread_coupling(index - SPREAD_FIRST);
+                else
+                    fail($sformatf("fault %0d is not defined", index));
         endcase
     endtask
 
@@ -507,6 +557,194 @@ module march_tb;
             model_reads++;
     end
 
+    // user model in sleep, on a clock of its own that the tests stop at either level
+
+    localparam real SLEEP_TIME = 300.0;
+
+    logic        sleeper_clock = 1'b0;
+    logic        sleeper_sleep = 1'b0;
+    logic        sleeper_rden = 1'b0;
+    logic        sleeper_wren = 1'b0;
+    logic [3:0]  sleeper_address = 4'd0;
+    logic [15:0] sleeper_din = 16'h0000;
+    wire  [15:0] sleeper_dout;
+
+    sram16x16_model sleeper (
+        .CLK(sleeper_clock),
+        .RDEN(sleeper_rden),
+        .WREN(sleeper_wren),
+        .SLEEP(sleeper_sleep),
+        .ADDR(sleeper_address),
+        .DIN(sleeper_din),
+        .DOUT(sleeper_dout),
+        .TEST(1'b0),
+        .BIST_DONE(),
+        .BIST_PASS(),
+        .BIST_ADDR()
+    );
+
+    // the contents that the model must hold, X where it must have lost a word
+    logic [15:0] sleeper_words [0:15];
+
+    function automatic logic [15:0] sleeper_word(int word, int pass);
+        return 16'hA5C3 ^ (word * 16'h0F1E) ^ (pass * 16'h3C96);
+    endfunction
+
+    task automatic expect_sleeper(logic [15:0] expected, string what);
+        if (sleeper_dout !== expected)
+            fail($sformatf("user model sleep, %s: DOUT %h, expected %h", what, sleeper_dout, expected));
+    endtask
+
+    // falling edge and inputs, then the rising edge after low ns
+    task automatic sleeper_edge(logic rden, logic wren, int address, logic [15:0] data, real low);
+        sleeper_clock = 1'b0;
+        sleeper_rden = rden;
+        sleeper_wren = wren;
+        sleeper_address = address;
+        sleeper_din = data;
+        #(low) sleeper_clock = 1'b1;
+    endtask
+
+    task automatic sleeper_write(int address, logic [15:0] data);
+        sleeper_edge(1'b0, 1'b1, address, data, PERIOD / 2);
+        sleeper_words[address] = data;
+        #(PERIOD / 2);
+    endtask
+
+    task automatic sleeper_read(int address, string what);
+        sleeper_edge(1'b1, 1'b0, address, 16'h0000, PERIOD / 2);
+        #(ACCESS_MAX + 0.005) expect_sleeper(sleeper_words[address], $sformatf("%s, word %0d", what, address));
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+    endtask
+
+    task automatic sleeper_fill(int pass);
+        for (int word = 0; word < 16; word++)
+            sleeper_write(word, sleeper_word(word, pass));
+    endtask
+
+    task automatic sleeper_read_all(string what);
+        for (int word = 0; word < 16; word++)
+            sleeper_read(word, what);
+    endtask
+
+    // enables low, CLK stopped at its level, then SLEEP high
+    task automatic sleeper_sleep_at(logic level, string what);
+        sleeper_rden = 1'b0;
+        sleeper_wren = 1'b0;
+        sleeper_clock = level;
+        #1 sleeper_sleep = 1'b1;
+        #0.01 expect_sleeper(16'bx, {what, ", just after SLEEP rose"});
+    endtask
+
+    // SLEEP low, timed so that the rising edge of the next sleeper_edge at half a period comes just after WAKE_MIN
+    task automatic sleeper_wake();
+        sleeper_sleep = 1'b0;
+        if (sleeper.WAKE_MIN + 0.05 > PERIOD / 2)
+            #(sleeper.WAKE_MIN + 0.05 - PERIOD / 2);
+    endtask
+
+    task automatic sleep_tests();
+        logic [15:0] data;
+
+        // power-up cycles, then every word written and one read
+        repeat (2) begin
+            sleeper_edge(1'b0, 1'b0, 0, 16'h0000, PERIOD / 2);
+            #(PERIOD / 2);
+        end
+        sleeper_fill(0);
+        sleeper_read(3, "before sleep");
+
+        // retention with CLK stopped low; DOUT unknown until the first read after the wake has run
+        sleeper_sleep_at(1'b0, "CLK stopped low");
+        #(SLEEP_TIME) sleeper_sleep = 1'b0;
+        #(sleeper.WAKE_MIN / 2) expect_sleeper(16'bx, "woken with CLK low, before any read");
+        sleeper_edge(1'b1, 1'b0, 3, 16'h0000, sleeper.WAKE_MIN / 2 + 0.05);
+        #(ACCESS_MIN - 0.05) expect_sleeper(16'bx, "first read after the wake, before ACCESS_MIN");
+        #(ACCESS_MAX - ACCESS_MIN + 0.05 + 0.005) expect_sleeper(sleeper_words[3], "first read after the wake");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_read_all("retention with CLK stopped low");
+
+        // retention with CLK stopped high, entered just after a write had time to finish
+        data = sleeper_word(7, 1);
+        sleeper_edge(1'b0, 1'b1, 7, data, PERIOD / 2);
+        sleeper_words[7] = data;
+        #(ACCESS_MAX + 0.05 - 1);
+        sleeper_sleep_at(1'b1, "CLK stopped high");
+        #(SLEEP_TIME) sleeper_sleep = 1'b0;
+        #1 sleeper_edge(1'b1, 1'b0, 7, 16'h0000, sleeper.WAKE_MIN - 1 + 0.05);
+        #(ACCESS_MAX + 0.005) expect_sleeper(data, "first read after a wake with CLK high, word 7");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_read_all("retention with CLK stopped high");
+
+        // CLK running in sleep: idle edges do nothing, a read gives X, a write loses its word
+        sleeper_sleep_at(1'b0, "CLK running in sleep");
+        repeat (3) begin
+            sleeper_edge(1'b0, 1'b0, 0, 16'h0000, PERIOD / 2);
+            #(PERIOD / 2);
+        end
+        sleeper_edge(1'b1, 1'b0, 2, 16'h0000, PERIOD / 2);
+        #(ACCESS_MAX + 0.005) expect_sleeper(16'bx, "read at an edge in sleep");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_edge(1'b0, 1'b1, 9, 16'h1234, PERIOD / 2);
+        sleeper_words[9] = 'x;
+        #(PERIOD / 2) sleeper_edge(1'b0, 1'b0, 0, 16'h0000, PERIOD / 2);
+        #(PERIOD / 2) sleeper_clock = 1'b0;
+        sleeper_wake();
+        sleeper_read_all("after edges in sleep");
+        sleeper_write(9, sleeper_word(9, 1));
+
+        // edges before WAKE_MIN after SLEEP fell: a read gives X, a write loses its word; the edge after is taken
+        sleeper_sleep_at(1'b0, "early edges");
+        #(SLEEP_TIME) sleeper_sleep = 1'b0;
+        sleeper_edge(1'b1, 1'b0, 4, 16'h0000, sleeper.WAKE_MIN / 4);
+        #(sleeper.WAKE_MIN * 3 / 8 - 0.025);
+        sleeper_edge(1'b0, 1'b1, 4, 16'h4321, sleeper.WAKE_MIN * 3 / 8 - 0.025);
+        sleeper_words[4] = 'x;
+        #(ACCESS_MAX + 0.005) expect_sleeper(16'bx, "read at an edge a quarter of WAKE_MIN after the wake");
+        #(PERIOD / 2 - ACCESS_MAX - 0.005);
+        sleeper_write(6, sleeper_word(6, 1));
+        sleeper_read_all("after early edges");
+        sleeper_write(4, sleeper_word(4, 1));
+
+        // SLEEP rising while a write still runs loses that word, whether before or after the hold window
+        sleeper_edge(1'b0, 1'b1, 11, sleeper_word(11, 2), PERIOD / 2);
+        sleeper_words[11] = 'x;
+        #0.1 sleeper_sleep = 1'b1;
+        #0.2 sleeper_wren = 1'b0;
+        #(SLEEP_TIME) sleeper_wake();
+        sleeper_edge(1'b0, 1'b1, 12, sleeper_word(12, 2), PERIOD / 2);
+        sleeper_words[12] = 'x;
+        #(ACCESS_MAX - 0.05) sleeper_sleep = 1'b1;
+        #0.2 sleeper_wren = 1'b0;
+        #(SLEEP_TIME) sleeper_wake();
+        sleeper_read_all("after writes cut by SLEEP");
+
+        // SLEEP unknown while awake, and floating in sleep, loses every word
+        sleeper_fill(3);
+        sleeper_clock = 1'b0;
+        sleeper_wren = 1'b0;
+        #1 sleeper_sleep = 1'bx;
+        #0.01 expect_sleeper(16'bx, "SLEEP unknown");
+        #(PERIOD) sleeper_wake();
+        for (int word = 0; word < 16; word++)
+            sleeper_words[word] = 'x;
+        sleeper_read_all("after SLEEP unknown");
+
+        sleeper_fill(4);
+        sleeper_sleep_at(1'b0, "SLEEP floating in sleep");
+        #(PERIOD) sleeper_sleep = 1'bz;
+        #(PERIOD) sleeper_sleep = 1'b1;
+        #(PERIOD) sleeper_wake();
+        for (int word = 0; word < 16; word++)
+            sleeper_words[word] = 'x;
+        sleeper_read_all("after SLEEP floating");
+
+        // normal use again
+        sleeper_fill(5);
+        sleeper_read_all("after the sleep tests");
+        $display("NOTE user model sleep tests done");
+    endtask
+
     task automatic model_tests();
         int edges;
 
@@ -595,6 +833,7 @@ module march_tb;
 
     initial begin
         model_tests();
+        sleep_tests();
         pass_through();
 
         run_fault(0, SEED);
