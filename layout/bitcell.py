@@ -7,18 +7,19 @@ half (QB side) is the left half (Q side) turned by 180 degrees about the centre 
 Left half, from the bottom edge up:
 
 - N strip under the BL track: BL contact on the bottom edge, pass gate (word-line poly, w 0.20 l 0.13) right
-  beside it, Q contact, pull-down (QB poly, w 0.45 l 0.13), VSS contact on the top edge.
+  beside it, Q contact, pull-down (QB poly, w 0.45 l 0.13), VSSA contact on the top edge.
 - P column in the middle (x 1.45 to 1.75), shared by both halves: VDD contact on the bottom edge, pull-up of the
   right half (Q poly, w 0.15 l 0.18), QB contact, a break, Q contact, pull-up of the left half (QB poly), VDD contact
   on the top edge.
 
-So the bottom edge holds the BL, VDD and (right half) VSS contacts, and the top edge the VSS, VDD and BLB contacts,
+So the bottom edge holds the BL, VDD and (right half) VSSA contacts, and the top edge the VSSA, VDD and BLB contacts,
 each centred on the edge. An array mirrors every other row, and two neighbours then share these contacts.
 
 Wiring:
 
-- Metal1: the Q and QB nodes with their cross-coupling poly contacts, and VSS on two vertical lines along the
-  column's sides (x 0 to 0.16 and 3.04 to 3.2), which a neighbouring column's lines meet.
+- Metal1: the Q and QB nodes with their cross-coupling poly contacts, and the pull-down sources (VSSA) on two
+  vertical lines along the column's sides (x 0 to 0.16 and 3.04 to 3.2), which a neighbouring column's lines meet.
+  The cell has no substrate tie; the NMOS bulks reach VSS through the tie rows of the array.
 - Metal2: BL and BLB (plan.X_BL, plan.X_BLB), VDD at x = 1.6 over the P column (Via1 straight onto the shared VDD
   contacts), and a short word-line stub on each side.
 - Metal3: the word line, a strap across the cell at mid height (WL_Y), which both pass gates reach through their
@@ -43,7 +44,7 @@ WL_Y = CELL_HEIGHT / 2          # centre of the Metal3 word-line strap
 WL_STRAP = 0.2                  # its width
 X_VDD2 = WIDTH / 2              # the Metal2 VDD line over the P column
 VDD2_WIDTH = 0.2
-VSS1_WIDTH = 0.16               # the Metal1 VSS lines along the column's sides
+VSS1_WIDTH = 0.16               # the Metal1 VSSA lines along the column's sides
 
 # the N strip of the left half (the right half is turned by 180 degrees)
 N_BL = (0.30, 0.60)             # x of the BL contact region (bottom edge)
@@ -103,13 +104,13 @@ def draw_bitcell(layout, labels=True):
     d = _Drawer(cell)
     H, W = CELL_HEIGHT, WIDTH
 
-    # ---- N strip of each half: BL (or BLB) contact, pass gate, Q contact, pull-down, VSS contact
+    # ---- N strip of each half: BL (or BLB) contact, pass gate, Q contact, pull-down, VSSA contact
     d.both(ACTIV, N_BL[0], -0.15, N_BL[1], 0.15)
     d.both(ACTIV, N_PG[0], 0.15, N_PG[1], Y_PD_START)
     d.both(ACTIV, N_PD[0], Y_PD_START, N_PD[1], H + 0.15)
     d.square(CONT, plan.X_BL, 0.0, CONT_SIZE, both=True)          # BL, shared with the row below
     d.both(CONT, 0.42, 1.075, 0.58, 1.235)                          # Q on the N strip
-    d.both(CONT, 0.37, H - 0.08, 0.53, H + 0.08)                    # VSS, shared with the row above
+    d.both(CONT, 0.37, H - 0.08, 0.53, H + 0.08)                    # VSSA, shared with the row above
 
     # ---- P column: VDD contact, pull-up, QB contact | Q contact, pull-up, VDD contact
     d.both(ACTIV, P_COL[0], -0.15, P_COL[1], 0.15)
@@ -146,7 +147,7 @@ def draw_bitcell(layout, labels=True):
     d.both(METAL1, 0.34, -0.175, 0.60, 0.175)
     # VDD pads on the edges
     d.both(METAL1, X_VDD2 - 0.105, -0.22, X_VDD2 + 0.105, 0.22)
-    # VSS: contact on the top edge to the line along the column's side
+    # VSSA: contact on the top edge to the line along the column's side
     d.both(METAL1, 0.0, H - 0.08, 0.58, H + 0.08)
     d.both(METAL1, 0.0, 0.0, VSS1_WIDTH, H)
 
@@ -169,7 +170,7 @@ def draw_bitcell(layout, labels=True):
         d.label(METAL2, "BL", plan.X_BL, WL_Y)
         d.label(METAL2, "BLB", plan.X_BLB, WL_Y)
         d.label(METAL2, "VDD", X_VDD2, WL_Y)
-        d.label(METAL1, "VSS", VSS1_WIDTH / 2, WL_Y)
+        d.label(METAL1, "VSSA", VSS1_WIDTH / 2, WL_Y)
     return cell
 
 

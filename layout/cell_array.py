@@ -1,17 +1,21 @@
 """The column's array: 16 bit cells stepped in y, with a tie row at each end, as the cell `array`. Units are um.
 
 Row 0 is at the bottom and faces the periphery; row 15 is at the top. Odd rows are mirrored in y, so that two
-neighbouring rows share their edge contacts (BL or BLB, VDD, VSS). Both ends of the stack are then the cell's
-bottom edge (BL, VDD and VSS contacts), and each gets the same tie row (`array_tie`), the top one mirrored:
+neighbouring rows share their edge contacts (BL or BLB, VDD, VSSA). Both ends of the stack are then the cell's
+bottom edge (BL, VDD and VSSA contacts), and each gets the same tie row (`array_tie`), the top one mirrored:
 
-- a substrate tie on each side of the NWell stripe, on the Metal1 VSS lines along the column's sides;
 - an NWell tie under the Metal2 VDD line;
-- the Metal3 pads for the assembly's Via3: VDD under plan.X_VDD, VSS under plan.X_VSS, labelled on Metal3 text.
+- a substrate tie on the right of the NWell stripe, on VSS alone;
+- the array rail VSSA: a Metal1 bar across the column that joins the two Metal1 lines along its sides, and over it
+  a Metal3 strap across the column;
+- the Metal3 pads for the assembly's Via3: VDD under plan.X_VDD, VSS under plan.X_VSS, and the VSSA strap under
+  plan.X_VSSA, labelled on Metal3 text.
 
-Inside the array VDD runs on the Metal2 line at x = 1.6 and VSS on the two Metal1 lines along the sides; both reach
-the pads of both tie rows. The bitlines are the through tracks BL and BLB on Metal2 (plan.X_BL, plan.X_BLB), from the
-bottom edge to the top edge. Each word line is a horizontal Metal3 strap over the full width, labelled WL0 to WL15.
-Within plan.EDGE_MARGIN of the bottom and top edges only the two tracks are drawn.
+Inside the array VDD runs on the Metal2 line at x = 1.6 and VSSA, the pull-down sources, on the two Metal1 lines
+along the sides; both reach the tie rows. The substrate ties touch neither. The bitlines are the through tracks BL
+and BLB on Metal2 (plan.X_BL, plan.X_BLB), from the bottom edge to the top edge. Each word line is a horizontal
+Metal3 strap over the full width, labelled WL0 to WL15. Within plan.EDGE_MARGIN of the bottom and top edges only the
+two tracks are drawn.
 """
 
 import os
@@ -29,14 +33,19 @@ NAME = "array"
 TIE_NAME = "array_tie"
 CELL_HEIGHT = bitcell.CELL_HEIGHT     # the one height constant; plan.CELL_HEIGHT as long as the cell is 1.8 um
 ROWS = plan.ROWS
-TIE_HEIGHT = 1.28                     # each tie row, its EDGE_MARGIN included
+TIE_HEIGHT = 1.54                     # each tie row, its EDGE_MARGIN included
 HEIGHT = 2 * TIE_HEIGHT + ROWS * CELL_HEIGHT
 WIDTH = plan.PITCH
 
 VDD_PAD = (plan.X_VDD - plan.SUPPLY_WIDTH / 2, bitcell.X_VDD2 + 0.1)   # x of the Metal3 VDD pad
 VSS_PAD = (1.95, plan.X_VSS + plan.SUPPLY_WIDTH / 2)                    # x of the Metal3 VSS pad
-PAD_Y = (-0.75, -0.35)                # y of both pads in the tie row's frame (the cell edge at 0, going down)
+PAD_Y = (-0.65, -0.25)                # y of both pads in the tie row's frame (the cell edge at 0, going down)
+RAIL_Y = (-1.19, -0.89)               # y of the VSSA bar and strap, 0.24 below the wide VDD pad
+NWELL_BOTTOM = -0.90                  # 0.24 below the NWell tie
 X_VSS_VIA = 2.22                      # Via1 and Via2 that take VSS from Metal1 to the pad
+X_VSSA_VIA = 0.99                     # Via1 and Via2 from the VSSA bar to its strap, between BL and VDD on Metal2
+
+assert abs(plan.ARRAY_NWELL_BOTTOM - (TIE_HEIGHT + NWELL_BOTTOM)) < 1e-9, "plan.ARRAY_NWELL_BOTTOM is out of date"
 
 
 def row_bottom(row):
@@ -62,34 +71,42 @@ def _draw_tie(layout):
     def rect(spec, x1, y1, x2, y2):
         cell.shapes(layout.layer(*spec)).insert(_box(x1, y1, x2, y2))
 
-    x_vdd = bitcell.X_VDD2
+    def via(spec, x, y):
+        rect(spec, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
     # NWell stripe of the cells carried down over the NWell tie
-    rect(NWELL, bitcell.P_COL[0] - 0.31, -0.90, bitcell.P_COL[1] + 0.31, 0.0)
+    x_vdd = bitcell.X_VDD2
+    rect(NWELL, bitcell.P_COL[0] - 0.31, NWELL_BOTTOM, bitcell.P_COL[1] + 0.31, 0.0)
+
     # NWell tie under the VDD line; its Metal1 joins the VDD pad of the cells' bottom edge
     rect(ACTIV, 1.38, -0.66, 1.82, -0.36)
     rect(CONT, x_vdd - 0.08, -0.59, x_vdd + 0.08, -0.43)
     rect(METAL1, x_vdd - 0.13, -0.59, x_vdd + 0.13, -0.22)
+
     # VDD: the Metal2 line down to a Via2 under the Metal3 pad
-    rect(METAL2, x_vdd - 0.1, -0.695, x_vdd + 0.1, 0.0)
-    rect(VIA2, x_vdd - 0.095, -0.645, x_vdd + 0.095, -0.455)
+    rect(METAL2, x_vdd - 0.1, -0.60, x_vdd + 0.1, 0.0)
+    via(VIA2, x_vdd, -0.45)
     rect(METAL3, VDD_PAD[0], PAD_Y[0], VDD_PAD[1], PAD_Y[1])
-    # substrate ties on both sides of the NWell, one contact each, on the Metal1 VSS lines
-    for x1, x2 in ((0.20, 0.80), (2.40, 3.00)):
-        rect(ACTIV, x1, -0.70, x2, -0.36)
-        rect(PSD, x1 - 0.03, -0.73, x2 + 0.03, -0.33)
-        xc = (x1 + x2) / 2
-        rect(CONT, xc - 0.08, -0.61, xc + 0.08, -0.45)
-    rect(METAL1, 0.0, -0.93, 0.63, -0.45)
-    # the two VSS lines meet only here (and in the other tie row), on a bar under the NWell tie
-    rect(METAL1, 0.0, -0.93, bitcell.VSS1_WIDTH, 0.0)
-    rect(METAL1, WIDTH - bitcell.VSS1_WIDTH, -0.93, WIDTH, 0.0)
-    rect(METAL1, 0.0, -0.93, WIDTH, -0.77)
-    rect(METAL1, X_VSS_VIA - 0.145, -0.93, WIDTH, -0.425)
-    # VSS: Via1, a Metal2 pad and Via2 up to the Metal3 pad
-    rect(VIA1, X_VSS_VIA - 0.095, -0.625, X_VSS_VIA + 0.095, -0.435)
+
+    # substrate tie right of the NWell, on VSS alone, up to the VSS pad
+    rect(ACTIV, 2.40, -0.70, 3.00, -0.36)
+    rect(PSD, 2.37, -0.73, 3.03, -0.33)
+    rect(CONT, 2.62, -0.61, 2.78, -0.45)
+    rect(METAL1, X_VSS_VIA - 0.145, -0.66, 2.83, -0.40)
+    via(VIA1, X_VSS_VIA, -0.53)
     rect(METAL2, X_VSS_VIA - 0.2, -0.72, X_VSS_VIA + 0.2, -0.34)
-    rect(VIA2, X_VSS_VIA - 0.095, -0.625, X_VSS_VIA + 0.095, -0.435)
+    via(VIA2, X_VSS_VIA, -0.53)
     rect(METAL3, VSS_PAD[0], PAD_Y[0], VSS_PAD[1], PAD_Y[1])
+
+    # VSSA: the side lines down to a bar across the column, and a strap above it on Metal3
+    rail_y = (RAIL_Y[0] + RAIL_Y[1]) / 2
+    rect(METAL1, 0.0, RAIL_Y[0], bitcell.VSS1_WIDTH, 0.0)
+    rect(METAL1, WIDTH - bitcell.VSS1_WIDTH, RAIL_Y[0], WIDTH, 0.0)
+    rect(METAL1, 0.0, RAIL_Y[0], WIDTH, RAIL_Y[1])
+    via(VIA1, X_VSSA_VIA, rail_y)
+    rect(METAL2, plan.X_BL + 0.31, RAIL_Y[0], bitcell.X_VDD2 - 0.31, RAIL_Y[1])
+    via(VIA2, X_VSSA_VIA, rail_y)
+    rect(METAL3, 0.0, RAIL_Y[0], WIDTH, RAIL_Y[1])
     return cell
 
 
@@ -135,6 +152,8 @@ def draw(layout=None):
         lo, hi = sorted((edge - sign * PAD_Y[0], edge - sign * PAD_Y[1]))
         label(METAL3, "VDD", plan.X_VDD, (lo + hi) / 2, _box(VDD_PAD[0], lo, VDD_PAD[1], hi))
         label(METAL3, "VSS", plan.X_VSS, (lo + hi) / 2, _box(VSS_PAD[0], lo, VSS_PAD[1], hi))
+        lo, hi = sorted((edge - sign * RAIL_Y[0], edge - sign * RAIL_Y[1]))
+        label(METAL3, "VSSA", plan.X_VSSA, (lo + hi) / 2, _box(0.0, lo, WIDTH, hi))
     return cell, HEIGHT
 
 

@@ -1,5 +1,5 @@
 """The drawn column: the blocks of plan.BLOCKS stacked from the bottom up, the Metal4 supply lines over them and
-the port labels in the top cell.
+the port labels in the top cell. The periphery's VDD pads land on VDDP, the array's on VDD.
 
     python layout/column.py OUT.gds
 """
@@ -17,8 +17,10 @@ import plan  # noqa: E402
 NAME = "column"
 MODULES = {"array": "cell_array"}
 PORTS = ([f"WL{row}" for row in range(plan.ROWS)]
-         + ["PRE_N", "SPRE_N", "WRP", "SNS_N", "STB", "D", "DOUT", "VDD", "VSS"])
+         + ["PRE_N", "SPRE_N", "WRP", "SNS_N", "STB", "D", "DOUT", "VDD", "VDDP", "VSSA", "VSS"])
+SUPPLIES = ("VDD", "VSS", "VSSA")
 VIA3 = 0.19
+SPLIT = 0.15          # half the gap between the VDDP and VDD lines
 
 
 def block_labels(layout, cell):
@@ -31,8 +33,9 @@ def block_labels(layout, cell):
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text():
-                point = shapes.dtrans() * shape.dtext.trans.disp
-                yield shape.dtext.string, metal, db.DPoint(point.x, point.y)
+                # the label's position as a point, because a transformed vector loses the displacement
+                disp = shape.dtext.trans.disp
+                yield shape.dtext.string, metal, shapes.dtrans() * db.DPoint(disp.x, disp.y)
             shapes.next()
 
 
@@ -51,10 +54,14 @@ def draw(layout):
     for name in plan.BLOCKS:
         module = importlib.import_module(MODULES.get(name, name))
         cell, height = module.draw(layout)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, y))))
+        if name in plan.MIRRORED:
+            place = db.DCplxTrans(1, 0, True, 0, y + height)
+        else:
+            place = db.DCplxTrans(1, 0, False, 0, y)
+        top.insert(db.DCellInstArray(cell.cell_index(), place))
         for text, metal, point in block_labels(layout, cell):
-            at = db.DPoint(point.x, point.y + y)
-            if text in ("VDD", "VSS") and metal == layers.METAL3:
+            at = place * point
+            if text in SUPPLIES and metal == layers.METAL3:
                 # one Via3 to the supply line above each pad
                 half = VIA3 / 2
                 rect(layers.VIA3, db.DBox(at.x - half, at.y - half, at.x + half, at.y + half))
@@ -62,13 +69,22 @@ def draw(layout):
                 labelled.add(text)
                 label(metal, text, at, db.DBox(at.x - 0.05, at.y - 0.05, at.x + 0.05, at.y + 0.05))
         y += height
+        if name == plan.PERIPHERY[-1]:
+            periphery_top = y
 
-    # supply lines over the whole column, labelled at the top
+    # supply lines: VDDP over the periphery, VDD and VSSA over the array, VSS over the whole column
     half = plan.SUPPLY_WIDTH / 2
-    for text, x in (("VDD", plan.X_VDD), ("VSS", plan.X_VSS)):
-        box = db.DBox(x - half, 0.0, x + half, y)
-        rect(layers.METAL4, box)
-        label(layers.METAL4, text, db.DPoint(x, y - half), db.DBox(x - half, y - 2 * half, x + half, y))
+    lines = [("VDDP", plan.X_VDD, half, 0.0, periphery_top - SPLIT),
+             ("VDD", plan.X_VDD, half, periphery_top + SPLIT, y),
+             ("VSSA", plan.X_VSSA, plan.VSSA_WIDTH / 2, periphery_top, y),
+             ("VSS", plan.X_VSS, half, 0.0, y)]
+    for text, x, half, bottom, end in lines:
+        rect(layers.METAL4, db.DBox(x - half, bottom, x + half, end))
+        if text == "VDDP":
+            pin = db.DBox(x - half, bottom, x + half, bottom + 2 * half)
+        else:
+            pin = db.DBox(x - half, end - 2 * half, x + half, end)
+        label(layers.METAL4, text, pin.center(), pin)
     return top, y
 
 

@@ -21,10 +21,11 @@ def draw(layout):
     d = Drawing(layout, cell)
     margin = plan.EDGE_MARGIN
 
-    # substrate tie row
+    # substrate tie row; the block is placed mirrored, so this row faces the array, and its NWell keeps
+    # plan.WELL_SPACE from the array's
     ptap_w = 0.8
     ptap_h = CONT + 2 * CONT_ACTIV
-    ptap_y1 = margin + PSD_PTAP
+    ptap_y1 = max(margin + PSD_PTAP, plan.WELL_SPACE - plan.ARRAY_NWELL_BOTTOM - NWELL_PTAP - ptap_h)
     ptap_y2 = ptap_y1 + ptap_h
     ptap_x1 = plan.X_VSS - ptap_w / 2
     ptap_x2 = plan.X_VSS + ptap_w / 2
