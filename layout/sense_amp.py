@@ -38,6 +38,11 @@ M2_WIDTH = plan.TRACK_WIDTH
 M2_SPACE = 0.21
 M3_WIDE_SPACE = 0.24
 
+# input pair: the gap between its two strips holds a gate contact of each, 0.18 apart in poly; the NWell of
+# the restoring pair keeps well away from the pair
+PAIR_GAP = 0.93
+NWELL_TO_PAIR = 3.20
+
 # device sizes from cells/sense_amp.spice
 L_MIN = 0.13
 L_PAIR = 0.34
@@ -48,7 +53,11 @@ W_LOAD = 2.0
 W_PRECHARGE = 0.40
 W_ISOLATION = 0.60
 
-# column tracks, sense nodes either side of the centre line, tail and strobe on it
+# two dummy gates past each end of the pair's strips, and the room that they take to the next active
+DUMMIES = 2
+DUMMY_SPAN = 2 * POLY_TO_ACTIV + DUMMIES * L_PAIR + (DUMMIES - 1) * MID_REGION
+
+# column tracks, sense nodes either side of the centre line, strobe on it
 CENTRE = plan.PITCH / 2
 X_S = CENTRE - M2_WIDTH - M2_SPACE
 X_SB = CENTRE + M2_WIDTH + M2_SPACE
@@ -138,6 +147,104 @@ def supply_pad(sketch, name, x_centre, x_via, y):
     sketch.label(layers.METAL3, name, x_centre, y)
 
 
+def input_pair(sketch, bottom):
+    """The input pair from y = bottom up; returns the y of its top and of its lowest TAIL row."""
+    # Cross-coupled quad: two strips, A A B B on the left and B B A A on the right from the bottom up,
+    # where A is XMNL (gate SB, drain S) and B is XMNR (gate S, drain SB). Each device then has a finger
+    # pair in each strip at mirrored heights, so that strip-end and well-edge stress and linear gradients
+    # fall on A and B alike. The strips end on TAIL, and their dummy gates lie on field oxide past the
+    # strip ends: a dummy on the diffusion would hang on TAIL, which the pair recharges from S and SB in
+    # every precharge, and the extra charge left the last read's low node short at the next sensing.
+    # The wiring is the mirror image of itself with S and SB exchanged, so that both see the same load.
+    end = [("TAIL", END_REGION)]
+    fingers = {"left": ["A", "S", "A", "TAIL", "B", "SB", "B"], "right": ["B", "SB", "B", "TAIL", "A", "S", "A"]}
+    contacted_inside = {"left": "B", "right": "A"}
+    gate_net = {"A": "SB", "B": "S"}
+    half_gap = PAIR_GAP / 2
+    strips = {"left": (CENTRE - half_gap - W_PAIR_FINGER, CENTRE - half_gap),
+              "right": (CENTRE + half_gap, CENTRE + half_gap + W_PAIR_FINGER)}
+    reach = POLY_CONT_TO_ACTIV + CONT / 2
+    found = {}
+    for side, (x0, x1) in strips.items():
+        rows = end + [(kind, L_PAIR if kind in "AB" else MID_REGION) for kind in fingers[side]] + end[::-1]
+        spans = sketch.strip(x0, x1, bottom, [height for _, height in rows])
+        outer, inner = (x0 - reach, x1 + reach) if side == "left" else (x1 + reach, x0 - reach)
+        ys = []
+        for index, ((kind, _), (low, high)) in enumerate(zip(rows, spans)):
+            y = (low + high) / 2
+            if index == 0:
+                y = low + ACTIV_ENCLOSURE + CONT / 2
+            elif index == len(rows) - 1:
+                y = high - ACTIV_ENCLOSURE - CONT / 2
+            y = round(y, 4)
+            ys.append(y)
+            if kind in ("A", "B"):
+                contact = inner if kind == contacted_inside[side] else outer
+                if contact < x0:
+                    sketch.box(layers.GATPOLY, contact - POLY_PAD / 2, low, x1 + ENDCAP, high)
+                else:
+                    sketch.box(layers.GATPOLY, x0 - ENDCAP, low, contact + POLY_PAD / 2, high)
+                sketch.gate_contact(contact, y)
+            else:
+                columns = sketch.contact_row(x0, x1, y)
+                sketch.strap(columns[0] - CONT / 2 - 0.05, columns[-1] + CONT / 2 + 0.05, y)
+        found[side] = {"outer": outer, "inner": inner, "kinds": [kind for kind, _ in rows], "ys": ys, "x": (x0, x1),
+                       "rows": rows}
+
+    def wire(x, y0, y1):
+        half = (VIA + 0.02) / 2
+        sketch.box(layers.METAL1, x - half, min(y0, y1), x + half, max(y0, y1))
+
+    for side, strip in found.items():
+        x0, x1 = strip["x"]
+        rows = strip["rows"]
+        x_strap = (x0 + x1) / 2
+        at = lambda *wanted: [y for kind, y in zip(strip["kinds"], strip["ys"]) if kind in wanted]
+
+        def extend(y, x):
+            sketch.box(layers.METAL1, min(x, x_strap) - CONT / 2, y - M1_PAD / 2, max(x, x_strap) + CONT / 2, y + M1_PAD / 2)
+
+        # dummy gates at the finger pitch beyond each end, clear of the diffusion
+        tails = at("TAIL")
+        first, last = bottom, bottom + sum(height for _, height in rows)
+        for step in range(DUMMIES):
+            low = first - POLY_TO_ACTIV - L_PAIR - step * (L_PAIR + MID_REGION)
+            high = last + POLY_TO_ACTIV + step * (L_PAIR + MID_REGION)
+            for y in (low, high):
+                sketch.box(layers.GATPOLY, x0 - ENDCAP, y, x1 + ENDCAP, y + L_PAIR)
+
+        # each device's gates and the strip's row of the same net on one wire beside the strip, as wide as
+        # the Via1 pads that it carries
+        for kind in "AB":
+            x = strip["inner"] if kind == contacted_inside[side] else strip["outer"]
+            ys = at(kind, gate_net[kind])
+            wire(x, min(ys), max(ys))
+            extend(at(gate_net[kind])[0], x)
+
+        # TAIL rows of the strip joined on Metal2
+        x_tail = x0 + 0.275 if side == "left" else x1 - 0.275
+        sketch.track(layers.METAL2, x_tail, tails[0] - 0.145, tails[-1] + 0.145)
+        for y in tails:
+            sketch.via1(x_tail, y, M1_PAD)
+
+    # S joins the left strip's inner wire to the right strip's outer one on Metal3, and SB the right strip's
+    # inner wire to the left strip's outer one; each seam track lands on its own bridge. The bridges lie
+    # over drain rows, not gates, and both span the pair, so that metal covers A and B alike.
+    left, right = found["left"], found["right"]
+    drains = [y for kind, y in zip(left["kinds"], left["ys"]) if kind in ("S", "SB")]
+    for x_inner, x_far, x_seam, y in ((left["inner"], right["outer"], X_S, drains[0]),
+                                       (right["inner"], left["outer"], X_SB, drains[1])):
+        for x in (x_inner, x_far):
+            sketch.via1(x, y)
+            sketch.via2(x, y)
+        sketch.track(layers.METAL2, x_far, y - 0.36, y + 0.36)
+        sketch.box(layers.METAL2, min(x_inner, x_seam) - M2_WIDTH / 2, y - 0.145, max(x_inner, x_seam) + M2_WIDTH / 2, y + 0.145)
+        sketch.box(layers.METAL3, left["outer"] - 0.105, y - 0.145, right["outer"] + 0.105, y + 0.145)
+
+    top = max(strip["ys"][-1] for strip in found.values()) + ACTIV_ENCLOSURE + CONT / 2
+    return round(top, 4), left["ys"][0]
+
+
 def draw(layout):
     sketch = Sketch(layout, "sense_amp")
     margin = plan.EDGE_MARGIN
@@ -188,52 +295,13 @@ def draw(layout):
     sketch.via2(x_vss_stack, vss_pad_y)
     supply_pad(sketch, "VSS", plan.X_VSS, x_vss_stack, vss_pad_y)
 
-    # input pair, fingers A A B B B B A A between dummies, A is XMNL (gate SB) and B is XMNR (gate S)
-    # The pattern ends on TAIL, so S and SB get equal diffusion. Each dummy has gate, drain and source
-    # on TAIL, which LVS drops. A dummy gated by VSS would stay in the netlist.
-    pair_x0, pair_x1 = CENTRE - W_PAIR_FINGER / 2, CENTRE + W_PAIR_FINGER / 2
-    pair_rows = [("TAIL", END_REGION), ("dummy", L_PAIR), ("TAIL", MID_REGION)]
-    for finger in "AABBBBAA":
-        drain = {"A": "S", "B": "SB"}[finger]
-        pair_rows += [(finger, L_PAIR), (drain if pair_rows[-1][0] == "TAIL" else "TAIL", MID_REGION)]
-    pair_rows += [("dummy", L_PAIR), ("TAIL", END_REGION)]
-    pair = sketch.strip(pair_x0, pair_x1, tail[2][1] + ACTIV_SPACE, [height for _, height in pair_rows])
-    x_pair_left = pair_x0 - POLY_CONT_TO_ACTIV - CONT / 2
-    x_pair_right = pair_x1 + POLY_CONT_TO_ACTIV + CONT / 2
-    centres = {}
-    for index, ((kind, _), (bottom, top)) in enumerate(zip(pair_rows, pair)):
-        if index == 0:
-            y = bottom + ACTIV_ENCLOSURE + CONT / 2
-        elif index == len(pair) - 1:
-            y = top - ACTIV_ENCLOSURE - CONT / 2
-        else:
-            y = (bottom + top) / 2
-        y = round(y, 4)
-        centres.setdefault(kind, []).append(y)
-        if kind in ("S", "SB", "TAIL"):
-            columns = sketch.contact_row(pair_x0, pair_x1, y)
-            beside_dummy = index in (0, 2, len(pair) - 3, len(pair) - 1)
-            x0 = x_pair_left - CONT / 2 if kind == "S" or beside_dummy else columns[0] - CONT / 2
-            x1 = x_pair_right + CONT / 2 if kind == "SB" else columns[-1] + CONT / 2
-            sketch.strap(x0, x1, y)
-            if 0 < index < len(pair) - 1:
-                sketch.via1({"S": X_S, "SB": X_SB, "TAIL": X_STB}[kind], y)
-        elif kind in ("B", "dummy"):
-            sketch.box(layers.GATPOLY, x_pair_left - POLY_PAD / 2, bottom, pair_x1 + ENDCAP, top)
-            sketch.gate_contact(x_pair_left, y)
-        else:
-            sketch.box(layers.GATPOLY, pair_x0 - ENDCAP, bottom, x_pair_right + POLY_PAD / 2, top)
-            sketch.gate_contact(x_pair_right, y)
-    for first, last in ((0, 2), (len(pair) - 3, len(pair) - 1)):
-        sketch.box(layers.METAL1, x_pair_left - CONT / 2, pair[first][0], x_pair_left + CONT / 2, pair[last][1])
-    sketch.box(layers.METAL1, x_pair_left - CONT / 2, centres["S"][0], x_pair_left + CONT / 2, centres["S"][-1])
-    sketch.box(layers.METAL1, x_pair_right - CONT / 2, centres["A"][0], x_pair_right + CONT / 2, centres["A"][-1])
-    sketch.via1(X_STB, tail_y)
-    sketch.track(layers.METAL2, X_STB, tail_y - 0.145, centres["TAIL"][-2] + 0.145)
+    # input pair, its lowest TAIL rows joined to the tail's drain at the ends of its strap
+    pair_top, pair_tail = input_pair(sketch, tail[2][1] + DUMMY_SPAN)
+    for x0 in (strap_x0, strap_x1 - 0.20):
+        sketch.box(layers.METAL1, x0, tail_y, x0 + 0.20, pair_tail)
 
     # NWell tap, VDD pad
-    pair_top = pair[-1][1]
-    nwell_bottom = pair_top + NWELL_TO_NACTIV
+    nwell_bottom = pair_top + NWELL_TO_PAIR
     tap_y = nwell_bottom + TAP_ENCLOSURE + 0.15
     sketch.rect(layers.ACTIV, CENTRE, tap_y, 0.80, 0.30)
     taps = sketch.contact_row(CENTRE - 0.40, CENTRE + 0.40, tap_y)
