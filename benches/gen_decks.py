@@ -50,6 +50,29 @@ def clock(cycles, stop_after=None, running=None):
     return wrap(points, "Vclk clk_src 0 pwl(") + " )\nXDRV_clk clk clk_src vbench 0 sg13g2_inv_2"
 
 
+def stoppable_clock(states):
+    """Clock through a kit inverter. A "run" cycle rises at its edge and falls half a period later, a "low"
+    cycle has no edge, and a "high" cycle rises at its edge (if low) and stays high; a "run" cycle after a
+    "high" one first falls half a period ahead of its edge."""
+    points = ["0", "0", ns(seq.RAMP_NS), VDD]
+    high = False
+    for index, state in enumerate(states):
+        rise = seq.edge_ns(index) - seq.EDGE_NS / 2
+        if state == "low":
+            continue
+        if high and state == "run":
+            fall = rise - seq.PERIOD_NS / 2
+            points += [ns(fall), "0", ns(fall + seq.EDGE_NS), VDD]
+            high = False
+        if not high:
+            points += [ns(rise), VDD, ns(rise + seq.EDGE_NS), "0"]
+        if state == "run":
+            fall = rise + seq.PERIOD_NS / 2
+            points += [ns(fall), "0", ns(fall + seq.EDGE_NS), VDD]
+        high = state == "high"
+    return wrap(points, "Vclk clk_src 0 pwl(") + " )\nXDRV_clk clk clk_src vbench 0 sg13g2_inv_2"
+
+
 def supplies():
     """Supply ramps in 40 steps: a corner every 50 ps keeps the time step short while the kit cells come up,
     where one long step has stalled the run."""
@@ -61,8 +84,8 @@ def supplies():
                      for name, node in (("dd", "vdd"), ("bench", "vbench")))
 
 
-def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None):
-    lines = [clock(cycles, stop_after=clock_stop, running=running),
+def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None, states=None):
+    lines = [clock(cycles, stop_after=clock_stop, running=running) if states is None else stoppable_clock(states),
              driven_input("rden", [c.rden for c in cycles], cycles),
              driven_input("wren", [c.wren for c in cycles], cycles)]
     lines += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles)
@@ -94,9 +117,12 @@ def header(title, includes):
     return "\n".join(lines)
 
 
-def tran(stop_ns, max_step_ns, long_run=False):
+def tran(stop_ns, max_step_ns, long_run=False, gear=False):
     # a short first step carries the run through the supply ramp
     line = f".tran 10p {ns(stop_ns)} 0 {ns(max_step_ns)}"
+    if gear:
+        # the sleep runs switch the periphery supply, where trapezoidal steps ring and stall
+        return ".option method=gear reltol=1e-3 klu\n" + line
     if long_run:
         # the whole macro with gear at reltol 1e-4 takes about 30 s a cycle; trapezoidal steps at the
         # default tolerance take a quarter of that
@@ -146,13 +172,34 @@ def power_deck():
     return body + "\n" + tran(stop, 0.5, long_run=True) + "\n" + control(["i(vdd)"], measure)
 
 
+WAKE_ACCESS_NS = 6.0    # the access row's limit
+
+LEAKAGE_IDLE_NS = (300.0, 400.0)
+LEAKAGE_SLEEP_NS = 400.0
+LEAKAGE_STOP_NS = 4400.0
+
+
 def leakage_deck():
-    cycles = [seq.Cycle("idle")] * 4
-    body, stop = macro_deck("leakage: macro idle with the clock stopped", cycles, tail_ns=60.0,
-                            clock_stop=seq.IDLE_CYCLES)
-    measure = (f"meas tran supply_avg avg i(vdd) from={ns(stop - 20.0)} to={ns(stop)}\n"
-               "let standby_ua = -supply_avg*1e6\necho \"standby_ua = $&standby_ua\"")
-    return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["i(vdd)"], measure)
+    cycles = seq.leakage_cycles()
+    body, _ = macro_deck("leakage: checkerboard written, clock stopped, idle and then in sleep", cycles,
+                         clock_stop=len(cycles), sleep=[(LEAKAGE_SLEEP_NS, 1)])
+    idle_from, idle_to = LEAKAGE_IDLE_NS
+    stop = LEAKAGE_STOP_NS
+    measure = (f"meas tran idle_avg avg i(vdd) from={ns(idle_from)} to={ns(idle_to)}\n"
+               f"meas tran standby_avg avg i(vdd) from={ns(stop - 1000.0)} to={ns(stop)}\n"
+               f"meas tran vssa_sleep find v(xdut.vssa) at={ns(stop)}\n"
+               f"meas tran vddp_sleep find v(xdut.vddp) at={ns(stop)}\n"
+               f"meas tran vssa_before find v(xdut.vssa) at={ns(stop - 1000.0)}\n"
+               f"meas tran vddp_before find v(xdut.vddp) at={ns(stop - 1000.0)}\n"
+               "let vssa_drift_mv = (vssa_sleep - vssa_before)*1000\n"
+               "let vddp_drift_mv = (vddp_sleep - vddp_before)*1000\n"
+               'echo "vssa_drift_mv = $&vssa_drift_mv"\necho "vddp_drift_mv = $&vddp_drift_mv"\n'
+
+               "let idle_ua = -idle_avg*1e6\nlet standby_ua = -standby_avg*1e6\n"
+               'echo "idle_ua = $&idle_ua"\necho "standby_ua = $&standby_ua"\n'
+               'echo "vssa_sleep_v = $&vssa_sleep"\necho "vddp_sleep_v = $&vddp_sleep"')
+    return body + "\n" + tran(stop, 5.0, gear=True) + "\n" + control(
+        ["i(vdd)", "v(xdut.vssa)", "v(xdut.vddp)"], measure)
 
 
 # column decks: one column with the clock buffer, timing, decoder and the word-line load of the other 15
@@ -185,8 +232,8 @@ def slice_circuit():
     return "\n".join(lines)
 
 
-def slice_deck(title, cycles, running=None, sleep=()):
-    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), inputs(cycles, 4, 1, running=running),
+def slice_deck(title, cycles, running=None, sleep=(), states=None):
+    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), inputs(cycles, 4, 1, running=running, states=states),
              sleep_input(sleep)]
     return "\n".join(parts), seq.edge_ns(len(cycles))
 
@@ -375,6 +422,41 @@ def hold_deck():
     return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
 
 
+def retention_deck():
+    cycles, states, changes = seq.retention_cycles()
+    body, stop = slice_deck("retention: the checkerboard's column and its complement kept through sleep at each "
+                            "clock level", cycles, sleep=changes, states=states)
+    wake_reads = [index for index in range(1, len(cycles))
+                  if cycles[index].op == "read" and cycles[index - 1].op == "idle"]
+    lines = [read_checks(cycles)]
+
+    # word lines from SLEEP rising until the first read after it
+    lines.append("let wl_max = 0")
+    for (entry, _), read in zip(changes[::2], wake_reads):
+        start, end = ns(entry - seq.EDGE_NS), ns(seq.edge_ns(read))
+        for row in range(seq.WORDS):
+            lines += [f"meas tran wl{row}_{read} max v(wl{row}) from={start} to={end}",
+                      f"if wl{row}_{read} > wl_max\n  let wl_max = wl{row}_{read}\nend"]
+    lines += ["let sleep_wl_fraction = wl_max/supply", 'echo "sleep_wl_fraction = $&sleep_wl_fraction"']
+
+    # wake-up: the first of the reads after SLEEP falls whose DOUT is right at the access limit
+    lines.append("let wake_cycles = 0")
+    for read in wake_reads:
+        lines.append(f"let wake{read} = 3")
+        for offset in (1, 0):
+            index = read + offset
+            at = ns(seq.edge_ns(index) + WAKE_ACCESS_NS)
+            right = "> high" if cycles[index].data & 1 else "< low"
+            lines += [f"meas tran wake_dout{index} find v(dout) at={at}",
+                      f"if wake_dout{index} {right}\n  let wake{read} = {offset + 1}\nend"]
+        lines += [f"if wake{read} > wake_cycles\n  let wake_cycles = wake{read}\nend",
+                  f"meas tran vssa{read} find v(vssa) at={ns(seq.change_ns(read) - 20.0)}",
+                  f'echo "vssa_sleep{read}_v = $&vssa{read}"']
+    lines.append('echo "wake_cycles = $&wake_cycles"')
+    saves = ["v(clk)", "v(dout)", "v(vssa)"] + [f"v(wl{row})" for row in range(seq.WORDS)]
+    return body + "\n" + tran(stop, 5.0, gear=True) + "\n" + control(saves, "\n".join(lines))
+
+
 # the column alone, for the drawn column's own configuration
 
 def pulse_line(node, cycles, fires):
@@ -423,7 +505,7 @@ def column_deck():
 def main():
     for name, deck in (("function", function_deck), ("power", power_deck), ("leakage", leakage_deck),
                        ("access", access_deck), ("strobe", strobe_deck),
-                       ("write", write_deck), ("hold", hold_deck), ("column_read", column_deck)):
+                       ("write", write_deck), ("hold", hold_deck), ("retention", retention_deck), ("column_read", column_deck)):
         (HERE / f"{name}.sp").write_text(deck())
 
 

@@ -1,4 +1,4 @@
-leakage: macro idle with the clock stopped
+leakage: checkerboard written, clock stopped, idle and then in sleep
 * written by benches/gen_decks.py from benches/sequences.py; edit those, not this file
 .csparam vdd={vdd}
 .include $ROOT/cells/sram16x16.spice
@@ -29,53 +29,134 @@ Vbench vbench 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.05
 + {vdd*0.9750} 2.0000n {vdd*1.0000} )
 XDUT clk rden wren sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
 Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n
-+ {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} )
++ {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd}
++ 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n
++ {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0
++ 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0
++ 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0 104.9500n 0 105.0500n {vdd} 109.9500n {vdd}
++ 110.0500n 0 114.9500n 0 115.0500n {vdd} 119.9500n {vdd} 120.0500n 0 124.9500n 0 125.0500n {vdd}
++ 129.9500n {vdd} 130.0500n 0 134.9500n 0 135.0500n {vdd} 139.9500n {vdd} 140.0500n 0 144.9500n 0
++ 145.0500n {vdd} 149.9500n {vdd} 150.0500n 0 154.9500n 0 155.0500n {vdd} 159.9500n {vdd} 160.0500n
++ 0 164.9500n 0 165.0500n {vdd} 169.9500n {vdd} 170.0500n 0 174.9500n 0 175.0500n {vdd} 179.9500n
++ {vdd} 180.0500n 0 184.9500n 0 185.0500n {vdd} )
 XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
 Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} )
 XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
-Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} )
+Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
 XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
-Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} )
+Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd}
++ 55.0000n {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n
++ {vdd} 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n
++ 0 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd}
++ 155.1000n 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
-Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} )
+Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 65.0000n 0 65.1000n {vdd}
++ 85.0000n {vdd} 85.1000n 0 105.0000n 0 105.1000n {vdd} 125.0000n {vdd} 125.1000n 0 145.0000n 0
++ 145.1000n {vdd} 165.0000n {vdd} 165.1000n 0 )
 XDRV_addr1 addr1 addr1_src vbench 0 sg13g2_inv_2
-Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} )
+Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} 65.0000n {vdd} 65.1000n 0 105.0000n 0 105.1000n {vdd}
++ 145.0000n {vdd} 145.1000n 0 )
 XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
-Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} )
+Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} 105.0000n {vdd} 105.1000n 0 )
 XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
-Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd}
++ 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
-Vdin1 din1_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin1 din1_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n {vdd}
++ 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n 0
++ 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din1 din1 din1_src vbench 0 sg13g2_inv_2
-Vdin2 din2_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin2 din2_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd}
++ 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din2 din2 din2_src vbench 0 sg13g2_inv_2
-Vdin3 din3_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin3 din3_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n {vdd}
++ 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n 0
++ 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din3 din3 din3_src vbench 0 sg13g2_inv_2
-Vdin4 din4_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin4 din4_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd}
++ 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din4 din4 din4_src vbench 0 sg13g2_inv_2
-Vdin5 din5_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin5 din5_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n {vdd}
++ 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n 0
++ 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din5 din5 din5_src vbench 0 sg13g2_inv_2
-Vdin6 din6_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin6 din6_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd}
++ 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din6 din6 din6_src vbench 0 sg13g2_inv_2
-Vdin7 din7_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin7 din7_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n {vdd}
++ 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n 0
++ 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din7 din7 din7_src vbench 0 sg13g2_inv_2
-Vdin8 din8_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin8 din8_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n {vdd}
++ 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din8 din8 din8_src vbench 0 sg13g2_inv_2
-Vdin9 din9_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin9 din9_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n {vdd}
++ 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n 0
++ 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd} 155.1000n
++ 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din9 din9 din9_src vbench 0 sg13g2_inv_2
-Vdin10 din10_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin10 din10_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 45.0000n {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n
++ {vdd} 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din10 din10 din10_src vbench 0 sg13g2_inv_2
-Vdin11 din11_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin11 din11_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd}
++ 55.0000n {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n
++ {vdd} 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n
++ 0 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd}
++ 155.1000n 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din11 din11 din11_src vbench 0 sg13g2_inv_2
-Vdin12 din12_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin12 din12_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 45.0000n {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n
++ {vdd} 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din12 din12 din12_src vbench 0 sg13g2_inv_2
-Vdin13 din13_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin13 din13_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd}
++ 55.0000n {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n
++ {vdd} 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n
++ 0 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd}
++ 155.1000n 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din13 din13 din13_src vbench 0 sg13g2_inv_2
-Vdin14 din14_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin14 din14_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd}
++ 45.0000n {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 65.0000n {vdd} 65.1000n 0 75.0000n 0 75.1000n
++ {vdd} 85.0000n {vdd} 85.1000n 0 95.0000n 0 95.1000n {vdd} 105.0000n {vdd} 105.1000n 0 115.0000n 0
++ 115.1000n {vdd} 125.0000n {vdd} 125.1000n 0 135.0000n 0 135.1000n {vdd} 145.0000n {vdd} 145.1000n
++ 0 155.0000n 0 155.1000n {vdd} 165.0000n {vdd} 165.1000n 0 175.0000n 0 175.1000n {vdd} )
 XDRV_din14 din14 din14_src vbench 0 sg13g2_inv_2
-Vdin15 din15_src 0 pwl( 0 0 2.0000n {vdd} )
+Vdin15 din15_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd}
++ 55.0000n {vdd} 55.1000n 0 65.0000n 0 65.1000n {vdd} 75.0000n {vdd} 75.1000n 0 85.0000n 0 85.1000n
++ {vdd} 95.0000n {vdd} 95.1000n 0 105.0000n 0 105.1000n {vdd} 115.0000n {vdd} 115.1000n 0 125.0000n
++ 0 125.1000n {vdd} 135.0000n {vdd} 135.1000n 0 145.0000n 0 145.1000n {vdd} 155.0000n {vdd}
++ 155.1000n 0 165.0000n 0 165.1000n {vdd} 175.0000n {vdd} 175.1000n 0 )
 XDRV_din15 din15 din15_src vbench 0 sg13g2_inv_2
-Vsleep sleep 0 0
+Vsleep sleep_src 0 pwl( 0 {vdd} 400.0000n {vdd} 400.1000n 0 )
+XDRV_sleep sleep sleep_src vbench 0 sg13g2_inv_2
 XLOAD_dout0 dout0_load dout0 vbench 0 sg13g2_inv_1
 CW_dout0 dout0 0 10f
 XLOAD_dout1 dout1_load dout1 vbench 0 sg13g2_inv_1
@@ -108,18 +189,31 @@ XLOAD_dout14 dout14_load dout14 vbench 0 sg13g2_inv_1
 CW_dout14 dout14 0 10f
 XLOAD_dout15 dout15_load dout15 vbench 0 sg13g2_inv_1
 CW_dout15 dout15 0 10f
-.option method=trap reltol=1e-3 klu
-.tran 10p 110.0000n 0 2.0000n
+.option method=gear reltol=1e-3 klu
+.tran 10p 4400.0000n 0 5.0000n
 .control
-save i(vdd)
+save i(vdd) v(xdut.vssa) v(xdut.vddp)
 let supply = vdd
 let vh = vdd/2
 let vlow = vdd/10
 let high = 0.8*vdd
 let low = 0.2*vdd
 run
-meas tran supply_avg avg i(vdd) from=90.0000n to=110.0000n
-let standby_ua = -supply_avg*1e6
+meas tran idle_avg avg i(vdd) from=300.0000n to=400.0000n
+meas tran standby_avg avg i(vdd) from=3400.0000n to=4400.0000n
+meas tran vssa_sleep find v(xdut.vssa) at=4400.0000n
+meas tran vddp_sleep find v(xdut.vddp) at=4400.0000n
+meas tran vssa_before find v(xdut.vssa) at=3400.0000n
+meas tran vddp_before find v(xdut.vddp) at=3400.0000n
+let vssa_drift_mv = (vssa_sleep - vssa_before)*1000
+let vddp_drift_mv = (vddp_sleep - vddp_before)*1000
+echo "vssa_drift_mv = $&vssa_drift_mv"
+echo "vddp_drift_mv = $&vddp_drift_mv"
+let idle_ua = -idle_avg*1e6
+let standby_ua = -standby_avg*1e6
+echo "idle_ua = $&idle_ua"
 echo "standby_ua = $&standby_ua"
+echo "vssa_sleep_v = $&vssa_sleep"
+echo "vddp_sleep_v = $&vddp_sleep"
 .endc
 .end

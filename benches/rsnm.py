@@ -88,10 +88,16 @@ def square_lobes(xa, ya, xb, yb):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), DATA_FILE)
+    # the hold margin is read from the same butterfly, so the printed name is an option
+    args = list(argv[1:])
+    figure = "rsnm_mv"
+    if args and args[0] == "--figure":
+        if len(args) < 2:
+            print("rsnm: --figure needs a name", file=sys.stderr)
+            return 1
+        figure = args[1]
+        args = args[2:]
+    path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), DATA_FILE)
 
     try:
         vin, outa, outb = read_butterfly(path)
@@ -101,7 +107,7 @@ def main(argv):
         return 1
 
     print(f"* lobes {q_low * 1e3:.1f} mV (Q low) and {q_high * 1e3:.1f} mV (Q high)")
-    print(f"rsnm_mv = {min(q_low, q_high) * 1e3:.2f}")
+    print(f"{figure} = {min(q_low, q_high) * 1e3:.2f}")
     return 0
 
 

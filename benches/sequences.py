@@ -50,6 +50,12 @@ def function_cycles():
     return cycles
 
 
+def leakage_cycles():
+    """The checkerboard in every word, so that no cell sits at its metastable point."""
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    return cycles + [Cycle("write", a, checkerboard(a)) for a in range(WORDS)]
+
+
 def power_cycles():
     """Reads and writes alternate over eight measured cycles."""
     cycles = [Cycle("idle")] * IDLE_CYCLES
@@ -110,6 +116,33 @@ def hold_cycles(bit):
     """Read a cell, write the opposite value into it, then idle. DOUT must keep the read."""
     return [Cycle("write", HOLD_ROW, 0xFFFF * bit), Cycle("read", HOLD_ROW, 0xFFFF * bit),
             Cycle("write", HOLD_ROW, 0xFFFF * (1 - bit))]
+
+
+SLEEP_CYCLES = 200       # 2 us with the clock stopped
+SLEEP_ENTRY_NS = 2.0     # SLEEP rises this long after the stopped clock's last edge time
+
+
+def retention_cycles():
+    """The checkerboard's column is written, slept with the clock stopped low, woken and read; then its
+    complement is written, slept with the clock stopped high, woken and read. SLEEP falls half a period
+    ahead of the first read, while the clock is low in the first sleep and high in the second.
+    Returns the cycles, the clock state of each cycle ("run", "low" or "high") and the SLEEP changes
+    as (time in ns, level) pairs."""
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    states = ["run"] * IDLE_CYCLES
+    changes = []
+    for inverted, stopped in ((False, "low"), (True, "high")):
+        bits = [checkerboard(a, inverted) & 1 for a in range(WORDS)]
+        cycles += [Cycle("write", a, bits[a]) for a in range(WORDS)]
+        states += ["run"] * WORDS
+        first = len(cycles)
+        cycles += [Cycle("idle")] * SLEEP_CYCLES
+        states += [stopped] * SLEEP_CYCLES
+        wake = len(cycles)
+        changes += [(edge_ns(first) + SLEEP_ENTRY_NS, 1), (change_ns(wake) - (PERIOD_NS / 4 if stopped == "high" else 0), 0)]
+        cycles += [Cycle("read", a, bits[a]) for a in range(WORDS)]
+        states += ["run"] * WORDS
+    return cycles, states, changes
 
 
 # the column alone: its pulse lines from kit drivers, at the typical times of the timing budget (ns from the edge)
