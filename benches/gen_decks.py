@@ -176,7 +176,7 @@ WAKE_ACCESS_NS = 6.0    # the access row's limit
 
 LEAKAGE_IDLE_NS = (300.0, 400.0)
 LEAKAGE_SLEEP_NS = 400.0
-LEAKAGE_STOP_NS = 4400.0
+LEAKAGE_STOP_NS = 12400.0    # VDDP takes about 8 us to fall at ff, 125 C
 
 
 def leakage_deck():
@@ -186,11 +186,11 @@ def leakage_deck():
     idle_from, idle_to = LEAKAGE_IDLE_NS
     stop = LEAKAGE_STOP_NS
     measure = (f"meas tran idle_avg avg i(vdd) from={ns(idle_from)} to={ns(idle_to)}\n"
-               f"meas tran standby_avg avg i(vdd) from={ns(stop - 1000.0)} to={ns(stop)}\n"
-               f"meas tran vssa_sleep find v(xdut.vssa) at={ns(stop)}\n"
-               f"meas tran vddp_sleep find v(xdut.vddp) at={ns(stop)}\n"
-               f"meas tran vssa_before find v(xdut.vssa) at={ns(stop - 1000.0)}\n"
-               f"meas tran vddp_before find v(xdut.vddp) at={ns(stop - 1000.0)}\n"
+               f"meas tran standby_avg avg i(vdd) from={ns(stop - 2000.0)} to={ns(stop)}\n"
+               f"meas tran vssa_sleep find v(xdut.vssa) at={ns(stop - 1.0)}\n"
+               f"meas tran vddp_sleep find v(xdut.vddp) at={ns(stop - 1.0)}\n"
+               f"meas tran vssa_before find v(xdut.vssa) at={ns(stop - 2000.0)}\n"
+               f"meas tran vddp_before find v(xdut.vddp) at={ns(stop - 2000.0)}\n"
                "let vssa_drift_mv = (vssa_sleep - vssa_before)*1000\n"
                "let vddp_drift_mv = (vddp_sleep - vddp_before)*1000\n"
                'echo "vssa_drift_mv = $&vssa_drift_mv"\necho "vddp_drift_mv = $&vddp_drift_mv"\n'

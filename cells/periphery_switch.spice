@@ -2,8 +2,12 @@
 
 * header of the clock buffer, latches, generators and decoder, and of most of the column periphery too,
 * since VDDP is one net; the generators draw 0.1 to 0.6 mA through the high phase at ss
-XMh VDDP SLP VDD VDD sg13_lv_pmos w=160u l=0.3u
+* a stack of two at 0.2 um carries 1.8 times the current of one 0.3 um device for the same off-current
+XMh1 VDDPM SLP VDD VDD sg13_lv_pmos w=415u l=0.2u
+XMh2 VDDP SLP VDDPM VDD sg13_lv_pmos w=415u l=0.2u
 
-* decoupling for the line drivers; it costs nothing in sleep, where VDDP is near 0 V
+* decoupling for the line drivers; it costs nothing in sleep, where VDDP falls to about 20 mV
+* VDDP is left to fall by the periphery's own leakage (about 8 us at ff, 125 C); a device that pulled it to
+* 0 V raised the standby current to 1.00 uA, since the bitlines follow VDDP and the pass gates then leak more
 XMd VSS VDDP VSS VSS sg13_lv_nmos w=600u l=1u
 .ends

@@ -6,14 +6,14 @@
 XMsbp SLPB SLEEP VDD VDD sg13_lv_pmos w=2u l=0.3u
 XMsbn SLPB SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* header drive, about 0.55 pF of header gates; SLP follows VDD through those gates while the supply ramps,
+* header drive, about 1.7 pF of header gates; SLP follows VDD through those gates while the supply ramps,
 * so the pull-down stack has an inverter of its own, which comes up with the supply where SLPB, behind the
 * footer gates, lags by a nanosecond; the stack is two high because it leaks through sleep
 XMsip SLPS SLEEP VDD VDD sg13_lv_pmos w=1u l=0.3u
 XMsin SLPS SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMsp SLP SLPS VDD VDD sg13_lv_pmos w=0.6u l=0.3u
-XMsn1 SLP SLPS SM VSS sg13_lv_nmos w=3u l=0.13u
-XMsn2 SM SLPS VSS VSS sg13_lv_nmos w=3u l=0.13u
+XMsn1 SLP SLPS SM VSS sg13_lv_nmos w=6u l=0.13u
+XMsn2 SM SLPS VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * HOLD = SLEEP + HOLD.CLK: set at once by SLEEP, cleared only while CLK is low,
 * so the internal clock never starts in the middle of a high phase

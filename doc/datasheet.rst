@@ -8,7 +8,7 @@ sections of rppd and cap_cmim. They make Precharge, EnableWL, WritePulse, SenseP
 row, so there is no column multiplexer. A march C- controller gives a production tester a one-pin test mode.
 
 Each of the 16 columns holds 16 cells, a precharge and equaliser, a write driver, a latch-type sense amplifier
-with PMOS isolation and an output latch. One column is drawn: 3.2 um wide and 66.9 um tall, with a 3.2 by
+with PMOS isolation and an output latch. One column is drawn: 3.2 um wide and 67.2 um tall, with a 3.2 by
 1.8 um cell. The figures below say for each value whether it comes from the schematic, from the column extracted
 from its layout, or from the read model, and which run made it.
 
@@ -40,9 +40,12 @@ Ports
    * - DIN[15:0]
      - input
      - write data, latched at the rising edge
+   * - SLEEP
+     - input
+     - high puts the macro into retention with the clock stopped; see Standby retention
    * - DOUT[15:0]
      - output
-     - read data, held until the next read
+     - read data, held until the next read; unknown from SLEEP rising until the first read after wake-up
    * - TEST
      - input
      - test mode: high runs the march C- test, low holds the controller in reset and passes the pins above to
@@ -244,6 +247,50 @@ The longest access of the sweep is 4.16 ns, at ss, 1.0 V and -40 C, because at l
 are slower while the RC sections are faster. The specification's limit of 6 ns at ss, 1.0 V and 125 C is met
 with 3.80 ns. Its stretch row of 4 ns at the same corner is met as well.
 
+Standby retention
+-----------------
+
+SLEEP high, with CLK stopped at either level and RDEN and WREN low, keeps the contents and cuts the supply
+current. The cell pull-ups stay on VDD, and the cell NMOS sources sit on their own rail, VSSA, whose footers
+(4 um a column) turn off in sleep. The cells' own leakage then lifts VSSA until two diode-connected NMOS in each
+column hold it, at 0.19 to 0.65 V over the corners, while the NMOS bulks stay on the substrate. This source bias
+cuts the off pull-down and nearly removes the pass gate's leakage. The rest of the macro sits on VDDP behind a
+stack of two 415 um PMOS at 0.2 um (with 1.5 um more in each column), and a 1 um NMOS pulls VDDP to ground in
+sleep. The word lines are held low by one clamp each, gated from the always-on HOLD, so no word line depends on
+the switched supply.
+
+SLEEP may rise at either clock level, any time after the last access has ended (CLK low, or 4.5 ns after the
+last rising edge). It clamps the word lines and gates the internal clock at once, and VDDP falls within
+@@ENTRY@@. Rising edges of CLK in sleep do nothing. DOUT follows VDDP to 0 V and is unknown until the first read
+after wake-up.
+
+SLEEP may fall at either clock level. The internal clock starts again only after CLK has been low, so a rising
+edge that arrives while SLEEP falls is not taken. VDDP falls slowly in sleep, through the periphery's own
+leakage (about 8 us at ff, 125 C and far longer when cold), and its return takes longest after a long sleep. The
+first access must therefore come at the second rising edge after SLEEP falls, at least 15 ns after it. The
+``retention`` bench reads the first word at the first rising edge, 5 ns after SLEEP falls, after 2 us of sleep,
+and its DOUT is right within the access limit of 6 ns at every corner (row ``wake_up``, at most two cycles). That
+bench does not wake from a fully discharged VDDP, so the 15 ns rule is an estimate: a design run at ss
+(outside CI, with VDDP pulled to 0 V in sleep by a device since removed) showed VDDP at 0.52 V and rising
+0.2 V/ns 5.2 ns after SLEEP fell, when the run stopped with a time step too small. No idle cycle is needed after wake-up; the two idle cycles after power-up still apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+     - Source
+@@SLEEPTABLE@@
+
+The retention bench holds one column (extracted) with its switch, the decoder, the generators and the word-line
+load of the other 15 columns. It writes the checkerboard's column, sleeps 2 us with CLK stopped low, wakes and
+reads every word, then writes the complement, sleeps 2 us with CLK stopped high, wakes and reads every word again.
+In 2 us VSSA reaches its sleep level only at 125 C; at 27 C and below it has risen a few tens of millivolts.
+The hold margin at the DC sleep level, where VSSA ends after a long sleep, is therefore a row of its own: the
+``hold_snm`` bench solves one column in sleep for VSSA and the bitline level, and takes the butterfly of a cell on
+those voltages with its word line low.
+
 Power and leakage
 -----------------
 
@@ -271,8 +318,9 @@ Test mode
 ---------
 
 TEST high starts the march C- test. The controller runs six elements over the 16 words, one operation a clock
-cycle, first with a solid background (0 is 0000h, 1 is FFFFh) and then with a column-stripe background (0 is
-5555h, 1 is AAAAh), so that adjacent bits of a word hold opposite values:
+cycle, once for each of five data backgrounds: 0000h, 5555h, 3333h, 0F0Fh and 00FFh, where 0 is the background
+and 1 its complement. Every pair of bits of a word is then written to opposite values by at least one background,
+which intra-word coupling faults need:
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +349,7 @@ cycle, first with a solid background (0 is 0000h, 1 is FFFFh) and then with a co
 
 The controller's registers run on the falling edge of CLK, so the memory's input latches see half a cycle of
 setup and hold. Each read is sampled at the next rising edge and compared at the falling edge after it. One test
-is 320 operations. BIST_DONE rises at the 328th falling edge after TEST rises (about 3.3 us at 100 MHz): two edges
+is 800 operations. BIST_DONE rises at the 808th falling edge after TEST rises (about 8.1 us at 100 MHz): two edges
 release the reset, two are idle, and the last compare and the result follow the last operation. BIST_DONE,
 BIST_PASS and BIST_ADDR change at falling edges and hold until TEST falls. TEST must be low at power-up, and it
 must change only while the pins are idle and outside 0.45 ns before to 0.16 ns after a rising edge, because it
@@ -309,15 +357,17 @@ switches the memory's inputs directly. While TEST is low the controller adds one
 and the memory and nothing else.
 
 March C- detects stuck-at, transition, coupling between words, address-decoder and incorrect-read faults. The march
-bench injects 51 faults into a behavioural memory, including incorrect reads of bits 0 and 15 in word 15, the far
-word whose read the strobe bench and the read model take as the worst, and checks that BIST_PASS falls and
-BIST_ADDR names the first failing word. It detects 48. The other three are listed misses: two coupling faults
-between bits 0 and 2 of one word, which both backgrounds write to equal values, and a cell that loses its data
-after 500 cycles, for which march C- has no pause.
+bench injects 110 faults into a behavioural memory, including incorrect reads of bits 0 and 15 in word 15, the far
+word whose read the strobe bench and the read model take as the worst, coupling between bits of one word at
+distances 1, 2, 4 and 8 in both directions, and a word that reads unknown data. It checks that BIST_PASS falls and
+that BIST_ADDR names the first failing word. It detects 109. The one listed miss is a cell that loses its data
+after 500 cycles, for which march C- has no pause. In simulation an unknown bit in a checked read counts as a
+failure, so a user's simulation around the behavioural model cannot pass with unknown data; the synthesised
+logic is the same.
 
 The controller goes through the kit's stock OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-libraries with a 5% derate. It routes with no routing or antenna violation, with a worst setup slack of 1.95 ns
-(slow) and a worst hold slack of 0.069 ns (fast), on a 148 by 148 um die with 353 cells besides the fill. The kit
+libraries with a 5% derate. It routes with no routing or antenna violation, with a worst setup slack of @@SETUP@@ ns
+(slow) and a worst hold slack of @@HOLD@@ ns (fast), on a 176 by 176 um die with 497 cells besides the fill. The kit
 has no 1.0 V library, so the low end of the supply range is not timed for the controller.
 
 .. image:: march_bist_layout.png
@@ -326,7 +376,10 @@ has no 1.0 V library, so the low end of the supply range is not timed for the co
 ``rtl/sram16x16_model.sv`` is a behavioural model of the macro for simulation, with the ports above and the
 real controller. DOUT turns unknown 1.5 ns after the rising edge of a read and takes the word 4.20 ns after it.
 An operation in the first two cycles, or one whose inputs break the setup or hold times above, gives unknown
-data.
+data. The model has the SLEEP input: contents are kept through sleep, DOUT is unknown from SLEEP rising until
+the first read after wake-up, a rising edge in sleep or less than WAKE_MIN (a parameter, 15 ns by default, see Standby retention)
+after SLEEP falls is ignored with a warning (a read then leaves DOUT unknown and a write the addressed word), and
+an unknown SLEEP makes the contents unknown.
 
 Read model and failure prediction
 ---------------------------------

@@ -137,7 +137,7 @@ part of ``make ci`` now.
      - In a write the word line rose 0.22 ns before WritePulse at ss and fs, -40 C, so the cell first read and the
        bitline that must end high fell to 0.33 V.
      - low
-     - The WritePulse delay section now equals the EnableWL one (38.2 um of rppd on the same capacitor), so
+     - The WritePulse delay section now equals the EnableWL one (31.8 um of rppd on the same capacitor), so
        WritePulse rises with EnableWL and ahead of the word line at every corner. Its width section was lengthened
        so that it still ends where it did.
      - ``write`` prints ``write*_wrp_before_wl_ns`` and ``high_bitline_min_v``; row ``precharge_before_write``
@@ -156,4 +156,61 @@ part of ``make ci`` now.
      - low
      - The macro has no feedback amplifier and no self-biased block, so neither applies. The README says so.
      - none needed
+     - yes
+   * - E1
+     - A memory that reads 16'bx at one address passes the march: the controller compared with ``!=``, an unknown
+       comparison is not true, and BIST_PASS ended high.
+     - medium
+     - The read check uses ``!==``, so an unknown bit fails in simulation. Synthesis reads it as ``!=``, so the
+       netlist is unchanged.
+     - ``march`` bench cases ``unknown_read_a9`` (BIST_PASS low, BIST_ADDR 9) and ``floating_read_w2b6``
+       (BIST_ADDR 2), row ``march_bench``
+     - yes
+   * - E2
+     - With backgrounds 0000h and 5555h every pair of bits at even distance is written alike, so idempotent and
+       state coupling inside a word at distance 2, 4 or 8 went undetected (two listed misses).
+     - medium
+     - Five backgrounds, 0000h, 5555h, 3333h, 0F0Fh and 00FFh, each with its complement: 800 operations.
+     - ``march`` bench: 60 intra-word cases at distances 2, 4 and 8 in both directions and 10 at distance 1, all
+       detected; the two former misses left ``signoff/pending``; rows ``flow_*`` (@@FLOW@@)
+     - yes
+   * - E3
+     - Every deck ramped the supply with CLK low; with CLK high through the ramp a run stopped with 'timestep
+       too small' in the clock buffer.
+     - medium
+     - A ``power_up`` bench holds CLK high through the ramp, then runs the two idle cycles, a write and a read of
+       both values. @@E3@@
+     - ``power_up`` at every corner, row ``power_up_reads``
+     - yes
+   * - E4
+     - The input pair drawn AABBBBAA with one dummy at each end put every finger of one device at the strip ends
+       and 1.37 um from the NWell edge of the restoring pair, so strip-end and well-edge stress did not cancel.
+     - low
+     - The pair is drawn as a cross-coupled quad: AABB beside BBAA in two strips that end on TAIL, so each device
+       has one finger pair at each strip end and the two share one centroid. Two dummy gates lie past each strip
+       end on field oxide, because dummies on the diffusion, which LVS only drops when they sit on TAIL, slowed
+       the sense-node precharge (48 to 58 mV short at ss). The NWell edge is 3.54 um from the nearest input gate.
+       ABBAABBA in one strip was not drawn: with shared diffusion it puts A's drain on both strip ends, with three
+       drain diffusions on S against two on SB. The datasheet gives the stress offset as an estimate.
+     - column configuration (DRC clean, LVS match, row ``column_read``); row ``sense_offset``
+     - yes
+   * - E5
+     - The crossing of slow, cold transistors with fast passives had not been run.
+     - low
+     - ss, 1.0 V, -40 C with bcs passives is a crossing of ``make crossings`` and of its table in the notes.
+     - ``make crossings`` (outside CI, @@E5@@)
+     - no, outside CI
+   * - E6
+     - This table gave the WritePulse and EnableWL delay sections as 38.2 um; both are 31.8 um. The datasheet did
+       not say that the input hold margin at ff is 64 ps and that no timing view carries it.
+     - low
+     - Both corrected; the datasheet states the margin and that the macro has no timing view.
+     - reading of this table (D3) and of the datasheet (Setup, hold and access)
+     - yes
+   * - E7
+     - The tests of the access and read measures skipped when ngspice was missing and the layout-rule tests when
+       KLayout was missing, so ``make test`` passed with those checks not run.
+     - medium
+     - The tests call ngspice and import KLayout directly, so a missing tool fails them.
+     - ``make test``
      - yes

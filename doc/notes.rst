@@ -147,6 +147,57 @@ Hold run time
    clock cycles. The run in ``make ci`` idles 5 us with the clock running and 15 us stopped for each value,
    which halves the cost and keeps 20 us of idle.
 
+Standby retention mode
+----------------------
+
+Cells at their metastable point in the first sleep run
+   The first operating point of the whole macro in sleep (ff, 1.32 V, 125 C) drew 36.1 uA with VSSA at
+   0.81 V. Every cell sat at its metastable point, Q and QB both at 1.11 V, because an operating point of a
+   symmetric cell has no reason to pick a side, and both pull-downs then conduct into VSSA. With the stored
+   data set as a starting guess, one column with its switch drew 57 nA and VSSA settled at 0.32 V. The
+   ``leakage`` bench now writes the checkerboard before it stops the clock and takes both currents from a
+   transient, and the ``hold_snm`` bench starts its operating point from stored data.
+
+Time step too small at SLPB while the supply ramps
+   The ``leakage`` and ``access`` runs stopped at 3.2 to 3.7 ns with 'timestep too small' at ``slpb``. SLP
+   followed VDD up through the header gates during the 2 ns ramp, because SLPB, which gated its pull-down,
+   lagged 0.7 V behind VDD behind the footer gates. The headers stayed off, and VDDP and the whole periphery
+   came up after the ramp as a step. The pull-up of SLP is now a weak 0.6 um device at 0.3 um, and the
+   pull-down stack has its own inverter (SLPS) on a light load, so SLP starts to fall while VDD is still at
+   half its value and VDDP comes up 2 to 4 ns after the ramp. The trapezoidal steps of the long runs still
+   rang at the switch, so ``leakage`` and ``retention`` use gear at reltol 1e-3 with KLU.
+
+Write-stack load on the switched supply
+   With the switches in, every write of the column benches failed at ss (``access``: no DOUT edge; ``retention``:
+   16 wrong reads at tt). ``control_load`` stood for the write stacks of the other 15 columns with one 30 um
+   NMOS from its supply to ground, gated by WritePulse. On the bench's ideal VDD this was only a hidden
+   current, but on VDDP it pulled the supply to 0.57 V for the whole pulse. The device now has drain and
+   source on ground, which keeps its gate charge.
+
+Access over the stretch limit behind the header
+   With 40 um of header in the periphery switch and 6 um in each column switch (136 um at 0.3 um), access at ss
+   on the schematic column was 4.06 ns against 3.67 ns without switches. The generators draw 0.1 to 0.6 mA
+   through the whole high phase from the crowbar of their RC sense inverters, so VDDP sat 4 to 7% low in the
+   slice. VDDP is one net, so the header was moved into the periphery switch (160 um, 1.5 um a column, 3.86 ns)
+   and the decoupling tripled to 600 um2 (it leaks in the idle state but not in sleep). The extracted column
+   then gave 4.00 ns. The periphery header is now a stack of two 415 um devices at 0.2 um, which carries 1.8
+   times the current of a single 0.3 um device for the same off-current: 3.95 ns on the extracted column.
+
+Standby current taken before VDDP had settled
+   The ``leakage`` bench first measured 0.74 uA over 3.4 to 4.4 us of sleep. A run to 12 us showed VDDP still
+   falling through 0.41 V at 4 us, since the 9 pF of decoupling discharges only through the periphery's
+   leakage, and the current rose to 0.89 uA once VDDP was down at about 8 us. A 1 um NMOS that pulled VDDP to
+   ground in sleep made the sleep state quick to reach, but the standby current then rose to 1.00 uA: the
+   bitlines follow VDDP through the precharge, and with them at 0.3 mV instead of 21 mV the pass gates of the
+   high nodes leak more. With that device gated by SLP, the ``retention`` run at ss also stopped with
+   'timestep too small' as the supply ramped. The device was taken out again. The bench now sleeps 12 us and
+   averages the last 2 us, and prints the drift of VSSA and VDDP over that window.
+
+Rail clamp left out
+   With the clamp of VSSA left out, only the off footers hold the rail. At sf, -40 C it rose to 0.86 V at
+   1.0 V, and the hold margin fell to 1 to 5 mV (``hold_snm``, 30 samples). The case is kept as a planted
+   fault on the row ``hold_margin_sleep``.
+
 Layout
 ------
 

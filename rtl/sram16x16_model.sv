@@ -8,7 +8,7 @@ module sram16x16_model #(
     parameter real HOLD_ENABLE = 0.0,
     parameter real SETUP_DATA = 0.0,
     parameter real HOLD_DATA = 0.16,
-    parameter real WAKE_MIN = 10.0,
+    parameter real WAKE_MIN = 15.0,
     parameter int IDLE_CYCLES = 2
 ) (
     input  logic        CLK,
@@ -76,7 +76,7 @@ module sram16x16_core_model #(
     parameter real HOLD_ENABLE = 0.0,
     parameter real SETUP_DATA = 0.0,
     parameter real HOLD_DATA = 0.16,
-    parameter real WAKE_MIN = 10.0,
+    parameter real WAKE_MIN = 15.0,
     parameter int IDLE_CYCLES = 2
 ) (
     input  logic        CLK,
