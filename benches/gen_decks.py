@@ -81,7 +81,22 @@ def supplies():
     for index in range(steps + 1):
         points += [ns(seq.RAMP_NS * index / steps), f"{{vdd*{index / steps:.4f}}}"]
     return "\n".join(wrap(points, f"V{name} {node} 0 pwl(") + " )"
-                     for name, node in (("dd", "vdd"), ("bench", "vbench")))
+                     for name, node in (("dd", "vdd"), ("bench", "vbench"))) + "\n" + pacing([(seq.RAMP_NS, 20.0)])
+
+
+PACE_NS = 0.1
+
+
+def pacing(windows):
+    """A source of no load whose corners every 0.1 ns hold the time step short in each window (start, length in ns).
+    The periphery comes up behind its header after the supply ramp and after each wake-up, while its supply
+    still rises slowly through the logic thresholds; a long step there has stalled the solver."""
+    points = []
+    for start, length in windows:
+        count = int(round(length / PACE_NS))
+        points += [f"{ns(start + index * PACE_NS)} {'1m' if index % 2 else '0'}" for index in range(count + 1)]
+    name = "pace" if windows[0][0] == seq.RAMP_NS else f"pace{int(windows[0][0])}"
+    return wrap(points, f"V{name} {name} 0 pwl(") + f" )\nR{name} {name} 0 1k"
 
 
 def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None, states=None):
@@ -104,7 +119,8 @@ def sleep_input(changes=()):
     for start, bit in changes:
         points += [ns(start), level(previous), ns(start + seq.EDGE_NS), level(bit)]
         previous = bit
-    return wrap(points, "Vsleep sleep_src 0 pwl(") + " )\nXDRV_sleep sleep sleep_src vbench 0 sg13g2_inv_2"
+    return (wrap(points, "Vsleep sleep_src 0 pwl(") + " )\nXDRV_sleep sleep sleep_src vbench 0 sg13g2_inv_2\n"
+            + pacing([(start, 20.0) for start, _ in changes]))
 
 
 def dout_load(node):

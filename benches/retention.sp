@@ -26,6 +26,32 @@ Vbench vbench 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.05
 + {vdd*0.7500} 1.5500n {vdd*0.7750} 1.6000n {vdd*0.8000} 1.6500n {vdd*0.8250} 1.7000n {vdd*0.8500}
 + 1.7500n {vdd*0.8750} 1.8000n {vdd*0.9000} 1.8500n {vdd*0.9250} 1.9000n {vdd*0.9500} 1.9500n
 + {vdd*0.9750} 2.0000n {vdd*1.0000} )
+Vpace pace 0 pwl( 2.0000n 0 2.1000n 1m 2.2000n 0 2.3000n 1m 2.4000n 0 2.5000n 1m 2.6000n 0
++ 2.7000n 1m 2.8000n 0 2.9000n 1m 3.0000n 0 3.1000n 1m 3.2000n 0 3.3000n 1m 3.4000n 0 3.5000n 1m
++ 3.6000n 0 3.7000n 1m 3.8000n 0 3.9000n 1m 4.0000n 0 4.1000n 1m 4.2000n 0 4.3000n 1m 4.4000n 0
++ 4.5000n 1m 4.6000n 0 4.7000n 1m 4.8000n 0 4.9000n 1m 5.0000n 0 5.1000n 1m 5.2000n 0 5.3000n 1m
++ 5.4000n 0 5.5000n 1m 5.6000n 0 5.7000n 1m 5.8000n 0 5.9000n 1m 6.0000n 0 6.1000n 1m 6.2000n 0
++ 6.3000n 1m 6.4000n 0 6.5000n 1m 6.6000n 0 6.7000n 1m 6.8000n 0 6.9000n 1m 7.0000n 0 7.1000n 1m
++ 7.2000n 0 7.3000n 1m 7.4000n 0 7.5000n 1m 7.6000n 0 7.7000n 1m 7.8000n 0 7.9000n 1m 8.0000n 0
++ 8.1000n 1m 8.2000n 0 8.3000n 1m 8.4000n 0 8.5000n 1m 8.6000n 0 8.7000n 1m 8.8000n 0 8.9000n 1m
++ 9.0000n 0 9.1000n 1m 9.2000n 0 9.3000n 1m 9.4000n 0 9.5000n 1m 9.6000n 0 9.7000n 1m 9.8000n 0
++ 9.9000n 1m 10.0000n 0 10.1000n 1m 10.2000n 0 10.3000n 1m 10.4000n 0 10.5000n 1m 10.6000n 0
++ 10.7000n 1m 10.8000n 0 10.9000n 1m 11.0000n 0 11.1000n 1m 11.2000n 0 11.3000n 1m 11.4000n 0
++ 11.5000n 1m 11.6000n 0 11.7000n 1m 11.8000n 0 11.9000n 1m 12.0000n 0 12.1000n 1m 12.2000n 0
++ 12.3000n 1m 12.4000n 0 12.5000n 1m 12.6000n 0 12.7000n 1m 12.8000n 0 12.9000n 1m 13.0000n 0
++ 13.1000n 1m 13.2000n 0 13.3000n 1m 13.4000n 0 13.5000n 1m 13.6000n 0 13.7000n 1m 13.8000n 0
++ 13.9000n 1m 14.0000n 0 14.1000n 1m 14.2000n 0 14.3000n 1m 14.4000n 0 14.5000n 1m 14.6000n 0
++ 14.7000n 1m 14.8000n 0 14.9000n 1m 15.0000n 0 15.1000n 1m 15.2000n 0 15.3000n 1m 15.4000n 0
++ 15.5000n 1m 15.6000n 0 15.7000n 1m 15.8000n 0 15.9000n 1m 16.0000n 0 16.1000n 1m 16.2000n 0
++ 16.3000n 1m 16.4000n 0 16.5000n 1m 16.6000n 0 16.7000n 1m 16.8000n 0 16.9000n 1m 17.0000n 0
++ 17.1000n 1m 17.2000n 0 17.3000n 1m 17.4000n 0 17.5000n 1m 17.6000n 0 17.7000n 1m 17.8000n 0
++ 17.9000n 1m 18.0000n 0 18.1000n 1m 18.2000n 0 18.3000n 1m 18.4000n 0 18.5000n 1m 18.6000n 0
++ 18.7000n 1m 18.8000n 0 18.9000n 1m 19.0000n 0 19.1000n 1m 19.2000n 0 19.3000n 1m 19.4000n 0
++ 19.5000n 1m 19.6000n 0 19.7000n 1m 19.8000n 0 19.9000n 1m 20.0000n 0 20.1000n 1m 20.2000n 0
++ 20.3000n 1m 20.4000n 0 20.5000n 1m 20.6000n 0 20.7000n 1m 20.8000n 0 20.9000n 1m 21.0000n 0
++ 21.1000n 1m 21.2000n 0 21.3000n 1m 21.4000n 0 21.5000n 1m 21.6000n 0 21.7000n 1m 21.8000n 0
++ 21.9000n 1m 22.0000n 0 )
+Rpace pace 0 1k
 * the switches of the whole periphery and of this column on one VDDP, as in the macro
 XSC sleep clk slp slpb hold awake vdd 0 sleep_control
 XPS slp vdd vddp 0 periphery_switch
@@ -184,6 +210,122 @@ XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
 Vsleep sleep_src 0 pwl( 0 {vdd} 192.0000n {vdd} 192.1000n 0 2185.0000n 0 2185.1000n {vdd} 2512.0000n
 + {vdd} 2512.1000n 0 4502.5000n 0 4502.6000n {vdd} )
 XDRV_sleep sleep sleep_src vbench 0 sg13g2_inv_2
+Vpace192 pace192 0 pwl( 192.0000n 0 192.1000n 1m 192.2000n 0 192.3000n 1m 192.4000n 0 192.5000n 1m
++ 192.6000n 0 192.7000n 1m 192.8000n 0 192.9000n 1m 193.0000n 0 193.1000n 1m 193.2000n 0
++ 193.3000n 1m 193.4000n 0 193.5000n 1m 193.6000n 0 193.7000n 1m 193.8000n 0 193.9000n 1m
++ 194.0000n 0 194.1000n 1m 194.2000n 0 194.3000n 1m 194.4000n 0 194.5000n 1m 194.6000n 0
++ 194.7000n 1m 194.8000n 0 194.9000n 1m 195.0000n 0 195.1000n 1m 195.2000n 0 195.3000n 1m
++ 195.4000n 0 195.5000n 1m 195.6000n 0 195.7000n 1m 195.8000n 0 195.9000n 1m 196.0000n 0
++ 196.1000n 1m 196.2000n 0 196.3000n 1m 196.4000n 0 196.5000n 1m 196.6000n 0 196.7000n 1m
++ 196.8000n 0 196.9000n 1m 197.0000n 0 197.1000n 1m 197.2000n 0 197.3000n 1m 197.4000n 0
++ 197.5000n 1m 197.6000n 0 197.7000n 1m 197.8000n 0 197.9000n 1m 198.0000n 0 198.1000n 1m
++ 198.2000n 0 198.3000n 1m 198.4000n 0 198.5000n 1m 198.6000n 0 198.7000n 1m 198.8000n 0
++ 198.9000n 1m 199.0000n 0 199.1000n 1m 199.2000n 0 199.3000n 1m 199.4000n 0 199.5000n 1m
++ 199.6000n 0 199.7000n 1m 199.8000n 0 199.9000n 1m 200.0000n 0 200.1000n 1m 200.2000n 0
++ 200.3000n 1m 200.4000n 0 200.5000n 1m 200.6000n 0 200.7000n 1m 200.8000n 0 200.9000n 1m
++ 201.0000n 0 201.1000n 1m 201.2000n 0 201.3000n 1m 201.4000n 0 201.5000n 1m 201.6000n 0
++ 201.7000n 1m 201.8000n 0 201.9000n 1m 202.0000n 0 202.1000n 1m 202.2000n 0 202.3000n 1m
++ 202.4000n 0 202.5000n 1m 202.6000n 0 202.7000n 1m 202.8000n 0 202.9000n 1m 203.0000n 0
++ 203.1000n 1m 203.2000n 0 203.3000n 1m 203.4000n 0 203.5000n 1m 203.6000n 0 203.7000n 1m
++ 203.8000n 0 203.9000n 1m 204.0000n 0 204.1000n 1m 204.2000n 0 204.3000n 1m 204.4000n 0
++ 204.5000n 1m 204.6000n 0 204.7000n 1m 204.8000n 0 204.9000n 1m 205.0000n 0 205.1000n 1m
++ 205.2000n 0 205.3000n 1m 205.4000n 0 205.5000n 1m 205.6000n 0 205.7000n 1m 205.8000n 0
++ 205.9000n 1m 206.0000n 0 206.1000n 1m 206.2000n 0 206.3000n 1m 206.4000n 0 206.5000n 1m
++ 206.6000n 0 206.7000n 1m 206.8000n 0 206.9000n 1m 207.0000n 0 207.1000n 1m 207.2000n 0
++ 207.3000n 1m 207.4000n 0 207.5000n 1m 207.6000n 0 207.7000n 1m 207.8000n 0 207.9000n 1m
++ 208.0000n 0 208.1000n 1m 208.2000n 0 208.3000n 1m 208.4000n 0 208.5000n 1m 208.6000n 0
++ 208.7000n 1m 208.8000n 0 208.9000n 1m 209.0000n 0 209.1000n 1m 209.2000n 0 209.3000n 1m
++ 209.4000n 0 209.5000n 1m 209.6000n 0 209.7000n 1m 209.8000n 0 209.9000n 1m 210.0000n 0
++ 210.1000n 1m 210.2000n 0 210.3000n 1m 210.4000n 0 210.5000n 1m 210.6000n 0 210.7000n 1m
++ 210.8000n 0 210.9000n 1m 211.0000n 0 211.1000n 1m 211.2000n 0 211.3000n 1m 211.4000n 0
++ 211.5000n 1m 211.6000n 0 211.7000n 1m 211.8000n 0 211.9000n 1m 212.0000n 0 2185.0000n 0
++ 2185.1000n 1m 2185.2000n 0 2185.3000n 1m 2185.4000n 0 2185.5000n 1m 2185.6000n 0 2185.7000n 1m
++ 2185.8000n 0 2185.9000n 1m 2186.0000n 0 2186.1000n 1m 2186.2000n 0 2186.3000n 1m 2186.4000n 0
++ 2186.5000n 1m 2186.6000n 0 2186.7000n 1m 2186.8000n 0 2186.9000n 1m 2187.0000n 0 2187.1000n 1m
++ 2187.2000n 0 2187.3000n 1m 2187.4000n 0 2187.5000n 1m 2187.6000n 0 2187.7000n 1m 2187.8000n 0
++ 2187.9000n 1m 2188.0000n 0 2188.1000n 1m 2188.2000n 0 2188.3000n 1m 2188.4000n 0 2188.5000n 1m
++ 2188.6000n 0 2188.7000n 1m 2188.8000n 0 2188.9000n 1m 2189.0000n 0 2189.1000n 1m 2189.2000n 0
++ 2189.3000n 1m 2189.4000n 0 2189.5000n 1m 2189.6000n 0 2189.7000n 1m 2189.8000n 0 2189.9000n 1m
++ 2190.0000n 0 2190.1000n 1m 2190.2000n 0 2190.3000n 1m 2190.4000n 0 2190.5000n 1m 2190.6000n 0
++ 2190.7000n 1m 2190.8000n 0 2190.9000n 1m 2191.0000n 0 2191.1000n 1m 2191.2000n 0 2191.3000n 1m
++ 2191.4000n 0 2191.5000n 1m 2191.6000n 0 2191.7000n 1m 2191.8000n 0 2191.9000n 1m 2192.0000n 0
++ 2192.1000n 1m 2192.2000n 0 2192.3000n 1m 2192.4000n 0 2192.5000n 1m 2192.6000n 0 2192.7000n 1m
++ 2192.8000n 0 2192.9000n 1m 2193.0000n 0 2193.1000n 1m 2193.2000n 0 2193.3000n 1m 2193.4000n 0
++ 2193.5000n 1m 2193.6000n 0 2193.7000n 1m 2193.8000n 0 2193.9000n 1m 2194.0000n 0 2194.1000n 1m
++ 2194.2000n 0 2194.3000n 1m 2194.4000n 0 2194.5000n 1m 2194.6000n 0 2194.7000n 1m 2194.8000n 0
++ 2194.9000n 1m 2195.0000n 0 2195.1000n 1m 2195.2000n 0 2195.3000n 1m 2195.4000n 0 2195.5000n 1m
++ 2195.6000n 0 2195.7000n 1m 2195.8000n 0 2195.9000n 1m 2196.0000n 0 2196.1000n 1m 2196.2000n 0
++ 2196.3000n 1m 2196.4000n 0 2196.5000n 1m 2196.6000n 0 2196.7000n 1m 2196.8000n 0 2196.9000n 1m
++ 2197.0000n 0 2197.1000n 1m 2197.2000n 0 2197.3000n 1m 2197.4000n 0 2197.5000n 1m 2197.6000n 0
++ 2197.7000n 1m 2197.8000n 0 2197.9000n 1m 2198.0000n 0 2198.1000n 1m 2198.2000n 0 2198.3000n 1m
++ 2198.4000n 0 2198.5000n 1m 2198.6000n 0 2198.7000n 1m 2198.8000n 0 2198.9000n 1m 2199.0000n 0
++ 2199.1000n 1m 2199.2000n 0 2199.3000n 1m 2199.4000n 0 2199.5000n 1m 2199.6000n 0 2199.7000n 1m
++ 2199.8000n 0 2199.9000n 1m 2200.0000n 0 2200.1000n 1m 2200.2000n 0 2200.3000n 1m 2200.4000n 0
++ 2200.5000n 1m 2200.6000n 0 2200.7000n 1m 2200.8000n 0 2200.9000n 1m 2201.0000n 0 2201.1000n 1m
++ 2201.2000n 0 2201.3000n 1m 2201.4000n 0 2201.5000n 1m 2201.6000n 0 2201.7000n 1m 2201.8000n 0
++ 2201.9000n 1m 2202.0000n 0 2202.1000n 1m 2202.2000n 0 2202.3000n 1m 2202.4000n 0 2202.5000n 1m
++ 2202.6000n 0 2202.7000n 1m 2202.8000n 0 2202.9000n 1m 2203.0000n 0 2203.1000n 1m 2203.2000n 0
++ 2203.3000n 1m 2203.4000n 0 2203.5000n 1m 2203.6000n 0 2203.7000n 1m 2203.8000n 0 2203.9000n 1m
++ 2204.0000n 0 2204.1000n 1m 2204.2000n 0 2204.3000n 1m 2204.4000n 0 2204.5000n 1m 2204.6000n 0
++ 2204.7000n 1m 2204.8000n 0 2204.9000n 1m 2205.0000n 0 2512.0000n 0 2512.1000n 1m 2512.2000n 0
++ 2512.3000n 1m 2512.4000n 0 2512.5000n 1m 2512.6000n 0 2512.7000n 1m 2512.8000n 0 2512.9000n 1m
++ 2513.0000n 0 2513.1000n 1m 2513.2000n 0 2513.3000n 1m 2513.4000n 0 2513.5000n 1m 2513.6000n 0
++ 2513.7000n 1m 2513.8000n 0 2513.9000n 1m 2514.0000n 0 2514.1000n 1m 2514.2000n 0 2514.3000n 1m
++ 2514.4000n 0 2514.5000n 1m 2514.6000n 0 2514.7000n 1m 2514.8000n 0 2514.9000n 1m 2515.0000n 0
++ 2515.1000n 1m 2515.2000n 0 2515.3000n 1m 2515.4000n 0 2515.5000n 1m 2515.6000n 0 2515.7000n 1m
++ 2515.8000n 0 2515.9000n 1m 2516.0000n 0 2516.1000n 1m 2516.2000n 0 2516.3000n 1m 2516.4000n 0
++ 2516.5000n 1m 2516.6000n 0 2516.7000n 1m 2516.8000n 0 2516.9000n 1m 2517.0000n 0 2517.1000n 1m
++ 2517.2000n 0 2517.3000n 1m 2517.4000n 0 2517.5000n 1m 2517.6000n 0 2517.7000n 1m 2517.8000n 0
++ 2517.9000n 1m 2518.0000n 0 2518.1000n 1m 2518.2000n 0 2518.3000n 1m 2518.4000n 0 2518.5000n 1m
++ 2518.6000n 0 2518.7000n 1m 2518.8000n 0 2518.9000n 1m 2519.0000n 0 2519.1000n 1m 2519.2000n 0
++ 2519.3000n 1m 2519.4000n 0 2519.5000n 1m 2519.6000n 0 2519.7000n 1m 2519.8000n 0 2519.9000n 1m
++ 2520.0000n 0 2520.1000n 1m 2520.2000n 0 2520.3000n 1m 2520.4000n 0 2520.5000n 1m 2520.6000n 0
++ 2520.7000n 1m 2520.8000n 0 2520.9000n 1m 2521.0000n 0 2521.1000n 1m 2521.2000n 0 2521.3000n 1m
++ 2521.4000n 0 2521.5000n 1m 2521.6000n 0 2521.7000n 1m 2521.8000n 0 2521.9000n 1m 2522.0000n 0
++ 2522.1000n 1m 2522.2000n 0 2522.3000n 1m 2522.4000n 0 2522.5000n 1m 2522.6000n 0 2522.7000n 1m
++ 2522.8000n 0 2522.9000n 1m 2523.0000n 0 2523.1000n 1m 2523.2000n 0 2523.3000n 1m 2523.4000n 0
++ 2523.5000n 1m 2523.6000n 0 2523.7000n 1m 2523.8000n 0 2523.9000n 1m 2524.0000n 0 2524.1000n 1m
++ 2524.2000n 0 2524.3000n 1m 2524.4000n 0 2524.5000n 1m 2524.6000n 0 2524.7000n 1m 2524.8000n 0
++ 2524.9000n 1m 2525.0000n 0 2525.1000n 1m 2525.2000n 0 2525.3000n 1m 2525.4000n 0 2525.5000n 1m
++ 2525.6000n 0 2525.7000n 1m 2525.8000n 0 2525.9000n 1m 2526.0000n 0 2526.1000n 1m 2526.2000n 0
++ 2526.3000n 1m 2526.4000n 0 2526.5000n 1m 2526.6000n 0 2526.7000n 1m 2526.8000n 0 2526.9000n 1m
++ 2527.0000n 0 2527.1000n 1m 2527.2000n 0 2527.3000n 1m 2527.4000n 0 2527.5000n 1m 2527.6000n 0
++ 2527.7000n 1m 2527.8000n 0 2527.9000n 1m 2528.0000n 0 2528.1000n 1m 2528.2000n 0 2528.3000n 1m
++ 2528.4000n 0 2528.5000n 1m 2528.6000n 0 2528.7000n 1m 2528.8000n 0 2528.9000n 1m 2529.0000n 0
++ 2529.1000n 1m 2529.2000n 0 2529.3000n 1m 2529.4000n 0 2529.5000n 1m 2529.6000n 0 2529.7000n 1m
++ 2529.8000n 0 2529.9000n 1m 2530.0000n 0 2530.1000n 1m 2530.2000n 0 2530.3000n 1m 2530.4000n 0
++ 2530.5000n 1m 2530.6000n 0 2530.7000n 1m 2530.8000n 0 2530.9000n 1m 2531.0000n 0 2531.1000n 1m
++ 2531.2000n 0 2531.3000n 1m 2531.4000n 0 2531.5000n 1m 2531.6000n 0 2531.7000n 1m 2531.8000n 0
++ 2531.9000n 1m 2532.0000n 0 4502.5000n 0 4502.6000n 1m 4502.7000n 0 4502.8000n 1m 4502.9000n 0
++ 4503.0000n 1m 4503.1000n 0 4503.2000n 1m 4503.3000n 0 4503.4000n 1m 4503.5000n 0 4503.6000n 1m
++ 4503.7000n 0 4503.8000n 1m 4503.9000n 0 4504.0000n 1m 4504.1000n 0 4504.2000n 1m 4504.3000n 0
++ 4504.4000n 1m 4504.5000n 0 4504.6000n 1m 4504.7000n 0 4504.8000n 1m 4504.9000n 0 4505.0000n 1m
++ 4505.1000n 0 4505.2000n 1m 4505.3000n 0 4505.4000n 1m 4505.5000n 0 4505.6000n 1m 4505.7000n 0
++ 4505.8000n 1m 4505.9000n 0 4506.0000n 1m 4506.1000n 0 4506.2000n 1m 4506.3000n 0 4506.4000n 1m
++ 4506.5000n 0 4506.6000n 1m 4506.7000n 0 4506.8000n 1m 4506.9000n 0 4507.0000n 1m 4507.1000n 0
++ 4507.2000n 1m 4507.3000n 0 4507.4000n 1m 4507.5000n 0 4507.6000n 1m 4507.7000n 0 4507.8000n 1m
++ 4507.9000n 0 4508.0000n 1m 4508.1000n 0 4508.2000n 1m 4508.3000n 0 4508.4000n 1m 4508.5000n 0
++ 4508.6000n 1m 4508.7000n 0 4508.8000n 1m 4508.9000n 0 4509.0000n 1m 4509.1000n 0 4509.2000n 1m
++ 4509.3000n 0 4509.4000n 1m 4509.5000n 0 4509.6000n 1m 4509.7000n 0 4509.8000n 1m 4509.9000n 0
++ 4510.0000n 1m 4510.1000n 0 4510.2000n 1m 4510.3000n 0 4510.4000n 1m 4510.5000n 0 4510.6000n 1m
++ 4510.7000n 0 4510.8000n 1m 4510.9000n 0 4511.0000n 1m 4511.1000n 0 4511.2000n 1m 4511.3000n 0
++ 4511.4000n 1m 4511.5000n 0 4511.6000n 1m 4511.7000n 0 4511.8000n 1m 4511.9000n 0 4512.0000n 1m
++ 4512.1000n 0 4512.2000n 1m 4512.3000n 0 4512.4000n 1m 4512.5000n 0 4512.6000n 1m 4512.7000n 0
++ 4512.8000n 1m 4512.9000n 0 4513.0000n 1m 4513.1000n 0 4513.2000n 1m 4513.3000n 0 4513.4000n 1m
++ 4513.5000n 0 4513.6000n 1m 4513.7000n 0 4513.8000n 1m 4513.9000n 0 4514.0000n 1m 4514.1000n 0
++ 4514.2000n 1m 4514.3000n 0 4514.4000n 1m 4514.5000n 0 4514.6000n 1m 4514.7000n 0 4514.8000n 1m
++ 4514.9000n 0 4515.0000n 1m 4515.1000n 0 4515.2000n 1m 4515.3000n 0 4515.4000n 1m 4515.5000n 0
++ 4515.6000n 1m 4515.7000n 0 4515.8000n 1m 4515.9000n 0 4516.0000n 1m 4516.1000n 0 4516.2000n 1m
++ 4516.3000n 0 4516.4000n 1m 4516.5000n 0 4516.6000n 1m 4516.7000n 0 4516.8000n 1m 4516.9000n 0
++ 4517.0000n 1m 4517.1000n 0 4517.2000n 1m 4517.3000n 0 4517.4000n 1m 4517.5000n 0 4517.6000n 1m
++ 4517.7000n 0 4517.8000n 1m 4517.9000n 0 4518.0000n 1m 4518.1000n 0 4518.2000n 1m 4518.3000n 0
++ 4518.4000n 1m 4518.5000n 0 4518.6000n 1m 4518.7000n 0 4518.8000n 1m 4518.9000n 0 4519.0000n 1m
++ 4519.1000n 0 4519.2000n 1m 4519.3000n 0 4519.4000n 1m 4519.5000n 0 4519.6000n 1m 4519.7000n 0
++ 4519.8000n 1m 4519.9000n 0 4520.0000n 1m 4520.1000n 0 4520.2000n 1m 4520.3000n 0 4520.4000n 1m
++ 4520.5000n 0 4520.6000n 1m 4520.7000n 0 4520.8000n 1m 4520.9000n 0 4521.0000n 1m 4521.1000n 0
++ 4521.2000n 1m 4521.3000n 0 4521.4000n 1m 4521.5000n 0 4521.6000n 1m 4521.7000n 0 4521.8000n 1m
++ 4521.9000n 0 4522.0000n 1m 4522.1000n 0 4522.2000n 1m 4522.3000n 0 4522.4000n 1m 4522.5000n 0 )
+Rpace192 pace192 0 1k
 .option method=gear reltol=1e-3 klu
 .tran 10p 4670.0000n 0 5.0000n
 .control

@@ -255,14 +255,13 @@ current. The cell pull-ups stay on VDD, and the cell NMOS sources sit on their o
 (4 um a column) turn off in sleep. The cells' own leakage then lifts VSSA until two diode-connected NMOS in each
 column hold it, at 0.19 to 0.65 V over the corners, while the NMOS bulks stay on the substrate. This source bias
 cuts the off pull-down and nearly removes the pass gate's leakage. The rest of the macro sits on VDDP behind a
-stack of two 415 um PMOS at 0.2 um (with 1.5 um more in each column), and a 1 um NMOS pulls VDDP to ground in
-sleep. The word lines are held low by one clamp each, gated from the always-on HOLD, so no word line depends on
+stack of two 415 um PMOS at 0.2 um, with a 1.5 um PMOS more in each column. The word lines are held low by one clamp each, gated from the always-on HOLD, so no word line depends on
 the switched supply.
 
 SLEEP may rise at either clock level, any time after the last access has ended (CLK low, or 4.5 ns after the
-last rising edge). It clamps the word lines and gates the internal clock at once, and VDDP falls within
-@@ENTRY@@. Rising edges of CLK in sleep do nothing. DOUT follows VDDP to 0 V and is unknown until the first read
-after wake-up.
+last rising edge). It clamps the word lines and gates the internal clock at once. The header is off about
+0.3 us later (ss, 125 C), and VDDP then falls through the periphery's own leakage. Rising edges of CLK in sleep
+do nothing. DOUT follows VDDP down and is unknown until the first read after wake-up.
 
 SLEEP may fall at either clock level. The internal clock starts again only after CLK has been low, so a rising
 edge that arrives while SLEEP falls is not taken. VDDP falls slowly in sleep, through the periphery's own
@@ -272,7 +271,8 @@ first access must therefore come at the second rising edge after SLEEP falls, at
 and its DOUT is right within the access limit of 6 ns at every corner (row ``wake_up``, at most two cycles). That
 bench does not wake from a fully discharged VDDP, so the 15 ns rule is an estimate: a design run at ss
 (outside CI, with VDDP pulled to 0 V in sleep by a device since removed) showed VDDP at 0.52 V and rising
-0.2 V/ns 5.2 ns after SLEEP fell, when the run stopped with a time step too small. No idle cycle is needed after wake-up; the two idle cycles after power-up still apply.
+0.2 V/ns 5.2 ns after SLEEP fell, when the run stopped with a time step too small. No idle cycle is needed
+after wake-up, and the two idle cycles after power-up still apply.
 
 .. list-table::
    :header-rows: 1
@@ -305,14 +305,20 @@ Power and leakage
      - 326 uW
      - tt, 1.2 V, 27 C
      - ``power``, extracted column, macro supply alone
-   * - Standby current, clock stopped
-     - 5.14 uA
+   * - Standby current in sleep, SLEEP high, clock stopped
+     - @@STANDBY@@
+     - ff, 1.32 V, 125 C
+     - ``leakage``, extracted column, after 12 us of sleep
+   * - Idle current, SLEEP low, clock stopped
+     - @@IDLE@@
      - ff, 1.32 V, 125 C
      - ``leakage``, extracted column
 
-The specification limits power to 600 uW. Its stretch row of 1 uA of standby current is missed: the 256 cells
-alone leak about 1.7 uA (6.6 nA a cell, from a DC run of the cell), and the periphery's wide line drivers most of
-the rest.
+The specification limits power to 600 uW and standby leakage to 1 uA. The standby figure is the average over the
+last 2 us of 12 us of sleep, after the checkerboard has been written. Of it, the array takes about 0.6 uA at a
+VSSA of 0.34 V and the header most of the rest. The idle current with SLEEP low is larger than before the standby
+mode was added (5.14 uA), because the 920 um2 of thin-oxide decoupling on VDDP leaks through its gate while VDDP
+is up; in sleep VDDP falls to about 20 mV and the decoupling draws nothing.
 
 Test mode
 ---------

@@ -12,7 +12,8 @@ Cell leakage above its aim
    The cell leaks 6.6 nA at ff, 1.32 V, 125 C against an aim of 1 nA. An off sg13_lv NMOS leaks 1.7 to 2.6 nA at
    that corner at any width, and narrow or longer NMOS leak more, so one off pull-down, one off pass gate and one
    off pull-up cannot go much below 5 nA. The pull-up was lengthened to 0.18 um, which saves about 1 nA. The array
-   alone then takes about 1.7 uA, so the standby stretch row cannot be met with this cell.
+   alone then takes about 1.7 uA, so the standby stretch row cannot be met with the macro merely idle. The
+   retention mode meets it with source bias on the array (see Standby retention mode).
 
 Read margin at fs too close to the aim
    With a 0.40 um pull-down the nominal read margin at fs was 159.5 mV, close to the 150 mV aim. The pull-down was
@@ -166,6 +167,13 @@ Time step too small at SLPB while the supply ramps
    pull-down stack has its own inverter (SLPS) on a light load, so SLP starts to fall while VDD is still at
    half its value and VDDP comes up 2 to 4 ns after the ramp. The trapezoidal steps of the long runs still
    rang at the switch, so ``leakage`` and ``retention`` use gear at reltol 1e-3 with KLU.
+
+Periphery coming up late at sf, -40 C
+   With the stacked header, whose gates couple SLP to VDD with about 1.7 pF, SLP still rose to 0.74 V during
+   the ramp at sf, 1.0 V, -40 C, and VDDP came up from 2.6 ns at 0.2 V/ns. The ``retention`` run stopped at
+   5.5 ns with 'timestep too small' at ``slpb`` after a step of 0.55 ns; with a largest step of 0.2 ns it ran.
+   Every deck now carries a source of no load whose corners every 0.1 ns keep the step short for 20 ns after
+   the ramp, and the sleep decks one more for 20 ns after each change of SLEEP.
 
 Write-stack load on the switched supply
    With the switches in, every write of the column benches failed at ss (``access``: no DOUT edge; ``retention``:

@@ -16,9 +16,15 @@ failures over supply and temperature.
                          column: 16 bitcell, precharge, write_driver, sense_amp, dout_latch
 ```
 
+A SLEEP input puts the macro into retention standby. The cells keep VDD on their pull-ups while their NMOS
+sources sit on their own rail, VSSA. Its footers turn off in sleep, and diode clamps let it rise to 0.19 to
+0.65 V over the corners. Everything else runs on VDDP behind a PMOS header that turns off in sleep, and the word
+lines are clamped low from the always-on supply.
+
 The sense nodes of every column have their own precharge line, SPRE_N, which is low while CLK is low and during
 Precharge, so that a node left at 0 V by a read is back at VDD before the next SensePulse. One column is drawn
-(`layout/`), 3.2 um wide and 66.9 um tall, with a 3.2 by 1.8 um bit cell (5.76 um2).
+(`layout/`), 3.2 um wide and 67.2 um tall, with a 3.2 by 1.8 um bit cell (5.76 um2), with VDDP and VSSA as
+rails of their own.
 
 ## Results
 
@@ -116,8 +122,9 @@ All times are in ns. At ss with fast passives the figures equal those at ss with
 
 ### Stability and start-up
 
-The macro holds no feedback amplifier and no self-biased block: the sense amplifier is a clocked latch and
-nothing is biased from a reference. No stability or start-up row applies. Every run starts from a supply ramp
+The macro holds no feedback amplifier and no self-biased block: the sense amplifier is a clocked latch,
+nothing is biased from a reference, and the sleep level of VSSA is set by two diode-connected NMOS against the
+cells' leakage, which has no loop and no state to start. No stability or start-up row applies. Every run starts from a supply ramp
 and two idle cycles, which covers the generators' power-up.
 
 The one row not met, the standby stretch row, is listed with its figure and reason in `signoff/pending`, which
@@ -165,7 +172,8 @@ Icarus Verilog for its benches, and Yosys, OpenROAD and OpenROAD-flow-scripts (`
 | RDEN, WREN | input | read and write enables, latched at the rising edge; WREN wins |
 | ADDR[3:0] | input | word address, latched at the rising edge |
 | DIN[15:0] | input | write data, latched at the rising edge |
-| DOUT[15:0] | output | read data, held until the next read |
+| SLEEP | input | retention standby while high, with CLK stopped and RDEN and WREN low |
+| DOUT[15:0] | output | read data, held until the next read, and unknown after sleep until the first read |
 | TEST | input | high runs the march C- test; low holds the controller in reset and passes the pins above through |
 | BIST_DONE, BIST_PASS, BIST_ADDR[3:0] | output | test finished, every read right, first failing word |
 | VDD, VSS | supply | 1.0 to 1.32 V |
@@ -174,7 +182,8 @@ The input latches are transparent while CLK is low and close behind the clock bu
 change shortly after the rising edge and must then hold for up to 0.16 ns. RDEN and WREN go on to the
 generators' own latches, which close earlier, so they need up to 0.45 ns of setup and no hold. A kit
 sg13g2_dfrbp_1 on the same clock edge drives every input safely at every corner (see Setup and hold). The first
-two cycles after power-up must be idle.
+two cycles after power-up must be idle. After SLEEP falls, the first access comes at the second rising edge of
+CLK, at least 15 ns later.
 
 ## Repository
 
