@@ -1,6 +1,5 @@
 """The access measures of the generated deck, run by ngspice on ideal waveforms with known edges."""
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -8,7 +7,6 @@ import pytest
 import gen_decks
 import sequences as seq
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 VDD = 1.2
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-kdb = pytest.importorskip("klayout.db")
+import klayout.db as kdb
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import layers  # noqa: E402

@@ -1,6 +1,5 @@
 """The DOUT and sense-restore measures of the column decks, run by ngspice on ideal waveforms."""
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -9,7 +8,6 @@ import gen_decks
 import sequences as seq
 import spice_run
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 VDD = 1.2
 CYCLES = seq.access_cycles()
 READS = [index for index, cycle in enumerate(CYCLES) if cycle.op == "read"]
