@@ -17,6 +17,7 @@ CONFIG = ROOT / "signoff/sram16x16.toml"
 # name: process, supply, temperature, passives
 CROSSINGS = {
     "ss_cold": ("ss", 1.0, -40, "wcs"),
+    "ss_cold_bcs": ("ss", 1.0, -40, "bcs"),
     "ff_low_hot": ("ff", 1.0, 125, "bcs"),
     "fs_bcs": ("fs", 1.0, 125, "bcs"),
     "ff_wcs": ("ff", 1.32, -40, "wcs"),
