@@ -155,6 +155,52 @@ def leakage_deck():
     return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["i(vdd)"], measure)
 
 
+def power_up_clock(cycles):
+    """Clock through a kit inverter, high from the start of the supply ramp; it first falls half a period
+    before the first edge."""
+    fall = seq.edge_ns(0) - seq.EDGE_NS / 2 - seq.PERIOD_NS / 2
+    points = ["0", "0", ns(fall), "0", ns(fall + seq.EDGE_NS), VDD]
+    for index in range(len(cycles)):
+        rise = seq.edge_ns(index) - seq.EDGE_NS / 2
+        fall = rise + seq.PERIOD_NS / 2
+        points += [ns(rise), VDD, ns(rise + seq.EDGE_NS), "0", ns(fall), "0", ns(fall + seq.EDGE_NS), VDD]
+    return wrap(points, "Vclk clk_src 0 pwl(") + " )\nXDRV_clk clk clk_src vbench 0 sg13g2_inv_2"
+
+
+def word_checks(cycles):
+    """Every DOUT bit of every read against the data written, sampled just before the next edge; the count
+    of reads with a wrong bit, and of wrong bits."""
+    lines = ["let read_errors = 0", "let bit_errors = 0"]
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        at = ns(seq.edge_ns(index) + seq.DOUT_SAMPLE_NS)
+        lines.append(f"let wrong{index} = 0")
+        for bit in range(seq.BITS):
+            wrong = "< high" if (cycle.data >> bit) & 1 else "> low"
+            lines += [f"meas tran bit{index}_{bit} find v(dout{bit}) at={at}",
+                      f"if bit{index}_{bit} {wrong}\n  let wrong{index} = wrong{index} + 1\nend"]
+        lines += [f"let bit_errors = bit_errors + wrong{index}",
+                  f"if wrong{index} > 0\n  let read_errors = read_errors + 1\nend",
+                  f"echo \"read{index}_wrong_bits = $&wrong{index}\""]
+    lines += ["echo \"read_errors = $&read_errors\"", "echo \"bit_errors = $&bit_errors\""]
+    return "\n".join(lines)
+
+
+def power_up_deck():
+    cycles = seq.power_up_cycles()
+    body, stop = macro_deck("power_up: CLK high through the supply ramp, then both values written and read back",
+                            cycles)
+    if clock(cycles) not in body:
+        raise ValueError("the macro deck no longer carries the plain clock")
+    body = body.replace(clock(cycles), power_up_clock(cycles))
+    # with CLK high through the ramp the kit clock buffer stalls the run at 'timestep too small' under gear
+    # at reltol 1e-4; a smaller gmin carries it through
+    options = ".option gmin=1e-15"
+    saves = [f"v(dout{i})" for i in range(seq.BITS)]
+    return body + "\n" + options + "\n" + tran(stop, 0.5) + "\n" + control(saves, word_checks(cycles))
+
+
 # column decks: one column with the clock buffer, timing, decoder and the word-line load of the other 15
 
 SLICE_PARENTS = ["timing", "clock_buffer", "sleep_control", "periphery_switch", "column_switch"]
@@ -423,7 +469,8 @@ def column_deck():
 def main():
     for name, deck in (("function", function_deck), ("power", power_deck), ("leakage", leakage_deck),
                        ("access", access_deck), ("strobe", strobe_deck),
-                       ("write", write_deck), ("hold", hold_deck), ("column_read", column_deck)):
+                       ("write", write_deck), ("hold", hold_deck), ("power_up", power_up_deck),
+                       ("column_read", column_deck)):
         (HERE / f"{name}.sp").write_text(deck())
 
 

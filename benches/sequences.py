@@ -94,6 +94,15 @@ def timed_reads(cycles, row=FAR_ROW):
     return timed
 
 
+def power_up_cycles():
+    """After a supply ramp with CLK high: the idle cycles, then each checkerboard value written to the far
+    word and read back."""
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    for data in (CHECKERBOARD, CHECKERBOARD ^ 0xFFFF):
+        cycles += [Cycle("write", FAR_ROW, data), Cycle("read", FAR_ROW, data)]
+    return cycles
+
+
 def write_cycles():
     """The far cell is set, then written with each value in turn and read back."""
     return [Cycle("idle")] * IDLE_CYCLES + [

@@ -1,0 +1,271 @@
+power_up: CLK high through the supply ramp, then both values written and read back
+* written by benches/gen_decks.py from benches/sequences.py; edit those, not this file
+.csparam vdd={vdd}
+.include $ROOT/cells/sram16x16.spice
+.include $ROOT/cells/timing.spice
+.include $ROOT/cells/clock_buffer.spice
+.include $ROOT/cells/sleep_control.spice
+.include $ROOT/cells/periphery_switch.spice
+.include $ROOT/cells/column_switch.spice
+Vdd vdd 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.0500} 0.1500n {vdd*0.0750}
++ 0.2000n {vdd*0.1000} 0.2500n {vdd*0.1250} 0.3000n {vdd*0.1500} 0.3500n {vdd*0.1750} 0.4000n
++ {vdd*0.2000} 0.4500n {vdd*0.2250} 0.5000n {vdd*0.2500} 0.5500n {vdd*0.2750} 0.6000n {vdd*0.3000}
++ 0.6500n {vdd*0.3250} 0.7000n {vdd*0.3500} 0.7500n {vdd*0.3750} 0.8000n {vdd*0.4000} 0.8500n
++ {vdd*0.4250} 0.9000n {vdd*0.4500} 0.9500n {vdd*0.4750} 1.0000n {vdd*0.5000} 1.0500n {vdd*0.5250}
++ 1.1000n {vdd*0.5500} 1.1500n {vdd*0.5750} 1.2000n {vdd*0.6000} 1.2500n {vdd*0.6250} 1.3000n
++ {vdd*0.6500} 1.3500n {vdd*0.6750} 1.4000n {vdd*0.7000} 1.4500n {vdd*0.7250} 1.5000n {vdd*0.7500}
++ 1.5500n {vdd*0.7750} 1.6000n {vdd*0.8000} 1.6500n {vdd*0.8250} 1.7000n {vdd*0.8500} 1.7500n
++ {vdd*0.8750} 1.8000n {vdd*0.9000} 1.8500n {vdd*0.9250} 1.9000n {vdd*0.9500} 1.9500n {vdd*0.9750}
++ 2.0000n {vdd*1.0000} )
+Vbench vbench 0 pwl( 0.0000n {vdd*0.0000} 0.0500n {vdd*0.0250} 0.1000n {vdd*0.0500} 0.1500n
++ {vdd*0.0750} 0.2000n {vdd*0.1000} 0.2500n {vdd*0.1250} 0.3000n {vdd*0.1500} 0.3500n {vdd*0.1750}
++ 0.4000n {vdd*0.2000} 0.4500n {vdd*0.2250} 0.5000n {vdd*0.2500} 0.5500n {vdd*0.2750} 0.6000n
++ {vdd*0.3000} 0.6500n {vdd*0.3250} 0.7000n {vdd*0.3500} 0.7500n {vdd*0.3750} 0.8000n {vdd*0.4000}
++ 0.8500n {vdd*0.4250} 0.9000n {vdd*0.4500} 0.9500n {vdd*0.4750} 1.0000n {vdd*0.5000} 1.0500n
++ {vdd*0.5250} 1.1000n {vdd*0.5500} 1.1500n {vdd*0.5750} 1.2000n {vdd*0.6000} 1.2500n {vdd*0.6250}
++ 1.3000n {vdd*0.6500} 1.3500n {vdd*0.6750} 1.4000n {vdd*0.7000} 1.4500n {vdd*0.7250} 1.5000n
++ {vdd*0.7500} 1.5500n {vdd*0.7750} 1.6000n {vdd*0.8000} 1.6500n {vdd*0.8250} 1.7000n {vdd*0.8500}
++ 1.7500n {vdd*0.8750} 1.8000n {vdd*0.9000} 1.8500n {vdd*0.9250} 1.9000n {vdd*0.9500} 1.9500n
++ {vdd*0.9750} 2.0000n {vdd*1.0000} )
+XDUT clk rden wren sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
+Vclk clk_src 0 pwl( 0 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd}
++ 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n
++ {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0
++ 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} )
+XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
+Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} 55.0000n
++ {vdd} 55.1000n 0 )
+XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
+Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} )
+XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
+Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
+Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr1 addr1 addr1_src vbench 0 sg13g2_inv_2
+Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
+Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 )
+XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
+Vdin1 din1_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din1 din1 din1_src vbench 0 sg13g2_inv_2
+Vdin2 din2_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din2 din2 din2_src vbench 0 sg13g2_inv_2
+Vdin3 din3_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din3 din3 din3_src vbench 0 sg13g2_inv_2
+Vdin4 din4_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din4 din4 din4_src vbench 0 sg13g2_inv_2
+Vdin5 din5_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din5 din5 din5_src vbench 0 sg13g2_inv_2
+Vdin6 din6_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din6 din6 din6_src vbench 0 sg13g2_inv_2
+Vdin7 din7_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din7 din7 din7_src vbench 0 sg13g2_inv_2
+Vdin8 din8_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din8 din8 din8_src vbench 0 sg13g2_inv_2
+Vdin9 din9_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din9 din9 din9_src vbench 0 sg13g2_inv_2
+Vdin10 din10_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din10 din10 din10_src vbench 0 sg13g2_inv_2
+Vdin11 din11_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din11 din11 din11_src vbench 0 sg13g2_inv_2
+Vdin12 din12_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din12 din12 din12_src vbench 0 sg13g2_inv_2
+Vdin13 din13_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din13 din13 din13_src vbench 0 sg13g2_inv_2
+Vdin14 din14_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd} )
+XDRV_din14 din14 din14_src vbench 0 sg13g2_inv_2
+Vdin15 din15_src 0 pwl( 0 0 2.0000n {vdd} 45.0000n {vdd} 45.1000n 0 )
+XDRV_din15 din15 din15_src vbench 0 sg13g2_inv_2
+Vsleep sleep 0 0
+XLOAD_dout0 dout0_load dout0 vbench 0 sg13g2_inv_1
+CW_dout0 dout0 0 10f
+XLOAD_dout1 dout1_load dout1 vbench 0 sg13g2_inv_1
+CW_dout1 dout1 0 10f
+XLOAD_dout2 dout2_load dout2 vbench 0 sg13g2_inv_1
+CW_dout2 dout2 0 10f
+XLOAD_dout3 dout3_load dout3 vbench 0 sg13g2_inv_1
+CW_dout3 dout3 0 10f
+XLOAD_dout4 dout4_load dout4 vbench 0 sg13g2_inv_1
+CW_dout4 dout4 0 10f
+XLOAD_dout5 dout5_load dout5 vbench 0 sg13g2_inv_1
+CW_dout5 dout5 0 10f
+XLOAD_dout6 dout6_load dout6 vbench 0 sg13g2_inv_1
+CW_dout6 dout6 0 10f
+XLOAD_dout7 dout7_load dout7 vbench 0 sg13g2_inv_1
+CW_dout7 dout7 0 10f
+XLOAD_dout8 dout8_load dout8 vbench 0 sg13g2_inv_1
+CW_dout8 dout8 0 10f
+XLOAD_dout9 dout9_load dout9 vbench 0 sg13g2_inv_1
+CW_dout9 dout9 0 10f
+XLOAD_dout10 dout10_load dout10 vbench 0 sg13g2_inv_1
+CW_dout10 dout10 0 10f
+XLOAD_dout11 dout11_load dout11 vbench 0 sg13g2_inv_1
+CW_dout11 dout11 0 10f
+XLOAD_dout12 dout12_load dout12 vbench 0 sg13g2_inv_1
+CW_dout12 dout12 0 10f
+XLOAD_dout13 dout13_load dout13 vbench 0 sg13g2_inv_1
+CW_dout13 dout13 0 10f
+XLOAD_dout14 dout14_load dout14 vbench 0 sg13g2_inv_1
+CW_dout14 dout14 0 10f
+XLOAD_dout15 dout15_load dout15 vbench 0 sg13g2_inv_1
+CW_dout15 dout15 0 10f
+.option gmin=1e-15
+.tran 10p 70.0000n 0 0.5000n
+.control
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+let supply = vdd
+let vh = vdd/2
+let vlow = vdd/10
+let high = 0.8*vdd
+let low = 0.2*vdd
+run
+let read_errors = 0
+let bit_errors = 0
+let wrong3 = 0
+meas tran bit3_0 find v(dout0) at=49.0000n
+if bit3_0 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_1 find v(dout1) at=49.0000n
+if bit3_1 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_2 find v(dout2) at=49.0000n
+if bit3_2 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_3 find v(dout3) at=49.0000n
+if bit3_3 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_4 find v(dout4) at=49.0000n
+if bit3_4 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_5 find v(dout5) at=49.0000n
+if bit3_5 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_6 find v(dout6) at=49.0000n
+if bit3_6 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_7 find v(dout7) at=49.0000n
+if bit3_7 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_8 find v(dout8) at=49.0000n
+if bit3_8 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_9 find v(dout9) at=49.0000n
+if bit3_9 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_10 find v(dout10) at=49.0000n
+if bit3_10 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_11 find v(dout11) at=49.0000n
+if bit3_11 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_12 find v(dout12) at=49.0000n
+if bit3_12 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_13 find v(dout13) at=49.0000n
+if bit3_13 > low
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_14 find v(dout14) at=49.0000n
+if bit3_14 < high
+  let wrong3 = wrong3 + 1
+end
+meas tran bit3_15 find v(dout15) at=49.0000n
+if bit3_15 > low
+  let wrong3 = wrong3 + 1
+end
+let bit_errors = bit_errors + wrong3
+if wrong3 > 0
+  let read_errors = read_errors + 1
+end
+echo "read3_wrong_bits = $&wrong3"
+let wrong5 = 0
+meas tran bit5_0 find v(dout0) at=69.0000n
+if bit5_0 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_1 find v(dout1) at=69.0000n
+if bit5_1 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_2 find v(dout2) at=69.0000n
+if bit5_2 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_3 find v(dout3) at=69.0000n
+if bit5_3 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_4 find v(dout4) at=69.0000n
+if bit5_4 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_5 find v(dout5) at=69.0000n
+if bit5_5 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_6 find v(dout6) at=69.0000n
+if bit5_6 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_7 find v(dout7) at=69.0000n
+if bit5_7 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_8 find v(dout8) at=69.0000n
+if bit5_8 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_9 find v(dout9) at=69.0000n
+if bit5_9 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_10 find v(dout10) at=69.0000n
+if bit5_10 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_11 find v(dout11) at=69.0000n
+if bit5_11 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_12 find v(dout12) at=69.0000n
+if bit5_12 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_13 find v(dout13) at=69.0000n
+if bit5_13 < high
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_14 find v(dout14) at=69.0000n
+if bit5_14 > low
+  let wrong5 = wrong5 + 1
+end
+meas tran bit5_15 find v(dout15) at=69.0000n
+if bit5_15 < high
+  let wrong5 = wrong5 + 1
+end
+let bit_errors = bit_errors + wrong5
+if wrong5 > 0
+  let read_errors = read_errors + 1
+end
+echo "read5_wrong_bits = $&wrong5"
+echo "read_errors = $&read_errors"
+echo "bit_errors = $&bit_errors"
+.endc
+.end
