@@ -1,7 +1,9 @@
 """Running an ngspice deck of a command bench in its own folder."""
 import os
+import queue
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -41,3 +43,80 @@ def run(deck, log_name=None):
     if found:
         raise SpiceError(f"ngspice reported an error on {deck.name}: {found[0].strip()}")
     return log
+
+
+class Session:
+    """ngspice in pipe mode on one deck, so that a transient can pause, take new source values and go on."""
+
+    def __init__(self, deck, timeout_s=3600):
+        deck = Path(deck)
+        write_init(deck.parent)
+        self.timeout_s = timeout_s
+        self.count = 0
+        self.log = open(deck.parent / (deck.stem + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=dict(os.environ, PDK=KIT))
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command()
+        except SpiceError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, *commands):
+        """Sends commands and returns what ngspice printed for them; an error line raises."""
+        self.count += 1
+        marker = f"session_mark_{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*commands, f"echo {marker}"]))
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SpiceError(f"ngspice took no command: {error}") from error
+        printed = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout_s)
+            except queue.Empty:
+                raise SpiceError(f"ngspice printed nothing for {self.timeout_s} s") from None
+            if line is None:
+                raise SpiceError(f"ngspice ended with {self.process.wait()} before its commands were done")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        found = ERRORS.search(text)
+        if found:
+            raise SpiceError(f"ngspice reported an error: {found[0].strip()}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+            self.process.wait()
+        while True:
+            try:
+                line = self.lines.get(timeout=5)
+            except queue.Empty:
+                break
+            if line is None:
+                break
+            self.log.write(line)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

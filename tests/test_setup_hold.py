@@ -26,10 +26,9 @@ def ramp(time, edges, start_level):
     return np.interp(time * 1e9, points_t, points_v)
 
 
-def drawn(cycles, late=None, runt=None, stray_wl=None, din_flip=None, times=None):
+def drawn(cycles, late=None, runt=None, stray_wl=None, din_flip=None):
     """Waveforms of a macro that does exactly what each cycle asks, but for the planted faults:
     late = (cycle, line, ns), runt = (cycle, line), stray_wl = (cycle, row), din_flip = cycle."""
-    times = times or {search: 0.5 for search in sh.SEARCHES}
     stop = seq.edge_ns(len(cycles))
     time = np.arange(0.0, stop + STEP_NS, STEP_NS) * 1e-9
     edges = {name: [] for name in list(sh.LINES) + ["clk", "d", "ffq"] + [f"wl{r}" for r in range(seq.WORDS)]}
@@ -65,7 +64,7 @@ def drawn(cycles, late=None, runt=None, stray_wl=None, din_flip=None, times=None
             points.append((seq.change_ns(index), VDD * cycle.start[name]))
             if name in cycle.moves:
                 search, value = cycle.moves[name]
-                points.append((sh.move_ns(index, search, times), VDD * value))
+                points.append((sh.move_ns(index, cycle, search), VDD * value))
         waves[name] = ramp(time, points[1:], VDD * cycles[0].start[name])
     return waves
 
@@ -121,11 +120,12 @@ def test_a_second_word_line_or_a_late_data_bit_fails(cycles):
     assert not result["hold_din"] and result["hold_addr"]
 
 
-def test_pin_times_have_the_sign_of_setup_and_hold(cycles):
+def test_pin_times_have_the_sign_of_setup_and_hold():
     times = {search: 0.3 for search in sh.SEARCHES}
     times["setup_din"] = -0.1
     times["hold_rden"] = 0.45
-    figures = sh.pin_times(drawn(cycles, times=times), VDD, cycles)
+    cycles = sh.plan(times)
+    figures = sh.pin_times(drawn(cycles), VDD, cycles)
     assert figures["setup_addr"] == pytest.approx(0.3, abs=0.005)
     assert figures["setup_din"] == pytest.approx(-0.1, abs=0.005)
     assert figures["hold_rden"] == pytest.approx(0.45, abs=0.005)
