@@ -9,6 +9,8 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
                     r"no such (vector|variable|command)|undefined parameter", re.I | re.M)
+# an interactive session goes on after these, where a batch run would stop
+SESSION_ERRORS = re.compile(r"no such file or directory|simulation not started|not a valid .* line", re.I)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -50,6 +52,8 @@ class Session:
 
     def __init__(self, deck, timeout_s=3600):
         deck = Path(deck)
+        if not deck.is_file():
+            raise SpiceError(f"no deck {deck}")
         write_init(deck.parent)
         self.timeout_s = timeout_s
         self.count = 0
@@ -92,7 +96,7 @@ class Session:
                 break
             printed.append(line)
         text = "".join(printed)
-        found = ERRORS.search(text)
+        found = ERRORS.search(text) or SESSION_ERRORS.search(text)
         if found:
             raise SpiceError(f"ngspice reported an error: {found[0].strip()}")
         return text
