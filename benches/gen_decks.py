@@ -418,7 +418,9 @@ def hold_deck():
                       f"if worst{first} > low\n  let dout_flips = dout_flips + 1\nend"]
         lines.append(f"echo \"hold{bit}_worst_v = $&worst{first}\"")
     lines += ["echo \"dout_flips = $&dout_flips\"", read_checks(cycles)]
-    return body + "\n" + tran(stop, 2.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
+    # the step may grow to 100 ns while the clock is stopped; the clock's own corners and the truncation
+    # error set the steps of the running cycles, which never reach 2 ns
+    return body + "\n" + tran(stop, 100.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
 
 
 # the column alone, for the drawn column's own configuration
