@@ -257,11 +257,13 @@ def power_up_deck():
     if clock(cycles) not in body:
         raise ValueError("the macro deck no longer carries the plain clock")
     body = body.replace(clock(cycles), power_up_clock(cycles))
-    # with CLK high through the ramp the kit clock buffer stalls the run at 'timestep too small' under gear
-    # at reltol 1e-4; a smaller gmin carries it through
+    # with CLK high through the ramp the kit clock buffer stalls gear at reltol 1e-4 at 'timestep too small',
+    # which a smaller gmin carries through; trapezoidal steps at reltol 1e-3, as in the function deck, take
+    # 95 s at ss against 221 s for gear, with the same reads, and keep the smaller gmin
     options = ".option gmin=1e-15"
     saves = [f"v(dout{i})" for i in range(seq.BITS)]
-    return body + "\n" + options + "\n" + tran(stop, 0.5) + "\n" + control(saves, word_checks(cycles))
+    return (body + "\n" + options + "\n" + tran(stop, 0.5, long_run=True) + "\n"
+            + control(saves, word_checks(cycles)))
 
 
 # column decks: one column with the clock buffer, timing, decoder and the word-line load of the other 15
