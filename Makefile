@@ -1,4 +1,3 @@
-CONFIGS := signoff/sram16x16.toml signoff/column.toml
 CONFIG := signoff/sram16x16.toml
 CORNER ?= tt
 VENV := build/venv
@@ -36,15 +35,23 @@ layout: setup
 
 RUNS := build/signoff/sram16x16/spec
 
-# the run times and the device count of the long benches go to the log, whatever the verdict
+# The column's configuration runs beside the macro's, its log printed after the macro's. The run times and the
+# device count of the long benches go to the log, whatever the verdict.
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	mkdir -p build
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run signoff/column.toml > build/column_signoff.log 2>&1 & column=$$!; \
+	signoff run signoff/sram16x16.toml || status=1; \
+	wait $$column || status=1; \
+	cat build/column_signoff.log; \
 	$(PYTHON) scripts/run_times.py $(RUNS)/function; \
 	$(PYTHON) scripts/run_times.py $(RUNS)/hold; \
 	$(PYTHON) scripts/run_times.py $(RUNS)/setup_hold; \
+	$(PYTHON) scripts/run_times.py $(RUNS)/retention; \
+	$(PYTHON) scripts/run_times.py $(RUNS)/leakage; \
+	$(PYTHON) scripts/run_times.py $(RUNS)/power_up; \
 	$(PYTHON) scripts/device_count.py $(RUNS)/function/tt/cells.spice $(RUNS)/function/tt/run.sp; \
 	exit $$status
 
