@@ -137,7 +137,8 @@ def tran(stop_ns, max_step_ns, long_run=False, gear=False):
     # a short first step carries the run through the supply ramp
     line = f".tran 10p {ns(stop_ns)} 0 {ns(max_step_ns)}"
     if gear:
-        # the sleep runs switch the periphery supply, where trapezoidal steps ring and stall
+        # gear at reltol 1e-3: the sleep runs switch the periphery supply, where trapezoidal steps ring and
+        # stall, and the setup and hold search needs no finer tolerance than its 25 ps bisection step
         return ".option method=gear reltol=1e-3 klu\n" + line
     if long_run:
         # the whole macro with gear at reltol 1e-4 takes about 30 s a cycle; trapezoidal steps at the

@@ -232,7 +232,10 @@ All times are in ns. At ss with fast passives the figures equal those at ss with
 DIN need no setup and 0.16 ns of hold, and RDEN and WREN need 0.45 ns of setup and no hold.
 
 A kit sg13g2_dfrbp_1 on the same clock edge drives every input safely: its clock-to-Q exceeds the longest hold
-at every corner, by 0.064 ns at ff.
+at every corner, by @@HOLDMARGIN@@ at ff, which is the input hold margin of a user's flip-flop at the fast corner.
+The macro ships no timing view (no Liberty file), so no static timing analysis of a user's design carries this
+margin or the setup and hold times above: they hold only when the inputs come from flip-flops on the same clock
+edge with at least the clock-to-Q of sg13g2_dfrbp_1, or when a user checks the table by hand.
 
 Access is the time from CLK at half supply to DOUT at half supply, for a read of the far word (row 15) that
 moves DOUT, after a write and after a read (``access``, extracted column). The table of pulse timing above
@@ -380,7 +383,7 @@ has no 1.0 V library, so the low end of the supply range is not timed for the co
    :width: 40%
 
 ``rtl/sram16x16_model.sv`` is a behavioural model of the macro for simulation, with the ports above and the
-real controller. DOUT turns unknown 1.5 ns after the rising edge of a read and takes the word 4.20 ns after it.
+real controller. DOUT turns unknown 1.5 ns after the rising edge of a read and takes the word 4.40 ns after it.
 An operation in the first two cycles, or one whose inputs break the setup or hold times above, gives unknown
 data. The model has the SLEEP input: contents are kept through sleep, DOUT is unknown from SLEEP rising until
 the first read after wake-up, a rising edge in sleep or less than WAKE_MIN (a parameter, 15 ns by default, see Standby retention)
@@ -455,6 +458,16 @@ falling one through their coupling (about 8 fF, from the sense-node run).
 The transistor figures are the strobe deck's, the worst of four reads of the far cell, on the extracted column.
 The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``). All come
 from the CI run. The specification asks for agreement within 15% on the bitline differential.
+
+The offset of the mismatch samples leaves out layout stress: the kit's models carry no stress or well-proximity
+parameters, so neither the schematic nor the extracted column shows it. The input pair is drawn as a
+cross-coupled quad, AABB beside BBAA in two strips that end on TAIL, so each device has one finger pair at each
+strip end and the two share one centroid; the nearest NWell edge is 3.54 um from an input gate. Trench-edge and
+well-proximity shifts of the threshold fall off within a few micrometres of the edge (Drennan, Kniffin and
+Locascio, Implications of Proximity Effects for Analog Design, CICC 2006), and the quad makes them common to both
+devices to first order, together with any linear gradient. The stress offset is therefore estimated at below
+0.5 mV, against the 3-sigma mismatch offset of about 17 mV. This is an estimate from the geometry, not a
+simulation or a measurement.
 
 .. image:: differential_by_corner.png
 

@@ -288,23 +288,40 @@ Reads below the supply range fail in the output latch
 
 Longest access at the cold end
    ``make access-sweep`` gave 4.16 ns at ss, 1.0 V and -40 C against 3.80 ns at 125 C, because at low supply the
-   cold transistors are slower while the resistors of the generators are faster. The user model and the march
-   bench take 4.20 ns as the longest access.
+   cold transistors are slower while the resistors of the generators are faster. With the periphery header in
+   series the sweep (run at 4c192b4) gave 4.39 ns at ss, 1.0 V, -40 C and 3.95 ns at 125 C, above
+   the 4.20 ns that the user model and the march bench took as the longest access; both now take 4.40 ns.
+
+Setup and hold stopped at ss, -40 C
+   In ``make crossings`` on 02e6dba, ``setup_hold`` stopped with 'timestep too small' at ``slpb`` at both ss,
+   1.0 V, -40 C crossings, 261 ns into the run, in the second block of test cycles. A plain transient of the same
+   stimulus without the paused session stopped at the same time, at reltol 1e-4 and 1e-3 alike and with gmin at
+   1e-15, so neither the pauses nor the tolerance caused it. Just before, the stack node AN1 of the enable NOR
+   stood at 1.22 V on a 1.0 V supply, lifted through the gate of its upper PMOS as the latched WREN rose; the
+   cause inside the solver was not isolated further. 1 Tohm from every node to ground (``rshunt``) carried the
+   run past 261 ns but it stopped again at 626 ns; trapezoidal steps ran but gave false pushouts (a setup of
+   0.33 ns for ADDR against -0.18 ns). Steps of at most 0.1 ns carry it through at both crossings. ``setup_hold``
+   now runs gear at reltol 1e-3 with KLU and steps of at most 0.1 ns: 200 s at ss against 360 s for reltol 1e-4
+   and steps of 0.5 ns, with every figure within one bisection step (25 ps) and the hold margin within 1.5 ps.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once outside CI at the crossings that the ranges allow, by
+Each block's shortest bench was run outside CI at the crossings that the ranges allow, by
 ``scripts/crossings.py`` (``make crossings``), which adds the crossings as corners of a copy of the configuration
-and the benches' own pass criteria as rows. The column benches ran on the extracted column, the others on
-their schematics. The read SNM is the nominal cell without mismatch. Every run worked; the figures are the
-worst of each run.
+and the benches' own pass criteria as rows. The column benches ran on the extracted column with its switch, the
+others on their schematics. The read SNM is the nominal cell without mismatch. The figures are the worst of each
+run. All but the ``setup_hold`` row come from ``make crossings`` on the design of 02e6dba (63 runs); that run's
+``setup_hold`` failed at both ss, -40 C crossings (see Setup and hold stopped at ss, -40 C), and the row comes from
+a second run of the seven crossings limited to that bench (``scripts/crossings.py --benches setup_hold``), with
+``setup_hold`` at steps of at most 0.1 ns, on the design of 4c192b4. Every other run worked.
 
 .. list-table::
    :header-rows: 1
 
    * - Block, bench, figure
      - ss, 1.0 V, -40 C, wcs
+     - ss, 1.0 V, -40 C, bcs
      - ff, 1.0 V, 125 C, bcs
      - ss, 1.0 V, 125 C, bcs
      - fs, 1.0 V, 125 C, bcs
@@ -312,12 +329,14 @@ worst of each run.
      - sf, 1.0 V, -40 C, wcs
    * - bit cell, ``rsnm``, read SNM (mV)
      - 249
+     - 249
      - 165
      - 215
      - 165
      - 257
      - 255
    * - precharge and write driver, ``bitline_check``, cell read current (uA)
+     - 24.4
      - 24.4
      - 42.2
      - 25.0
@@ -331,8 +350,10 @@ worst of each run.
      - 0
      - 0
      - 0
+     - 0
    * - pulse generator, ``pulse_gen_cycles``, delay spread over ten cycles (ps)
      - 0.98
+     - 1.45
      - 0.34
      - 0.64
      - 1.32
@@ -340,6 +361,7 @@ worst of each run.
      - 1.64
    * - generators, ``timing_check``, Precharge gap (ns)
      - 0.66
+     - 0.42
      - 0.32
      - 0.33
      - 0.29
@@ -347,12 +369,14 @@ worst of each run.
      - 0.67
    * - generators, ``timing_check``, SensePulse end to Strobe (ns)
      - 0.45
+     - 0.28
      - 0.23
-     - 0.20
+     - 0.2
      - 0.17
      - 0.44
-     - 0.50
+     - 0.5
    * - generators, ``timing_check``, WritePulse ahead of and inside the word line (ns)
+     - 0.23
      - 0.23
      - 0.13
      - 0.21
@@ -361,6 +385,7 @@ worst of each run.
      - 0.18
    * - generators, ``timing_check``, latest pulse end after the edge (ns, at most 4.5)
      - 4.03
+     - 3.16
      - 2.27
      - 2.89
      - 2.44
@@ -373,43 +398,57 @@ worst of each run.
      - 0
      - 0
      - 0
+     - 0
    * - column, ``write``, WritePulse over flip time
-     - 5.69
-     - 5.80
-     - 4.08
-     - 5.02
-     - 13.3
-     - 6.43
+     - 5.12
+     - 3.7
+     - 5.41
+     - 3.72
+     - 4.64
+     - 12.7
+     - 5.87
    * - column, ``strobe``, bitline differential at Strobe (mV)
-     - 969
-     - 914
-     - 725
-     - 866
-     - 1279
-     - 969
+     - 928
+     - 739
+     - 870
+     - 649
+     - 801
+     - 1255
+     - 944
    * - column, ``strobe``, sense-node differential (mV)
-     - 230
-     - 234
-     - 164
-     - 196
-     - 527
-     - 276
+     - 204
+     - 138
+     - 212
+     - 141
+     - 172
+     - 520
+     - 249
    * - column, ``strobe``, \|S - SB\| as the isolation opens (mV)
-     - 1.25
-     - 0.95
-     - 1.21
-     - 1.18
-     - 1.39
-     - 1.15
+     - 1.54
+     - 1.61
+     - 1.22
+     - 1.52
+     - 1.49
+     - 1.73
+     - 1.42
    * - input latches, ``setup_hold``, flip-flop clock-to-Q less hold (ns)
-     - 0.20
-     - 0.11
-     - 0.20
-     - 0.14
-     - 0.06
-     - 0.14
+     - 0.10
+     - 0.10
+     - 0.04
+     - 0.10
+     - 0.10
+     - 0.012
+     - 0.066
 
 Every read of ``strobe`` and ``write`` at these crossings gave the written data. Before the sense-node fix the
 strobe run failed at ss and fs with fast passives (see Sense nodes left low after a read). The case of ss with fast
 passives is kept as the corner ``ss_bcs`` of the configuration, where ``function`` read back every bit
 (``signoff sim`` of ``function`` at ``ss_bcs`` on the extracted column, 10.7 minutes).
+
+Against the same table before the standby switches, the column's figures fell where the header on VDDP slows the
+periphery: at ss, 125 C with fast passives the bitline differential went from 725 to 649 mV and the sense-node
+differential from 164 to 141 mV. The crossing added for the third review, ss at -40 C with fast passives, gives
+138 mV of sense-node differential and a latest pulse end of 3.16 ns, both inside the ss, -40 C figures with slow
+passives. The flip-flop's margin over the macro's hold is thinnest at ff, 1.32 V, -40 C with slow passives:
+12 ps (clock-to-Q 0.123 ns against a hold of 0.112 ns), against 60 ps before the switches. It stays positive,
+but it is the smallest timing margin found, and the datasheet names it beside the fast corner's.
