@@ -193,7 +193,7 @@ WAKE_ACCESS_NS = 6.0    # the access row's limit
 
 LEAKAGE_IDLE_NS = (300.0, 400.0)
 LEAKAGE_SLEEP_NS = 400.0
-LEAKAGE_STOP_NS = 12400.0    # VDDP takes about 8 us to fall at ff, 125 C
+LEAKAGE_STOP_NS = 24400.0    # VDDP takes about 8 us to fall at ff, 125 C with 600 um of decoupling, 20 us with 1800 um
 
 
 def leakage_deck():

@@ -246,7 +246,7 @@ CW_dout14 dout14 0 10f
 XLOAD_dout15 dout15_load dout15 vbench 0 sg13g2_inv_1
 CW_dout15 dout15 0 10f
 .option method=gear reltol=1e-3 klu
-.tran 10p 12400.0000n 0 5.0000n
+.tran 10p 24400.0000n 0 5.0000n
 .control
 save i(vdd) v(xdut.vssa) v(xdut.vddp)
 let supply = vdd
@@ -256,11 +256,11 @@ let high = 0.8*vdd
 let low = 0.2*vdd
 run
 meas tran idle_avg avg i(vdd) from=300.0000n to=400.0000n
-meas tran standby_avg avg i(vdd) from=10400.0000n to=12400.0000n
-meas tran vssa_sleep find v(xdut.vssa) at=12399.0000n
-meas tran vddp_sleep find v(xdut.vddp) at=12399.0000n
-meas tran vssa_before find v(xdut.vssa) at=10400.0000n
-meas tran vddp_before find v(xdut.vddp) at=10400.0000n
+meas tran standby_avg avg i(vdd) from=22400.0000n to=24400.0000n
+meas tran vssa_sleep find v(xdut.vssa) at=24399.0000n
+meas tran vddp_sleep find v(xdut.vddp) at=24399.0000n
+meas tran vssa_before find v(xdut.vssa) at=22400.0000n
+meas tran vddp_before find v(xdut.vddp) at=22400.0000n
 let vssa_drift_mv = (vssa_sleep - vssa_before)*1000
 let vddp_drift_mv = (vddp_sleep - vddp_before)*1000
 echo "vssa_drift_mv = $&vssa_drift_mv"

@@ -21,8 +21,10 @@ XMh1 HP SLEEP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMh2 AWAKE HOLD HP VDD sg13_lv_pmos w=0.6u l=0.13u
 XMh3 AWAKE CLK HP VDD sg13_lv_pmos w=0.6u l=0.13u
 XMh4 AWAKE SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMh5 AWAKE HOLD HN VSS sg13_lv_nmos w=0.3u l=0.13u
-XMh6 HN CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* CLK on top of the stack: HOLD, low all through the awake state, sits at the bottom, so the node between the
+* two is charged from AWAKE while CLK is high and never pulled below ground when CLK falls
+XMh5 AWAKE CLK HN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMh6 HN HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * HOLD gates 16 word-line clamps
 XMhp HOLD AWAKE VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -246,9 +246,10 @@ Access over supply and temperature at tt and ss (``make access-sweep``, extracte
 
 .. image:: access_sweep.png
 
-The longest access of the sweep is 4.16 ns, at ss, 1.0 V and -40 C, because at low supply the cold transistors
+The longest access of the sweep is 4.39 ns, at ss, 1.0 V and -40 C, because at low supply the cold transistors
 are slower while the RC sections are faster. The specification's limit of 6 ns at ss, 1.0 V and 125 C is met
-with 3.80 ns. Its stretch row of 4 ns at the same corner is met as well.
+with 3.95 ns in the sweep. Its stretch row of 4 ns at the same corner is met as well. The sweep ran at 4c192b4,
+with the periphery header in series; before the standby mode the longest access was 4.16 ns.
 
 Standby retention
 -----------------

@@ -179,7 +179,8 @@ part of ``make ci`` now.
        too small' in the clock buffer.
      - medium
      - A ``power_up`` bench holds CLK high through the ramp, then runs the two idle cycles, a write and a read of
-       both values. @@E3@@
+       both values. It runs trapezoidal steps at reltol 1e-3 with KLU and gmin at 1e-15
+       (Design notes, Power-up with CLK high stopped in the clock buffer).
      - ``power_up`` at every corner, row ``power_up_reads``
      - yes
    * - E4
@@ -198,7 +199,8 @@ part of ``make ci`` now.
      - The crossing of slow, cold transistors with fast passives had not been run.
      - low
      - ss, 1.0 V, -40 C with bcs passives is a crossing of ``make crossings`` and of its table in the notes.
-     - ``make crossings`` (outside CI, @@E5@@)
+     - ``make crossings`` on 02e6dba: every block works at ss, 1.0 V, -40 C with bcs passives; ``setup_hold``
+       there ran in a second run (Design notes, Crossings)
      - no, outside CI
    * - E6
      - This table gave the WritePulse and EnableWL delay sections as 38.2 um; both are 31.8 um. The datasheet did

@@ -292,17 +292,46 @@ Longest access at the cold end
    series the sweep (run at 4c192b4) gave 4.39 ns at ss, 1.0 V, -40 C and 3.95 ns at 125 C, above
    the 4.20 ns that the user model and the march bench took as the longest access; both now take 4.40 ns.
 
-Setup and hold stopped at ss, -40 C
+Power-up with CLK high stopped in the clock buffer
+   Every deck ramped the supply with CLK low. With CLK held high through the 2 ns ramp, the ``power_up`` run
+   stopped with 'timestep too small' in the kit clock buffer under gear at reltol 1e-4. A smaller gmin,
+   1e-15 S, carried it through (221 s at ss). The bench now runs trapezoidal steps at reltol 1e-3 with KLU, as
+   the function deck does, and keeps gmin at 1e-15: 95 s at ss, with the same reads. Trapezoidal steps without the
+   smaller gmin also ran at ss, but the bench keeps it for the ramp at the other corners.
+
+Reads of the far word after a full write lost at ss with fast passives
+   In the CI run of 556689c, ``power_up`` read the far word wrong at ss_bcs: both reads, each right after a
+   write of the same word, left DOUT at 1 in the eight columns where it had to fall (8 wrong bits each). The same
+   stimulus with CLK low through the ramp, or with four more idle cycles, failed the same way, so the power-up
+   was not the cause. The waveforms show the sense nodes resolving right, but Strobe ending while Q of the output
+   latch was at 0.44 V, so the latch fell back. The precharge after a write of all 16 columns draws the charge of
+   16 full-swing bitlines from VDDP, which sagged to 0.95 to 0.96 V through the header during the read. With VDDP
+   tied to VDD the reads were right, and so they were with the decoupling on VDDP at 1800 um by 1 um; at 900 um
+   both reads failed and at 1200 um one. The ``function`` deck had not shown it because it reads the far word
+   only after other reads. The decoupling is now 1800 um by 1 um (@@DECAP@@).
+
+Planted fault that had lost half its change
+   When the bit cell's pull-down moved to VSSA, ``tests/faults/bitcell_swapped_widths.patch`` was written again
+   with the narrower pull-down alone and not the wider pass gate, and in the CI run of 556689c the read SNM stayed
+   above 80 mV, so the fault was not caught. The patch again swaps both widths, as its first line says.
+
+Runs stopped at -40 C by a stack node of the sleep control
    In ``make crossings`` on 02e6dba, ``setup_hold`` stopped with 'timestep too small' at ``slpb`` at both ss,
-   1.0 V, -40 C crossings, 261 ns into the run, in the second block of test cycles. A plain transient of the same
-   stimulus without the paused session stopped at the same time, at reltol 1e-4 and 1e-3 alike and with gmin at
-   1e-15, so neither the pauses nor the tolerance caused it. Just before, the stack node AN1 of the enable NOR
-   stood at 1.22 V on a 1.0 V supply, lifted through the gate of its upper PMOS as the latched WREN rose; the
-   cause inside the solver was not isolated further. 1 Tohm from every node to ground (``rshunt``) carried the
-   run past 261 ns but it stopped again at 626 ns; trapezoidal steps ran but gave false pushouts (a setup of
-   0.33 ns for ADDR against -0.18 ns). Steps of at most 0.1 ns carry it through at both crossings. ``setup_hold``
-   now runs gear at reltol 1e-3 with KLU and steps of at most 0.1 ns: 200 s at ss against 360 s for reltol 1e-4
-   and steps of 0.5 ns, with every figure within one bisection step (25 ps) and the hold margin within 1.5 ps.
+   1.0 V, -40 C crossings, 261 ns into the run, and in the CI run of 556689c ``function`` stopped the same way at
+   ff (272 ns) and sf (343 ns), both at -40 C. A plain transient of the setup-and-hold stimulus without the paused
+   session stopped at the same time, at reltol 1e-4 and 1e-3 alike, with gmin at 1e-15, with vntol at 1e-5 and
+   with 1 Tohm from every node to ground (the last two only moved the stop to 626 ns), and with SLPB or VSSA tied
+   to an ideal source it stopped at SLPS instead. The node that did it was HN in the sleep control, between the
+   two NMOS that clear HOLD: HOLD is low all through the awake state, so with HOLD's device on top and CLK's at
+   the bottom, HN was left floating each time CLK fell and pulled through the gate of the CLK device to
+   -0.22 V, where nothing that is cold returns it. A 1 Gohm resistor from HN to ground, or the two devices
+   swapped, let the run through. The stack now has CLK's device on top and HOLD's at the bottom, so HN is charged
+   from AWAKE while CLK is high and never goes below ground; the logic is unchanged. ``setup_hold`` ran at both
+   crossings after the change, and ``function`` at ff and sf (``signoff sim``, @@FUNCCOLD@@).
+
+   Along the way ``setup_hold`` moved to gear at reltol 1e-3 with KLU, which took 190 s at ss against 360 s at
+   reltol 1e-4, with every figure within one bisection step (25 ps) and the hold margin within 1.5 ps.
+   Trapezoidal steps were tried and gave false pushouts (a setup of 0.33 ns for ADDR against -0.18 ns).
 
 Crossings
 ---------
@@ -312,9 +341,10 @@ Each block's shortest bench was run outside CI at the crossings that the ranges 
 and the benches' own pass criteria as rows. The column benches ran on the extracted column with its switch, the
 others on their schematics. The read SNM is the nominal cell without mismatch. The figures are the worst of each
 run. All but the ``setup_hold`` row come from ``make crossings`` on the design of 02e6dba (63 runs); that run's
-``setup_hold`` failed at both ss, -40 C crossings (see Setup and hold stopped at ss, -40 C), and the row comes from
-a second run of the seven crossings limited to that bench (``scripts/crossings.py --benches setup_hold``), with
-``setup_hold`` at steps of at most 0.1 ns, on the design of 4c192b4. Every other run worked.
+``setup_hold`` failed at both ss, -40 C crossings (see Runs stopped at -40 C by a stack node of the sleep control),
+and the row comes from a second run of the seven crossings limited to that bench (``scripts/crossings.py
+--benches setup_hold``) on the design of 4c192b4, with ``setup_hold`` at steps of at most 0.1 ns, which carried
+it through before the cause was found. Every other run worked.
 
 .. list-table::
    :header-rows: 1
@@ -452,3 +482,39 @@ differential from 164 to 141 mV. The crossing added for the third review, ss at 
 passives. The flip-flop's margin over the macro's hold is thinnest at ff, 1.32 V, -40 C with slow passives:
 12 ps (clock-to-Q 0.123 ns against a hold of 0.112 ns), against 60 ps before the switches. It stays positive,
 but it is the smallest timing margin found, and the datasheet names it beside the fast corner's.
+
+The crossings ran before the decoupling on VDDP was tripled and the stack of the sleep control was reordered (see
+Reads of the far word after a full write lost at ss with fast passives, and Runs stopped at -40 C by a stack node
+of the sleep control); they were not run again after those changes.
+
+CI time
+-------
+
+The specification aims at 30 minutes for CI. A fresh clone of 39d7a20 with an empty HOME took 41.8 minutes of
+wall time on 8 cores and 289 CPU-minutes. Three rounds of changes were made and measured; @@CITIME@@
+
+1. Runs restructured. ``setup_hold`` runs every bisection step as a block of cycles in one transient that pauses
+   between blocks, instead of a run a step, and ``hold`` takes steps of up to 100 ns while the clock is stopped.
+   In the CI run of 556689c ``setup_hold`` took 3.3 to 3.8 minutes a corner (13.5 to 15.6 before) and ``hold``
+   11.2 and 11.6 minutes (18.4 before).
+2. Solver settings, each checked against the figures of the slower setting at one corner: ``setup_hold`` at gear,
+   reltol 1e-3 with KLU (190 s at ss against 360 s, every figure within one bisection step); ``power_up`` at
+   trapezoidal steps, reltol 1e-3 with KLU (95 s at ss against 221 s, same reads); KLU for every run at gear,
+   reltol 1e-4 (the strobe deck at ss in 88 s against 105 s, figures within 0.5 mV and 0.3 ps). The column's
+   configuration runs beside the macro's, and the rows are ordered so that the long runs of the project's own rows
+   start first. The CI run of 556689c, with the first two of these, took 35.8 minutes and 216 CPU-minutes, with
+   ``function`` stopped early at two corners.
+3. The function deck, whose six runs take a third of the CPU time, was run over its first 200 ns at tt with
+   other settings (``ngspice`` alone, one thread): the largest step at 2 ns instead of 0.5 ns, 4% faster; the
+   input edges moved onto the clock's falling edge, 6% fewer time points but the same time; the 0.1 ns pacing after
+   the ramp at 0.2 ns, 5% faster, and left out, 15% faster over those 200 ns but an estimated 5% over the run,
+   and it was added for the ramp at sf; trtol 14 and chgtol 1e-13 each stopped with 'timestep too small'; sources without breakpoints
+   stopped the same way; newtrunc changed nothing; gear at maxord 2 was 17% slower. None was kept. The run is set
+   by device evaluation: 14 ms of loading an iteration for 2,908 PSP devices, at about 4.4 iterations a time point and 94 time
+   points a cycle, and the cycles and corners are the specification's.
+
+Where the time goes: the locked rows come first in the configuration, and signoff starts the runs in the order of
+the rows, so the long project runs (``hold``, ``setup_hold``, ``retention``) start about 14 minutes in; the
+planted faults run only after the specification check, each with one core, and the two that move the strobe deck
+run it at six corners two at a time, 8.5 minutes in the CI run of 556689c. The aim of 30 minutes is therefore
+listed as open in ``signoff/pending``.

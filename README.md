@@ -146,7 +146,7 @@ These targets run outside CI and record their results in `doc/`:
 
 | target | result |
 |---|---|
-| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`doc/notes.rst`) |
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges (Design notes, Crossings) |
 | `make access-sweep` | access over supply and temperature at tt and ss (`doc/access_sweep.csv`) |
 | `make read-failures` | the read-failure prediction over supply and temperature (`doc/read_failures.csv`) |
 | `make flow` | the march C- controller through the OpenROAD flow, and `doc/march_bist_layout.png` |
