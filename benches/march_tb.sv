@@ -783,7 +783,7 @@ module march_tb;
         model_inputs(1'b0, 1'b1, 2, 16'h1111);
         model_move(3, 0.10, 16'h2222);
         model_inputs(1'b0, 1'b1, 9, 16'h3333);
-        model_move(3, 0.20, 16'h4444);
+        model_move(3, 0.30, 16'h4444);
         model_read(2, 16'bx);
         model_read(9, 16'h3333);
 
@@ -801,8 +801,8 @@ module march_tb;
         model_move(2, 0.10, 12);
         #(ACCESS_MAX - 0.1 + 0.005) expect_model(16'bx, "read with ADDR moved 0.10 ns after the edge");
         model_inputs(1'b1, 1'b0, 11, 16'h0000);
-        model_move(2, 0.20, 12);
-        #(ACCESS_MAX - 0.2 + 0.005) expect_model(model_word(11), "read with ADDR moved 0.20 ns after the edge");
+        model_move(2, 0.30, 12);
+        #(ACCESS_MAX - 0.3 + 0.005) expect_model(model_word(11), "read with ADDR moved 0.30 ns after the edge");
         model_last = model_word(11);
 
         model_inputs(1'b0, 1'b1, 13, 16'h5A5A);

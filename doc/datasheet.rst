@@ -103,7 +103,7 @@ supply (strobe deck, extracted column, CI run).
    STB         _______________________/‾‾‾‾‾\__________________________
    DOUT        ===========================X============================
 
-Each character is 0.1 ns. DOUT takes the new word 2.47 ns after the edge.
+Each character is 0.1 ns. DOUT takes the new word 2.52 ns after the edge.
 
 ADDR, DIN, RDEN and WREN may change from the falling edge of CLK on (they are latched at the rising edge), and
 the addressed word line rises with ENWL. A write replaces SNS_N and STB by WRP, which rises with ENWL and ends
@@ -121,50 +121,50 @@ Read pulse timing at each corner, from the same read:
      - STB high
      - Access
    * - tt, 1.2 V, 27 C
-     - 0.44 to 0.76
-     - 1.21 to 2.29
-     - 1.20 to 1.77
-     - 2.13 to 2.68
-     - 2.47
+     - 0.47 to 0.79
+     - 1.24 to 2.33
+     - 1.23 to 1.81
+     - 2.17 to 2.72
+     - 2.52
    * - ss, 1.0 V, 125 C, slow passives
-     - 0.82 to 1.31
-     - 1.83 to 3.36
-     - 1.83 to 2.69
-     - 3.08 to 3.87
-     - 3.80
+     - 0.88 to 1.38
+     - 1.90 to 3.46
+     - 1.90 to 2.78
+     - 3.17 to 3.97
+     - 3.92
    * - ff, 1.32 V, -40 C, fast passives
-     - 0.30 to 0.53
-     - 0.90 to 1.71
-     - 0.89 to 1.30
-     - 1.60 to 2.02
-     - 1.82
+     - 0.32 to 0.55
+     - 0.92 to 1.73
+     - 0.91 to 1.33
+     - 1.63 to 2.05
+     - 1.85
    * - sf, 1.0 V, -40 C, fast passives
-     - 0.67 to 1.02
-     - 1.46 to 2.61
-     - 1.46 to 2.09
-     - 2.43 to 3.03
-     - 3.01
-   * - fs, 1.0 V, 125 C, slow passives
-     - 0.66 to 1.07
-     - 1.53 to 2.84
-     - 1.53 to 2.25
-     - 2.60 to 3.27
-     - 3.15
-   * - ss, 1.0 V, 125 C, fast passives
-     - 0.81 to 1.21
+     - 0.72 to 1.08
      - 1.52 to 2.70
-     - 1.54 to 2.22
-     - 2.46 to 3.09
-     - 3.20
+     - 1.52 to 2.17
+     - 2.52 to 3.13
+     - 3.12
+   * - fs, 1.0 V, 125 C, slow passives
+     - 0.70 to 1.13
+     - 1.58 to 2.91
+     - 1.58 to 2.32
+     - 2.66 to 3.34
+     - 3.23
+   * - ss, 1.0 V, 125 C, fast passives
+     - 0.87 to 1.28
+     - 1.59 to 2.79
+     - 1.61 to 2.31
+     - 2.55 to 3.20
+     - 3.33
 
-All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run, on the extracted
+All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run of d67be0c, on the extracted
 column. Access is for a read of the far word (row 15) that moves DOUT, after a write and after a read.
 
 Setup, hold and access
 ----------------------
 
 Setup and hold are measured at the pins, with every input driven through a kit sg13g2_inv_2 (``setup_hold``,
-extracted column, CI run). A cycle passes when the macro does what the captured value asks, with no pulse and no
+extracted column, CI run of d67be0c, gear at reltol 1e-3). A cycle passes when the macro does what the captured value asks, with no pulse and no
 word line more than 20 ps later than with settled inputs. A negative setup means that the input may change after
 the rising edge, and a negative hold that it may change before it. Each figure lies at most 25 ps above the true
 one.
@@ -184,55 +184,56 @@ one.
      - fs setup
      - fs hold
    * - ADDR
-     - -0.06
-     - 0.08
      - -0.08
-     - 0.15
-     - -0.03
-     - 0.06
-     - -0.08
-     - 0.16
-     - -0.07
-     - 0.10
-   * - DIN
-     - -0.06
-     - 0.08
-     - -0.10
-     - 0.15
-     - -0.03
-     - 0.06
-     - -0.08
-     - 0.16
-     - -0.07
      - 0.13
-   * - WREN
-     - 0.22
-     - -0.05
-     - 0.42
-     - -0.10
-     - 0.14
-     - -0.02
-     - 0.32
+     - -0.18
+     - 0.23
      - -0.06
-     - 0.35
-     - -0.05
+     - 0.11
+     - -0.16
+     - 0.24
+     - -0.13
+     - 0.18
+   * - DIN
+     - -0.11
+     - 0.13
+     - -0.18
+     - 0.26
+     - -0.06
+     - 0.11
+     - -0.16
+     - 0.24
+     - -0.14
+     - 0.18
+   * - WREN
+     - 0.23
+     - -0.02
+     - 0.42
+     - -0.07
+     - 0.14
+     - -0.01
+     - 0.29
+     - -0.04
+     - 0.33
+     - -0.02
    * - RDEN
-     - 0.25
-     - -0.09
-     - 0.45
-     - -0.22
+     - 0.23
+     - -0.10
+     - 0.42
+     - -0.20
      - 0.14
      - -0.07
      - 0.32
-     - -0.16
-     - 0.38
-     - -0.15
+     - -0.14
+     - 0.36
+     - -0.12
 
 All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps. For design, ADDR and
-DIN need no setup and 0.16 ns of hold, and RDEN and WREN need 0.45 ns of setup and no hold.
+DIN need no setup and 0.26 ns of hold, and RDEN and WREN need 0.43 ns of setup and no hold.
 
 A kit sg13g2_dfrbp_1 on the same clock edge drives every input safely: its clock-to-Q exceeds the longest hold
-at every corner, by @@HOLDMARGIN@@ at ff, which is the input hold margin of a user's flip-flop at the fast corner.
+at every corner, by 0.016 ns at ff (1.32 V, -40 C, fast passives), which is the input hold margin of a user's
+flip-flop at the fast corner; at the same supply and temperature with slow passives ``make crossings`` gave 12 ps.
 The macro ships no timing view (no Liberty file), so no static timing analysis of a user's design carries this
 margin or the setup and hold times above: they hold only when the inputs come from flip-flops on the same clock
 edge with at least the clock-to-Q of sg13g2_dfrbp_1, or when a user checks the table by hand.
@@ -248,7 +249,7 @@ Access over supply and temperature at tt and ss (``make access-sweep``, extracte
 
 The longest access of the sweep is 4.39 ns, at ss, 1.0 V and -40 C, because at low supply the cold transistors
 are slower while the RC sections are faster. The specification's limit of 6 ns at ss, 1.0 V and 125 C is met
-with 3.95 ns in the sweep. Its stretch row of 4 ns at the same corner is met as well. The sweep ran at 4c192b4,
+with 3.95 ns in the sweep. Its stretch row of 4 ns at the same corner is met as well. The sweep ran at 4c192b4, before the decoupling on VDDP was tripled,
 with the periphery header in series; before the standby mode the longest access was 4.16 ns.
 
 Standby retention
@@ -257,7 +258,7 @@ Standby retention
 SLEEP high, with CLK stopped at either level and RDEN and WREN low, keeps the contents and cuts the supply
 current. The cell pull-ups stay on VDD, and the cell NMOS sources sit on their own rail, VSSA, whose footers
 (4 um a column) turn off in sleep. The cells' own leakage then lifts VSSA until two diode-connected NMOS in each
-column hold it, at 0.19 to 0.65 V over the corners, while the NMOS bulks stay on the substrate. This source bias
+column hold it, at 0.19 to 0.49 V over the corners and 30 mismatch samples (``hold_snm``, CI run of d67be0c), while the NMOS bulks stay on the substrate. This source bias
 cuts the off pull-down and nearly removes the pass gate's leakage. The rest of the macro sits on VDDP behind a
 stack of two 415 um PMOS at 0.2 um, with a 1.5 um PMOS more in each column. The word lines are held low by one clamp each, gated from the always-on HOLD, so no word line depends on
 the switched supply.
@@ -269,13 +270,15 @@ do nothing. DOUT follows VDDP down and is unknown until the first read after wak
 
 SLEEP may fall at either clock level. The internal clock starts again only after CLK has been low, so a rising
 edge that arrives while SLEEP falls is not taken. VDDP falls slowly in sleep, through the periphery's own
-leakage (about 8 us at ff, 125 C and far longer when cold), and its return takes longest after a long sleep. The
+leakage (about 20 us at ff, 125 C and far longer when cold), and its return takes longest after a long sleep. The
 first access must therefore come at the second rising edge after SLEEP falls, at least 15 ns after it. The
 ``retention`` bench reads the first word at the first rising edge, 5 ns after SLEEP falls, after 2 us of sleep,
 and its DOUT is right within the access limit of 6 ns at every corner (row ``wake_up``, at most two cycles). That
 bench does not wake from a fully discharged VDDP, so the 15 ns rule is an estimate: a design run at ss
 (outside CI, with VDDP pulled to 0 V in sleep by a device since removed) showed VDDP at 0.52 V and rising
-0.2 V/ns 5.2 ns after SLEEP fell, when the run stopped with a time step too small. No idle cycle is needed
+0.2 V/ns 5.2 ns after SLEEP fell, when the run stopped with a time step too small. That run had a third of the
+present decoupling on VDDP, and a wake from a fully discharged VDDP with the present 1,800 um2 has not been run;
+the ``retention`` bench, with it, woke in one cycle at every corner (CI run of d67be0c). No idle cycle is needed
 after wake-up, and the two idle cycles after power-up still apply.
 
 .. list-table::
@@ -285,12 +288,44 @@ after wake-up, and the two idle cycles after power-up still apply.
      - Value
      - Condition
      - Source
-@@SLEEPTABLE@@
+   * - Wrong reads after 2 us of sleep, CLK stopped low and then high, checkerboard and complement
+     - 0
+     - every corner, and ff at 125 C
+     - ``retention``, extracted column
+   * - Highest word line from SLEEP rising to the first read after it falls, over VDD
+     - 0.0021 (at most 0.25)
+     - ff, -40 C (0.0024 at ff, 125 C)
+     - ``retention``, extracted column
+   * - Cycles from SLEEP falling to the first read within the access limit
+     - 1 (at most 2)
+     - every corner
+     - ``retention``, extracted column
+   * - VSSA in sleep at DC
+     - 0.19 to 0.49 V
+     - every corner, 30 mismatch samples
+     - ``hold_snm``, schematic
+   * - Hold margin of the cell at the sleep voltages, mean - 3 sigma of 30 samples
+     - 149 mV (at least 80); tt 367, ss 262, ff 378, fs 275
+     - sf
+     - ``hold_snm``, schematic
+   * - SLEEP rising: from the end of the last access
+     - at least 0 ns with CLK low, 4.5 ns after the last rising edge
+     - every corner
+     - datasheet rule, ``retention`` enters 2 ns after the last edge time
+   * - SLEEP falling to the first access
+     - second rising edge, at least 15 ns (estimate)
+     - every corner
+     - see above
+   * - Standby current
+     - 0.94 uA (at most 1)
+     - ff, 1.32 V, 125 C
+     - ``leakage``, extracted column
 
 The retention bench holds one column (extracted) with its switch, the decoder, the generators and the word-line
 load of the other 15 columns. It writes the checkerboard's column, sleeps 2 us with CLK stopped low, wakes and
 reads every word, then writes the complement, sleeps 2 us with CLK stopped high, wakes and reads every word again.
-In 2 us VSSA reaches its sleep level only at 125 C; at 27 C and below it has risen a few tens of millivolts.
+In 2 us VSSA reaches its sleep level only at 125 C (0.36 V at ff, 0.18 V at fs); at 27 C and below it stays
+within 30 mV of ground (-30 to +24 mV, CI run of d67be0c).
 The hold margin at the DC sleep level, where VSSA ends after a long sleep, is therefore a row of its own: the
 ``hold_snm`` bench solves one column in sleep for VSSA and the bitline level, and takes the butterfly of a cell on
 those voltages with its word line low.
@@ -306,23 +341,25 @@ Power and leakage
      - Condition
      - Source
    * - Average power, reads and writes alternating at 100 MHz
-     - 326 uW
+     - 320 uW
      - tt, 1.2 V, 27 C
      - ``power``, extracted column, macro supply alone
    * - Standby current in sleep, SLEEP high, clock stopped
-     - @@STANDBY@@
+     - 0.94 uA
      - ff, 1.32 V, 125 C
-     - ``leakage``, extracted column, after 12 us of sleep
+     - ``leakage``, extracted column, after 24 us of sleep
    * - Idle current, SLEEP low, clock stopped
-     - @@IDLE@@
+     - 18.0 uA
      - ff, 1.32 V, 125 C
      - ``leakage``, extracted column
 
 The specification limits power to 600 uW and standby leakage to 1 uA. The standby figure is the average over the
-last 2 us of 12 us of sleep, after the checkerboard has been written. Of it, the array takes about 0.6 uA at a
-VSSA of 0.34 V and the header most of the rest. The idle current with SLEEP low is larger than before the standby
-mode was added (5.14 uA), because the 920 um2 of thin-oxide decoupling on VDDP leaks through its gate while VDDP
-is up; in sleep VDDP falls to about 20 mV and the decoupling draws nothing.
+last 2 us of 24 us of sleep, after the checkerboard has been written; VDDP takes about 20 us to fall through the
+periphery's own leakage at ff, 125 C, and the bench prints the drift of VSSA and VDDP over the averaging window
+(below 1 mV for both in the CI run of d67be0c). Of the standby current, the array takes about 0.6 uA at a VSSA of 0.34 V and the header most of the
+rest. The idle current with SLEEP low is larger than before the standby mode was added (5.14 uA), because the
+2,120 um2 of thin-oxide decoupling on VDDP (1,800 um2 in the periphery switch and 20 um2 in each column) leaks
+through its gate while VDDP is up; in sleep VDDP falls to about 20 mV and the decoupling draws nothing.
 
 Test mode
 ---------
@@ -376,8 +413,8 @@ failure, so a user's simulation around the behavioural model cannot pass with un
 logic is the same.
 
 The controller goes through the kit's stock OpenROAD flow at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-libraries with a 5% derate. It routes with no routing or antenna violation, with a worst setup slack of @@SETUP@@ ns
-(slow) and a worst hold slack of @@HOLD@@ ns (fast), on a 176 by 176 um die with 497 cells besides the fill. The kit
+libraries with a 5% derate. It routes with no routing or antenna violation, with a worst setup slack of 1.87 ns
+(slow) and a worst hold slack of 0.059 ns (fast), on a 176 by 176 um die with 497 cells besides the fill. The kit
 has no 1.0 V library, so the low end of the supply range is not timed for the controller.
 
 .. image:: march_bist_layout.png
@@ -401,7 +438,7 @@ bench makes at the same corner through the run's own models and netlists: a DC s
 word-line voltage, a DC sweep of the sense amplifier's isolation, the charge of the bitline and of the sense node
 of the extracted column under a constant current, and the word-line, SensePulse and Strobe waveforms of the
 generators and decoder. The same bench runs the strobe deck and compares. The partner sense node follows the
-falling one through their coupling (about 8 fF, from the sense-node run).
+falling one through their coupling (9.3 to 10.0 fF, from the sense-node run).
 
 .. list-table::
    :header-rows: 1
@@ -414,51 +451,51 @@ falling one through their coupling (about 8 fF, from the sense-node run).
      - Sense node, model (mV)
      - Offset, \|mean\| + 3 sigma (mV)
    * - tt
-     - 1157
+     - 1134
      - 1199
-     - 3.6
-     - 385
-     - 367
+     - 5.7
+     - 364
+     - 351
      - 17.4
    * - ss
-     - 923
-     - 956
-     - 3.6
-     - 235
-     - 225
+     - 875
+     - 936
+     - 6.9
+     - 213
+     - 212
      - 17.4
    * - ff
-     - 1267
+     - 1242
      - 1320
-     - 4.1
-     - 454
-     - 428
+     - 6.2
+     - 442
+     - 415
      - 17.4
    * - sf
-     - 905
-     - 936
-     - 3.4
-     - 198
-     - 190
+     - 854
+     - 912
+     - 6.8
+     - 177
+     - 176
      - 17.7
    * - fs
-     - 958
-     - 988
-     - 3.2
-     - 257
-     - 255
+     - 929
+     - 984
+     - 5.9
+     - 240
+     - 243
      - 17.3
    * - ss, fast passives
-     - 725
-     - 764
-     - 5.5
-     - 164
-     - 159
+     - 661
+     - 717
+     - 8.6
+     - 146
+     - 147
      - 17.4
 
 The transistor figures are the strobe deck's, the worst of four reads of the far cell, on the extracted column.
 The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``). All come
-from the CI run. The specification asks for agreement within 15% on the bitline differential.
+from the CI run of d67be0c. The specification asks for agreement within 15% on the bitline differential.
 
 The offset of the mismatch samples leaves out layout stress: the kit's models carry no stress or well-proximity
 parameters, so neither the schematic nor the extracted column shows it. The input pair is drawn as a
@@ -493,7 +530,7 @@ the model does not judge. The lowest supply with every read right is 0.9 V at -4
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit 39d7a20 with an empty HOME (36
+Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit d67be0c with an empty HOME (35
 minutes on 8 cores), in which both configurations ended SIGNOFF PASS. "Extracted" means that the column was
 simulated from its layout with its wiring capacitance and the rest of the macro from its schematic; "schematic"
 means that the bench holds no column.
@@ -514,17 +551,17 @@ means that the bench holds no column.
      - ``function``, extracted
    * - Precharge to EnableWL and SensePulse
      - at least 0 ns
-     - 0.32 ns
+     - 0.30 ns
      - ss, fast passives
      - ``function``, extracted
    * - Read access, clock to DOUT
      - at most 6 ns (stretch 4 ns)
-     - 3.80 ns
+     - 3.92 ns
      - ss
      - ``access``, extracted
    * - Bitline differential at Strobe
      - at least 80 mV
-     - 725 mV
+     - 661 mV
      - ss, fast passives
      - ``strobe``, extracted
    * - Sense offset, \|mean\| + 3 sigma, 30 samples
@@ -539,22 +576,22 @@ means that the bench holds no column.
      - ``rsnm``, schematic
    * - WritePulse over cell flip time
      - at least 1.5
-     - 5.69
+     - 5.27
      - ss, -40 C
      - ``write``, extracted
    * - Average power
      - at most 600 uW
-     - 326 uW
+     - 320 uW
      - tt
      - ``power``, extracted
-   * - Standby current (stretch)
+   * - Standby current in sleep (stretch)
      - at most 1 uA
-     - 5.14 uA, missed
+     - 0.94 uA
      - ff, 125 C
      - ``leakage``, extracted
    * - Model against transistors, bitline differential
      - at most 15%
-     - 5.5%
+     - 8.6%
      - ss, fast passives
      - ``model``, model against extracted
    * - March C- bench, failed checks
@@ -574,39 +611,40 @@ means that the bench holds no column.
      - ``flow``, routed controller
    * - Flow: worst setup and hold slack, 5% derate
      - at least 0 ns
-     - 1.95 and 0.069 ns
+     - 1.87 and 0.059 ns
      - slow, fast
      - ``flow``, routed controller
    * - Sense-node differential as Strobe starts
      - at least 80 mV
-     - 164 mV
+     - 146 mV
      - ss, fast passives
      - ``strobe``, extracted
    * - \|S - SB\| as the isolation opens
      - at most 20 mV
-     - 1.37 mV
+     - 1.73 mV
      - ff
      - ``strobe``, extracted
-   * - Wrong DOUT in the reads of strobe, access, write and hold
+   * - Wrong DOUT in the reads of strobe, access, write, hold and power_up
      - 0
      - 0
      -
      - extracted
    * - Flip-flop clock-to-Q less the longest input hold
      - at least 0 ns
-     - 0.064 ns
+     - 0.016 ns
      - ff
      - ``setup_hold``, extracted
    * - Column alone: bitline differential, wrong reads
      - at least 80 mV, 0
-     - 929 mV, 0
+     - 920 mV, 0
      -
      - ``column_read``, extracted
    * - Column layout: DRC, LVS, N+ to tie, wide-metal spacing
      - clean, match, at most 20 um, at least 0 um
-     - clean, match, 14.7 um, 0.000 um
+     - clean, match, 14.9 um, 0.000 um
      -
      - column configuration
 
-The standby current is the one row not met. It is a stretch row and is listed with its reason in the project's
-pending list, beside the three faults that march C- cannot detect.
+Every row is met. The rows of the standby mode (retention, word lines in sleep, wake-up, hold margin) are in
+Standby retention. The project's pending list holds the aim of 30 minutes for CI, which this run missed (35
+minutes), and the one fault that march C- cannot detect.

@@ -172,7 +172,8 @@ part of ``make ci`` now.
      - medium
      - Five backgrounds, 0000h, 5555h, 3333h, 0F0Fh and 00FFh, each with its complement: 800 operations.
      - ``march`` bench: 60 intra-word cases at distances 2, 4 and 8 in both directions and 10 at distance 1, all
-       detected; the two former misses left ``signoff/pending``; rows ``flow_*`` (@@FLOW@@)
+       detected; the two former misses left ``signoff/pending``; rows ``flow_*`` met in the CI run of d67be0c
+       (no violation, setup slack 1.87 ns, hold slack 0.059 ns)
      - yes
    * - E3
      - Every deck ramped the supply with CLK low; with CLK high through the ramp a run stopped with 'timestep

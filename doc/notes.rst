@@ -198,8 +198,11 @@ Standby current taken before VDDP had settled
    ground in sleep made the sleep state quick to reach, but the standby current then rose to 1.00 uA: the
    bitlines follow VDDP through the precharge, and with them at 0.3 mV instead of 21 mV the pass gates of the
    high nodes leak more. With that device gated by SLP, the ``retention`` run at ss also stopped with
-   'timestep too small' as the supply ramped. The device was taken out again. The bench now sleeps 12 us and
-   averages the last 2 us, and prints the drift of VSSA and VDDP over that window.
+   'timestep too small' as the supply ramped. The device was taken out again. The bench slept 12 us and averaged
+   the last 2 us, printing the drift of VSSA and VDDP over that window. With the decoupling tripled (see Reads of
+   the far word after a full write lost at ss with fast passives) VDDP was still at 0.12 V and falling 125 mV in
+   that window, and the average read 0.80 uA; the bench now sleeps 24 us, where the drift is below 1 mV and the
+   current 0.94 uA (``signoff sim`` of ``leakage`` at ff, 125 C on the extracted column).
 
 Rail clamp left out
    With the clamp of VSSA left out, only the off footers hold the rail. At sf, -40 C it rose to 0.86 V at
@@ -308,7 +311,8 @@ Reads of the far word after a full write lost at ss with fast passives
    16 full-swing bitlines from VDDP, which sagged to 0.95 to 0.96 V through the header during the read. With VDDP
    tied to VDD the reads were right, and so they were with the decoupling on VDDP at 1800 um by 1 um; at 900 um
    both reads failed and at 1200 um one. The ``function`` deck had not shown it because it reads the far word
-   only after other reads. The decoupling is now 1800 um by 1 um (@@DECAP@@).
+   only after other reads. The decoupling is now 1800 um by 1 um, and ``power_up`` read every word at every corner in the CI run of
+   d67be0c.
 
 Planted fault that had lost half its change
    When the bit cell's pull-down moved to VSSA, ``tests/faults/bitcell_swapped_widths.patch`` was written again
@@ -327,7 +331,8 @@ Runs stopped at -40 C by a stack node of the sleep control
    -0.22 V, where nothing that is cold returns it. A 1 Gohm resistor from HN to ground, or the two devices
    swapped, let the run through. The stack now has CLK's device on top and HOLD's at the bottom, so HN is charged
    from AWAKE while CLK is high and never goes below ground; the logic is unchanged. ``setup_hold`` ran at both
-   crossings after the change, and ``function`` at ff and sf (``signoff sim``, @@FUNCCOLD@@).
+   crossings after the change, and ``function`` read every bit at ff and sf (``signoff sim`` on the extracted column, and the CI run of
+   d67be0c).
 
    Along the way ``setup_hold`` moved to gear at reltol 1e-3 with KLU, which took 190 s at ss against 360 s at
    reltol 1e-4, with every figure within one bisection step (25 ps) and the hold margin within 1.5 ps.
@@ -490,8 +495,10 @@ of the sleep control); they were not run again after those changes.
 CI time
 -------
 
-The specification aims at 30 minutes for CI. A fresh clone of 39d7a20 with an empty HOME took 41.8 minutes of
-wall time on 8 cores and 289 CPU-minutes. Three rounds of changes were made and measured; @@CITIME@@
+The specification aims at 30 minutes for CI. Fresh clones of 39d7a20 with an empty HOME took 36 to 42 minutes of
+wall time on 8 cores (one run 41.8 minutes and 289 CPU-minutes). Three rounds of changes were made and measured;
+the CI run of d67be0c, with all of them and with the design fixes above (the larger decoupling on VDDP and the
+reordered stack of the sleep control), took 34.9 minutes and 224 CPU-minutes.
 
 1. Runs restructured. ``setup_hold`` runs every bisection step as a block of cycles in one transient that pauses
    between blocks, instead of a run a step, and ``hold`` takes steps of up to 100 ns while the clock is stopped.

@@ -7,7 +7,7 @@ module sram16x16_model #(
     parameter real SETUP_ENABLE = 0.45,
     parameter real HOLD_ENABLE = 0.0,
     parameter real SETUP_DATA = 0.0,
-    parameter real HOLD_DATA = 0.16,
+    parameter real HOLD_DATA = 0.26,
     parameter real WAKE_MIN = 15.0,
     parameter int IDLE_CYCLES = 2
 ) (
@@ -75,7 +75,7 @@ module sram16x16_core_model #(
     parameter real SETUP_ENABLE = 0.45,
     parameter real HOLD_ENABLE = 0.0,
     parameter real SETUP_DATA = 0.0,
-    parameter real HOLD_DATA = 0.16,
+    parameter real HOLD_DATA = 0.26,
     parameter real WAKE_MIN = 15.0,
     parameter int IDLE_CYCLES = 2
 ) (

@@ -18,7 +18,7 @@ failures over supply and temperature.
 
 A SLEEP input puts the macro into retention standby. The cells keep VDD on their pull-ups while their NMOS
 sources sit on their own rail, VSSA. Its footers turn off in sleep, and diode clamps let it rise to 0.19 to
-0.65 V over the corners. Everything else runs on VDDP behind a PMOS header that turns off in sleep, and the word
+0.49 V over the corners and mismatch samples (`hold_snm`, CI run of d67be0c). Everything else runs on VDDP behind a PMOS header that turns off in sleep, and the word
 lines are clamped low from the always-on supply.
 
 The sense nodes of every column have their own precharge line, SPRE_N, which is low while CLK is low and during
@@ -28,83 +28,94 @@ rails of their own.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a fresh clone of commit 39d7a20 with an empty HOME (`make signoff`,
-which runs `signoff run` on `signoff/sram16x16.toml` and then on `signoff/column.toml`). Both configurations ended
-SIGNOFF PASS. The reference manual is the sram16x16 datasheet, which gives these figures
-by corner with the timing, the test mode and the read model. Every bench that holds the column (function, power, leakage, access, strobe, write,
-hold, setup_hold) simulates the column extracted from its layout with its wiring capacitance, and the rest of the
-macro (decoder, generators, latches, clock buffer) from its schematic. The offset, read SNM and pulse generator
-benches hold no column and are schematic. The corners are those of the specification plus ss with fast passives
-(`ss_bcs`).
+The figures below come from one `bash .ci/run` on a fresh clone of commit d67be0c with an empty HOME (`make signoff`,
+which runs `signoff run` on `signoff/sram16x16.toml` and, beside it, on `signoff/column.toml`). Both configurations
+ended SIGNOFF PASS. The reference manual is the sram16x16 datasheet, which gives these figures by corner with the
+timing, the standby mode, the test mode and the read model. Every bench that holds the column (function, power,
+power_up, leakage, access, strobe, write, hold, setup_hold, retention) simulates the column extracted from its
+layout with its wiring capacitance, and the rest of the macro (decoder, generators, latches, clock buffer, sleep
+control and switches) from its schematic. The offset, read SNM, hold-margin and pulse generator benches hold no
+column and are schematic. The corners are those of the specification plus ss with fast passives (`ss_bcs`).
 
 | row | limit | result | worst corner | view | bench |
 |---|---|---|---|---|---|
 | function (checkerboard and complement, 16 words, 100 MHz) | 0 bit errors | 0 at all six corners | | extracted column | `function` |
-| Precharge to EnableWL and SensePulse | at least 0 ns | 0.32 ns | ss_bcs | extracted column | `function` |
-| read access, clock to DOUT | at most 6 ns (stretch 4 ns) | 3.80 ns | ss | extracted column | `access` |
-| bitline differential at Strobe | at least 80 mV | 725 mV | ss_bcs | extracted column | `strobe` |
+| Precharge to EnableWL and SensePulse | at least 0 ns | 0.30 ns | ss_bcs | extracted column | `function` |
+| read access, clock to DOUT | at most 6 ns (stretch 4 ns) | 3.92 ns | ss | extracted column | `access` |
+| bitline differential at Strobe | at least 80 mV | 661 mV | ss_bcs | extracted column | `strobe` |
 | sense offset, \|mean\| + 3 sigma, 30 samples | at most 40 mV | 17.4 mV | tt | schematic | `offset` |
 | read SNM, mean - 3 sigma, 30 samples | at least 80 mV | 126 mV | fs | schematic | `rsnm` |
-| WritePulse over cell flip time | at least 1.5 | 5.69 | ss, -40 C | extracted column | `write` |
-| average power, reads and writes alternating | at most 600 uW | 326 uW | tt | extracted column | `power` |
-| standby leakage (stretch) | at most 1 uA | 5.14 uA, missed | ff, 125 C | extracted column | `leakage` |
-| model against transistors, bitline differential | at most 15% | 5.5% | ss_bcs | model against extracted column | `model` |
+| WritePulse over cell flip time | at least 1.5 | 5.27 | ss, -40 C | extracted column | `write` |
+| average power, reads and writes alternating | at most 600 uW | 320 uW | tt | extracted column | `power` |
+| standby leakage in sleep (stretch) | at most 1 uA | 0.94 uA | ff, 125 C | extracted column | `leakage` |
+| model against transistors, bitline differential | at most 15% | 8.6% | ss_bcs | model against extracted column | `model` |
 | march C- bench, failed checks | 0 | 0 | | RTL | `march` |
 | unknown outputs after reset, Icarus | 0 | 0 | | RTL | `march` |
 | flow: routing and antenna violations | 0 | 0 | | routed controller | `flow` |
-| flow: worst setup and hold slack, 5% derate | at least 0 ns | 1.95 ns, 0.069 ns | slow, fast | routed controller | `flow` |
+| flow: worst setup and hold slack, 5% derate | at least 0 ns | 1.87 ns, 0.059 ns | slow, fast | routed controller | `flow` |
+
+The standby current is taken with SLEEP high and the clock stopped, after 24 us of sleep. With SLEEP low and the
+clock stopped the same bench gives an idle current of 18.0 uA at ff, 1.32 V, 125 C, mostly the gate leakage of
+the decoupling on VDDP.
 
 Rows of the project's own, from the design reviews, in the same run:
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
-| sense-node differential as Strobe starts | at least 80 mV | 164 mV | ss_bcs | `strobe` |
-| \|S - SB\| as SensePulse opens the isolation, every read | at most 20 mV | 1.37 mV | ff | `strobe` |
+| sense-node differential as Strobe starts | at least 80 mV | 146 mV | ss_bcs | `strobe` |
+| \|S - SB\| as SensePulse opens the isolation, every read | at most 20 mV | 1.73 mV | ff | `strobe` |
 | wrong DOUT in the reads of strobe, access and write | 0 | 0 at all six corners | | `strobe`, `access`, `write` |
 | wrong DOUT in the reads of hold | 0 | 0 | fs and ff, 125 C | `hold` |
-| Strobe shift between back-to-back reads | at most 20 ps | 0.8 ps | sf | `strobe` |
+| wrong reads after a supply ramp with CLK high | 0 | 0 at all six corners | | `power_up` |
+| Strobe shift between back-to-back reads | at most 20 ps | 2.1 ps | ss | `strobe` |
 | SensePulse end to Strobe start | at least 0 ns | 0.28 ns | ss_bcs | `function` |
-| Precharge to WritePulse | at least 0 ns | 0.35 ns | ss_bcs | `function` |
+| Precharge to WritePulse | at least 0 ns | 0.33 ns | ss_bcs | `function` |
 | one generator over ten cycles, delay spread | at most 20 ps | 0.46 ps | ss | `pulse_gen_cycles` |
 | DOUT changes in 20 us of idle after a write of the opposite data | 0 | 0 | fs and ff, 125 C | `hold` |
-| sg13g2_dfrbp_1 clock-to-Q less the largest input hold | at least 0 ns | 0.064 ns | ff | `setup_hold` |
+| sg13g2_dfrbp_1 clock-to-Q less the largest input hold | at least 0 ns | 0.016 ns | ff | `setup_hold` |
 | sense offset at every corner, 30 samples each | at most 40 mV | 17.7 mV | sf | `offset` |
-| column alone: bitline differential and wrong reads | at least 80 mV, 0 | 929 mV, 0 | | `column_read` (column configuration) |
-| LU.b: N+ area outside a well to a substrate tie | at most 20 um | 14.7 um | | `layout_rules` (column configuration) |
+| wrong reads after 2 us of sleep at each clock level | 0 | 0 at all six corners and at ff, 125 C | | `retention` |
+| highest word line in sleep and its transitions, over VDD | at most 0.25 | 0.0021 | ff | `retention` |
+| cycles from SLEEP falling to a read within the access limit | at most 2 | 1 at every corner | | `retention` |
+| hold margin of the cell at the sleep voltages, mean - 3 sigma, 30 samples | at least 80 mV | 149 mV | sf | `hold_snm` |
+| column alone: bitline differential and wrong reads | at least 80 mV, 0 | 920 mV, 0 | | `column_read` (column configuration) |
+| LU.b: N+ area outside a well to a substrate tie | at most 20 um | 14.9 um | | `layout_rules` (column configuration) |
 | space beside wide metal less the rule | at least 0 um | 0.000 um (Metal3) | | `layout_rules` (column configuration) |
+
+The planted faults of both configurations (six) were each caught by their row in the same run.
 
 The drawn column is clean in the kit's KLayout DRC and matches its schematic in LVS (column configuration).
 
 ### Schematic and extracted column
 
 The same benches at ss, 1.0 V, 125 C, once with the column from its schematic (`signoff sim ... --schematic`,
-outside CI, on the same design) and once extracted (the CI run above):
+outside CI, on the design of d67be0c with the solver settings of this tree) and once extracted (the CI run above):
 
 | figure | schematic | extracted |
 |---|---|---|
-| read access, clock to DOUT | 3.67 ns | 3.80 ns |
-| bitline differential at Strobe | 979 mV | 923 mV |
-| sense-node differential as Strobe starts | 281 mV | 235 mV |
-| \|S - SB\| as the isolation opens | 0.03 mV | 1.15 mV |
-| bitline wiring capacitance, BL and BLB | 9 fF estimated | 8.8 fF |
-| column wiring capacitance, all nets | | 88.9 fF |
+| read access, clock to DOUT | 3.79 ns | 3.92 ns |
+| bitline differential at Strobe | 965 mV | 875 mV |
+| sense-node differential as Strobe starts | 269 mV | 213 mV |
+| \|S - SB\| as the isolation opens | 0.03 mV | 1.46 mV |
+| column wiring capacitance, all nets | | 100.8 fF |
 | bit cell area | 5.76 um2 sketched | 5.76 um2 drawn |
 
 At ss on the extracted column, the read of the far cell after a read of the near one spends its time as
-follows, from the clock edge at the pin (CI run, `strobe` and `access`):
+follows, from the clock edge at the pin (CI run of d67be0c, `strobe` and `access`):
 
 | interval | ns |
 |---|---|
-| clock to Precharge start | 0.82 |
-| Precharge | 0.49 |
+| clock to Precharge start | 0.88 |
+| Precharge | 0.50 |
 | Precharge end to EnableWL and SensePulse start | 0.52 |
-| SensePulse (sense window) | 0.86 |
+| SensePulse (sense window) | 0.88 |
 | SensePulse end to Strobe start | 0.39 |
-| Strobe start to DOUT | 0.71 |
+| Strobe start to DOUT | 0.75 |
 
 ### Setup and hold
 
-Setup and hold of the inputs against CLK, at the pins, from `setup_hold` in the CI run above (extracted column).
+Setup and hold of the inputs against CLK, at the pins, from `setup_hold` in the CI run above (extracted column),
+run at gear, reltol 1e-3.
 Each input is driven through a kit sg13g2_inv_2, and a cycle passes when the macro does what the captured value
 asks with no pulse and no word line more than 20 ps later than with settled inputs. A negative setup means that
 the input may change after the clock edge, a negative hold that it may change before it. The bisection leaves
@@ -112,13 +123,15 @@ each figure at most 25 ps above the true one.
 
 | input | tt setup | tt hold | ss setup | ss hold | ff setup | ff hold | sf setup | sf hold | fs setup | fs hold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ADDR | -0.06 | 0.08 | -0.08 | 0.15 | -0.03 | 0.06 | -0.08 | 0.16 | -0.07 | 0.10 |
-| DIN | -0.06 | 0.08 | -0.10 | 0.15 | -0.03 | 0.06 | -0.08 | 0.16 | -0.07 | 0.13 |
-| WREN | 0.22 | -0.05 | 0.42 | -0.10 | 0.14 | -0.02 | 0.32 | -0.06 | 0.35 | -0.05 |
-| RDEN | 0.25 | -0.09 | 0.45 | -0.22 | 0.14 | -0.07 | 0.32 | -0.16 | 0.38 | -0.15 |
-| sg13g2_dfrbp_1 clock-to-Q | 0.18 | | 0.35 | | 0.12 | | 0.30 | | 0.27 | |
+| ADDR | -0.08 | 0.13 | -0.18 | 0.23 | -0.06 | 0.11 | -0.16 | 0.24 | -0.13 | 0.18 |
+| DIN | -0.11 | 0.13 | -0.18 | 0.26 | -0.06 | 0.11 | -0.16 | 0.24 | -0.14 | 0.18 |
+| WREN | 0.23 | -0.02 | 0.42 | -0.07 | 0.14 | -0.01 | 0.29 | -0.04 | 0.33 | -0.02 |
+| RDEN | 0.23 | -0.10 | 0.42 | -0.20 | 0.14 | -0.07 | 0.32 | -0.14 | 0.36 | -0.12 |
+| sg13g2_dfrbp_1 clock-to-Q | 0.18 |  | 0.35 |  | 0.12 |  | 0.30 |  | 0.28 | |
 
-All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps.
+All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps. For design, ADDR and DIN
+need no setup and 0.26 ns of hold, and RDEN and WREN 0.43 ns of setup and no hold; the user model checks 0.45 and
+0.26 ns.
 
 ### Stability and start-up
 
@@ -127,9 +140,9 @@ nothing is biased from a reference, and the sleep level of VSSA is set by two di
 cells' leakage, which has no loop and no state to start. No stability or start-up row applies. Every run starts from a supply ramp
 and two idle cycles, which covers the generators' power-up.
 
-The one row not met, the standby stretch row, is listed with its figure and reason in `signoff/pending`, which
-CI prints, beside the three faults that the march bench keeps as listed misses because march C- cannot detect
-them.
+`signoff/pending`, which CI prints, lists what is open: the aim of 30 minutes for CI, which the run below misses
+(the Design notes, CI time, give the three rounds of changes and where the time goes), and the one injected fault
+that the march bench keeps as a listed miss because march C- cannot detect it.
 
 ## Set-up and run
 
@@ -202,18 +215,25 @@ CLK, at least 15 ns later.
 
 ## Simulation cost
 
-The flattened function deck holds 2,908 MOS: 1,536 in the array and the rest in the periphery, the input latches,
-the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`, printed by `make signoff`). It runs
-67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol 1e-4 took 40.6 minutes at tt.
+The flattened function deck holds 2,990 MOS: 1,536 in the array and the rest in the periphery, the sleep control
+and switches, the input latches, the kit clock buffer and the bench drivers and loads (`scripts/device_count.py`,
+printed by `make signoff`). It runs 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol
+1e-4 took 40.6 minutes at tt.
 
-The `bash .ci/run` of the Results took 36 minutes 4 seconds of wall time on 8 cores; its CPU time was not
-recorded. Its log gives these run times in minutes:
+The `bash .ci/run` of the Results (fresh clone of d67be0c, empty HOME, 8 cores) took 34 minutes 52 seconds of wall
+time, and 224 CPU-minutes (13,369 s of user and 71 s of system time, from `/usr/bin/time -v` and the shell's
+`times`, which `.ci/run` prints). The sram16x16 specification check took 1,535 s and its five planted faults 528 s
+after it; the column's configuration ran beside them. Its log gives these run times in minutes:
 
 | run | tt | ss | ff | sf | fs | ss_bcs |
 |---|---|---|---|---|---|---|
-| function | 11.9 | 10.5 | 12.5 | 11.2 | 10.5 | 10.7 |
-| setup_hold | 12.2 | 11.4 | 12.3 | 12.6 | 11.5 | 11.0 |
-| hold at 125 C | | | 15.1 | | 15.4 | |
+| function | 11.2 | 10.0 | 11.6 | 10.5 | 9.9 | 9.9 |
+| hold at 125 C | | | 11.6 | | 11.6 | |
+| setup_hold | 3.9 | 3.5 | 3.8 | 3.7 | 3.3 | 3.3 |
+| retention | 3.7 | 3.4 | 3.8 | 3.5 | 3.2 | 3.1 |
+| power_up | 1.5 | 1.5 | 1.6 | 1.6 | 1.6 | 1.6 |
+| leakage at 125 C | | | 7.4 | | | |
 
-The sram16x16 specification check took 1,782 s and its four planted faults 320 s. A run on a 2-core machine has
-not been made.
+Retention also ran at ff, 125 C (3.4 minutes). This misses the specification's aim of 30 minutes, which stays open
+in `signoff/pending`; the Design notes, CI time, give the three rounds of changes and where the time goes. A run on
+a 2-core machine has not been made.
