@@ -498,7 +498,8 @@ CI time
 The specification aims at 30 minutes for CI. Fresh clones of 39d7a20 with an empty HOME took 36 to 42 minutes of
 wall time on 8 cores (one run 41.8 minutes and 289 CPU-minutes). Three rounds of changes were made and measured;
 the CI run of d67be0c, with all of them and with the design fixes above (the larger decoupling on VDDP and the
-reordered stack of the sleep control), took 34.9 minutes and 224 CPU-minutes.
+reordered stack of the sleep control), took 34.9 minutes and 224 CPU-minutes, and the run of 2205d6c 33.9
+minutes and 217 CPU-minutes.
 
 1. Runs restructured. ``setup_hold`` runs every bisection step as a block of cycles in one transient that pauses
    between blocks, instead of a run a step, and ``hold`` takes steps of up to 100 ns while the clock is stopped.

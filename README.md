@@ -234,6 +234,9 @@ after it; the column's configuration ran beside them. Its log gives these run ti
 | power_up | 1.5 | 1.5 | 1.6 | 1.6 | 1.6 | 1.6 |
 | leakage at 125 C | | | 7.4 | | | |
 
-Retention also ran at ff, 125 C (3.4 minutes). This misses the specification's aim of 30 minutes, which stays open
+Retention also ran at ff, 125 C (3.4 minutes). A second `bash .ci/run` on a fresh clone of 2205d6c, which changes
+only the user model's data hold, the march bench's cases for it and the docs, gave the same figures, both
+configurations SIGNOFF PASS, in 33 minutes 51 seconds and 217 CPU-minutes (specification check 1,488 s, planted
+faults 516 s). This misses the specification's aim of 30 minutes, which stays open
 in `signoff/pending`; the Design notes, CI time, give the three rounds of changes and where the time goes. A run on
 a 2-core machine has not been made.
