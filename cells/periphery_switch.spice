@@ -9,7 +9,7 @@ XMh2 VDDP SLP VDDPM VDD sg13_lv_pmos w=415u l=0.2u
 * decoupling for the line drivers and the precharge; it costs nothing in sleep, where VDDP falls to about 20 mV;
 * at 600 um the precharge after a write of all 16 columns pulled VDDP down far enough that the next read of the
 * far word lost its DOUT flips at ss with fast passives, and 1200 um still lost one read
-* VDDP is left to fall by the periphery's own leakage (about 8 us at ff, 125 C); a device that pulled it to
+* VDDP is left to fall by the periphery's own leakage (about 20 us at ff, 125 C); a device that pulled it to
 * 0 V raised the standby current to 1.00 uA, since the bitlines follow VDDP and the pass gates then leak more
 XMd VSS VDDP VSS VSS sg13_lv_nmos w=1800u l=1u
 .ends

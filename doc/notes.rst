@@ -294,6 +294,8 @@ Longest access at the cold end
    cold transistors are slower while the resistors of the generators are faster. With the periphery header in
    series the sweep (run at 4c192b4) gave 4.39 ns at ss, 1.0 V, -40 C and 3.95 ns at 125 C, above
    the 4.20 ns that the user model and the march bench took as the longest access; both now take 4.40 ns.
+   Likewise ``setup_hold`` in the CI run of d67be0c gave 0.26 ns of data hold at ss, above the 0.16 ns that the
+   user model checked; it now checks 0.26 ns, and the march bench's model cases move the data at 0.30 ns.
 
 Power-up with CLK high stopped in the clock buffer
    Every deck ramped the supply with CLK low. With CLK held high through the 2 ns ramp, the ``power_up`` run
