@@ -35,8 +35,8 @@ layout: setup
 
 RUNS := build/signoff/sram16x16/spec
 
-# The column's configuration runs beside the macro's, its log printed after the macro's. The run times and the
-# device count of the long benches go to the log, whatever the verdict.
+# The column's configuration runs beside the macro's, its log printed after the macro's. The run times of the
+# long benches, the run minutes of every bench and the device count go to the log, whatever the verdict.
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -46,12 +46,17 @@ signoff: layout
 	signoff run signoff/sram16x16.toml || status=1; \
 	wait $$column || status=1; \
 	cat build/column_signoff.log; \
-	$(PYTHON) scripts/run_times.py $(RUNS)/function; \
-	$(PYTHON) scripts/run_times.py $(RUNS)/hold; \
-	$(PYTHON) scripts/run_times.py $(RUNS)/setup_hold; \
-	$(PYTHON) scripts/run_times.py $(RUNS)/retention; \
-	$(PYTHON) scripts/run_times.py $(RUNS)/leakage; \
-	$(PYTHON) scripts/run_times.py $(RUNS)/power_up; \
+	for bench in function hold setup_hold retention leakage power_up; do \
+		$(PYTHON) scripts/run_times.py $(RUNS)/$$bench; \
+	done; \
+	echo "run minutes by bench, specification check:"; \
+	$(PYTHON) scripts/run_times.py --benches $(RUNS); \
+	for fault in build/signoff/sram16x16/faults/*/run/spec; do \
+		echo "run minutes of the planted fault $$(basename $$(dirname $$(dirname $$fault))):"; \
+		$(PYTHON) scripts/run_times.py --benches $$fault; \
+	done; \
+	echo "run minutes by bench, column configuration:"; \
+	$(PYTHON) scripts/run_times.py --benches build/signoff/column/spec; \
 	$(PYTHON) scripts/device_count.py $(RUNS)/function/tt/cells.spice $(RUNS)/function/tt/run.sp; \
 	exit $$status
 

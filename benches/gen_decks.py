@@ -23,10 +23,11 @@ def wrap(words, first, width=100):
     return "\n".join(lines)
 
 
-def driven_input(name, levels, cycles):
-    """A PWL source behind a kit inverter; the source carries the complement."""
+def driven_input(name, levels, cycles, level=None):
+    """A PWL source behind a kit inverter; the source carries the complement, whose level for a bit is given
+    by level(bit) where it is not a plain rail."""
     source = f"{name}_src"
-    level = lambda bit: "0" if bit else VDD
+    level = level or (lambda bit: "0" if bit else VDD)
     points = ["0", "0", ns(seq.RAMP_NS), level(levels[0])]
     for index in range(1, len(cycles)):
         if levels[index] != levels[index - 1]:
@@ -99,13 +100,13 @@ def pacing(windows):
     return wrap(points, f"V{name} {name} 0 pwl(") + f" )\nR{name} {name} 0 1k"
 
 
-def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None, states=None):
+def inputs(cycles, address_bits, data_bits, clock_stop=None, running=None, states=None, data_level=None):
     lines = [clock(cycles, stop_after=clock_stop, running=running) if states is None else stoppable_clock(states),
              driven_input("rden", [c.rden for c in cycles], cycles),
              driven_input("wren", [c.wren for c in cycles], cycles)]
     lines += [driven_input(f"addr{i}", [(c.address >> i) & 1 for c in cycles], cycles)
               for i in range(address_bits)]
-    lines += [driven_input(f"din{i}", [(c.data >> i) & 1 for c in cycles], cycles)
+    lines += [driven_input(f"din{i}", [(c.data >> i) & 1 for c in cycles], cycles, data_level)
               for i in range(data_bits)]
     return "\n".join(lines)
 
@@ -215,7 +216,8 @@ def leakage_deck():
                "let idle_ua = -idle_avg*1e6\nlet standby_ua = -standby_avg*1e6\n"
                'echo "idle_ua = $&idle_ua"\necho "standby_ua = $&standby_ua"\n'
                'echo "vssa_sleep_v = $&vssa_sleep"\necho "vddp_sleep_v = $&vddp_sleep"')
-    return body + "\n" + tran(stop, 5.0, gear=True) + "\n" + control(
+    # steps of up to 100 ns through the sleep gave the figures of 5 ns steps within 0.02% in 60% of the time
+    return body + "\n" + tran(stop, 100.0, gear=True) + "\n" + control(
         ["i(vdd)", "v(xdut.vssa)", "v(xdut.vddp)"], measure)
 
 
@@ -297,9 +299,9 @@ def slice_circuit():
     return "\n".join(lines)
 
 
-def slice_deck(title, cycles, running=None, sleep=(), states=None):
-    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(), inputs(cycles, 4, 1, running=running, states=states),
-             sleep_input(sleep)]
+def slice_deck(title, cycles, running=None, sleep=(), states=None, data_level=None):
+    parts = [header(title, SLICE_PARENTS), supplies(), slice_circuit(),
+             inputs(cycles, 4, 1, running=running, states=states, data_level=data_level), sleep_input(sleep)]
     return "\n".join(parts), seq.edge_ns(len(cycles))
 
 
@@ -372,9 +374,13 @@ def access_deck():
     return body + "\n" + tran(stop, 0.5) + "\n" + control(["v(clk)", "v(dout)"], measures)
 
 
-def strobe_deck():
-    cycles = seq.access_cycles()
-    body, stop = slice_deck("strobe: bitline and sense-node differential at Strobe, far cell", cycles)
+DIFFERENTIAL_SAVES = ["v(clk)", "v(stb)", "v(sns_n)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.s)", "v(xcol.sb)",
+                      "v(dout)"]
+
+
+def strobe_differentials(cycles):
+    """Bitline differential at Strobe and sense-node differential as Strobe starts, in the sense of the data, for
+    every read of the far cell, and the least of each; returns the lines and the indices of those reads."""
     lines = ["let bitline = v(xcol.bl) - v(xcol.blb)",
              "let sense = v(xcol.s) - v(xcol.sb)"]
     reads = [i for i, c in enumerate(cycles) if c.op == "read" and c.address == seq.FAR_ROW]
@@ -396,6 +402,16 @@ def strobe_deck():
     for index in reads[1:]:
         for name, vector in (("bl_diff_mv", "bldiff"), ("sense_diff_mv", "sndiff"), ("sns_to_stb_ns", "sep")):
             lines.append(f"if {vector}{index} < {name}\n  let {name} = {vector}{index}\nend")
+    for index in reads:
+        lines.append(f"echo \"read{index}_bl_diff_mv = $&bldiff{index}\"")
+    lines += ["echo \"bl_diff_mv = $&bl_diff_mv\"", "echo \"sense_diff_mv = $&sense_diff_mv\""]
+    return lines, reads
+
+
+def strobe_deck():
+    cycles = seq.access_cycles()
+    body, stop = slice_deck("strobe: bitline and sense-node differential at Strobe, far cell", cycles)
+    lines, reads = strobe_differentials(cycles)
     # back-to-back reads of the far cell: the second must strobe when the first did
     pairs = [(a, b) for a, b in zip(reads, reads[1:]) if b - a == 2]
     lines.append("let strobe_shift_ps = 0")
@@ -411,14 +427,10 @@ def strobe_deck():
             lines += [f"meas tran {label}{edge} when v({node})=$&vh {direction}=1 from={start} to={end}",
                       f"let {label}_{edge}_ns = ({label}{edge} - clk{index})*1e9",
                       f"echo \"{label}_{edge}_ns = $&{label}_{edge}_ns\""]
-    lines += [f"meas tran stbpeak max v(stb) from={start} to={end}", "echo \"stb_peak_v = $&stbpeak\""]
-    for index in reads:
-        lines.append(f"echo \"read{index}_bl_diff_mv = $&bldiff{index}\"")
-    lines += ["echo \"bl_diff_mv = $&bl_diff_mv\"", "echo \"sense_diff_mv = $&sense_diff_mv\"",
+    lines += [f"meas tran stbpeak max v(stb) from={start} to={end}", "echo \"stb_peak_v = $&stbpeak\"",
               "echo \"sns_to_stb_ns = $&sns_to_stb_ns\"", "echo \"strobe_shift_ps = $&strobe_shift_ps\"",
               sense_imbalance(cycles), read_checks(cycles)]
-    saves = ["v(clk)", "v(stb)", "v(sns_n)", "v(pre_n)", "v(enwl)", "v(xcol.bl)", "v(xcol.blb)", "v(xcol.s)", "v(xcol.sb)",
-             "v(dout)"]
+    saves = DIFFERENTIAL_SAVES + ["v(pre_n)", "v(enwl)"]
     return body + "\n" + tran(stop, 0.5) + "\n" + control(saves, "\n".join(lines))
 
 
@@ -463,30 +475,38 @@ def write_deck():
 
 
 def hold_deck():
-    cycles, running, windows = [seq.Cycle("idle")] * seq.IDLE_CYCLES, [True] * seq.IDLE_CYCLES, []
+    """The sequence is written for a held 1, and the row's hold_value sets the bit that is read and then held
+    while its opposite is written: the data input's levels and the expected DOUT follow it."""
+    cycles = [seq.Cycle("idle")] * seq.IDLE_CYCLES + seq.hold_cycles(1)
+    running = [True] * len(cycles)
+    first = len(cycles)
     stopped = int(seq.HOLD_STOPPED_NS / seq.PERIOD_NS)
-    for bit in (1, 0):
-        cycles += seq.hold_cycles(bit)
-        running += [True] * 3
-        first = len(cycles)
-        cycles += [seq.Cycle("idle")] * (seq.HOLD_RUNNING_CYCLES + stopped)
-        running += [True] * seq.HOLD_RUNNING_CYCLES + [False] * stopped
-        windows.append((bit, first, len(cycles)))
-    body, stop = slice_deck("hold: DOUT through a long idle after a write of the opposite data", cycles, running)
-    lines = ["let dout_flips = 0"]
-    for bit, first, last in windows:
-        start, end = ns(seq.edge_ns(first)), ns(seq.edge_ns(last))
-        if bit:
-            lines += [f"meas tran worst{first} min v(dout) from={start} to={end}",
-                      f"if worst{first} < high\n  let dout_flips = dout_flips + 1\nend"]
-        else:
-            lines += [f"meas tran worst{first} max v(dout) from={start} to={end}",
-                      f"if worst{first} > low\n  let dout_flips = dout_flips + 1\nend"]
-        lines.append(f"echo \"hold{bit}_worst_v = $&worst{first}\"")
-    lines += ["echo \"dout_flips = $&dout_flips\"", read_checks(cycles)]
+    cycles += [seq.Cycle("idle")] * (seq.HOLD_RUNNING_CYCLES + stopped)
+    running += [True] * seq.HOLD_RUNNING_CYCLES + [False] * stopped
+    data_level = lambda bit: "{vdd*(1-hold_value)}" if bit else "{vdd*hold_value}"
+    body, stop = slice_deck("hold: DOUT through a long idle after a write of the opposite data", cycles, running,
+                            data_level=data_level)
+    body = body.replace(".csparam vdd={vdd}", ".csparam vdd={vdd}\n.csparam hold_value={hold_value}", 1)
+    read = next(index for index, cycle in enumerate(cycles) if cycle.op == "read")
+    measures = hold_measures(seq.edge_ns(read) + seq.DOUT_SAMPLE_NS, seq.edge_ns(first), seq.edge_ns(len(cycles)))
     # the step may grow to 100 ns while the clock is stopped; the clock's own corners and the truncation
     # error set the steps of the running cycles, which never reach 2 ns
-    return body + "\n" + tran(stop, 100.0, long_run=True) + "\n" + control(["v(dout)"], "\n".join(lines))
+    return body + "\n" + tran(stop, 100.0, long_run=True) + "\n" + control(["v(dout)"], measures)
+
+
+def hold_measures(read_ns, start_ns, end_ns):
+    """DOUT of the read against hold_value, and its largest shift from that value through the idle window;
+    a read off by more than a fifth of the supply is an error, and so is such a shift."""
+    return "\n".join([
+        "let target = hold_value*supply",
+        "let shift = abs(v(dout) - target)",
+        f"meas tran dout_read find v(dout) at={ns(read_ns)}",
+        "let read_errors = abs(dout_read - target) gt low",
+        f"meas tran worst max shift from={ns(start_ns)} to={ns(end_ns)}",
+        "let dout_flips = worst gt low",
+        "echo \"dout_worst_shift_v = $&worst\"",
+        "echo \"dout_flips = $&dout_flips\"",
+        "echo \"read_errors = $&read_errors\""])
 
 
 def retention_deck():
@@ -521,7 +541,8 @@ def retention_deck():
                   f'echo "vssa_sleep{read}_v = $&vssa{read}"']
     lines.append('echo "wake_cycles = $&wake_cycles"')
     saves = ["v(clk)", "v(dout)", "v(vssa)"] + [f"v(wl{row})" for row in range(seq.WORDS)]
-    return body + "\n" + tran(stop, 5.0, gear=True) + "\n" + control(saves, "\n".join(lines))
+    # steps of up to 50 ns through the sleeps; the reads and VSSA agree with 5 ns steps within 1 uV
+    return body + "\n" + tran(stop, 50.0, gear=True) + "\n" + control(saves, "\n".join(lines))
 
 
 # the column alone, for the drawn column's own configuration

@@ -1,6 +1,7 @@
 hold: DOUT through a long idle after a write of the opposite data
 * written by benches/gen_decks.py from benches/sequences.py; edit those, not this file
 .csparam vdd={vdd}
+.csparam hold_value={hold_value}
 .include $ROOT/cells/timing.spice
 .include $ROOT/cells/clock_buffer.spice
 .include $ROOT/cells/sleep_control.spice
@@ -420,366 +421,27 @@ Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.050
 + 5004.9500n 0 5005.0500n {vdd} 5009.9500n {vdd} 5010.0500n 0 5014.9500n 0 5015.0500n {vdd}
 + 5019.9500n {vdd} 5020.0500n 0 5024.9500n 0 5025.0500n {vdd} 5029.9500n {vdd} 5030.0500n 0
 + 5034.9500n 0 5035.0500n {vdd} 5039.9500n {vdd} 5040.0500n 0 5044.9500n 0 5045.0500n {vdd}
-+ 5049.9500n {vdd} 5050.0500n 0 5054.9500n 0 5055.0500n {vdd} 20059.9500n {vdd} 20060.0500n 0
-+ 20064.9500n 0 20065.0500n {vdd} 20069.9500n {vdd} 20070.0500n 0 20074.9500n 0 20075.0500n {vdd}
-+ 20079.9500n {vdd} 20080.0500n 0 20084.9500n 0 20085.0500n {vdd} 20089.9500n {vdd} 20090.0500n 0
-+ 20094.9500n 0 20095.0500n {vdd} 20099.9500n {vdd} 20100.0500n 0 20104.9500n 0 20105.0500n {vdd}
-+ 20109.9500n {vdd} 20110.0500n 0 20114.9500n 0 20115.0500n {vdd} 20119.9500n {vdd} 20120.0500n 0
-+ 20124.9500n 0 20125.0500n {vdd} 20129.9500n {vdd} 20130.0500n 0 20134.9500n 0 20135.0500n {vdd}
-+ 20139.9500n {vdd} 20140.0500n 0 20144.9500n 0 20145.0500n {vdd} 20149.9500n {vdd} 20150.0500n 0
-+ 20154.9500n 0 20155.0500n {vdd} 20159.9500n {vdd} 20160.0500n 0 20164.9500n 0 20165.0500n {vdd}
-+ 20169.9500n {vdd} 20170.0500n 0 20174.9500n 0 20175.0500n {vdd} 20179.9500n {vdd} 20180.0500n 0
-+ 20184.9500n 0 20185.0500n {vdd} 20189.9500n {vdd} 20190.0500n 0 20194.9500n 0 20195.0500n {vdd}
-+ 20199.9500n {vdd} 20200.0500n 0 20204.9500n 0 20205.0500n {vdd} 20209.9500n {vdd} 20210.0500n 0
-+ 20214.9500n 0 20215.0500n {vdd} 20219.9500n {vdd} 20220.0500n 0 20224.9500n 0 20225.0500n {vdd}
-+ 20229.9500n {vdd} 20230.0500n 0 20234.9500n 0 20235.0500n {vdd} 20239.9500n {vdd} 20240.0500n 0
-+ 20244.9500n 0 20245.0500n {vdd} 20249.9500n {vdd} 20250.0500n 0 20254.9500n 0 20255.0500n {vdd}
-+ 20259.9500n {vdd} 20260.0500n 0 20264.9500n 0 20265.0500n {vdd} 20269.9500n {vdd} 20270.0500n 0
-+ 20274.9500n 0 20275.0500n {vdd} 20279.9500n {vdd} 20280.0500n 0 20284.9500n 0 20285.0500n {vdd}
-+ 20289.9500n {vdd} 20290.0500n 0 20294.9500n 0 20295.0500n {vdd} 20299.9500n {vdd} 20300.0500n 0
-+ 20304.9500n 0 20305.0500n {vdd} 20309.9500n {vdd} 20310.0500n 0 20314.9500n 0 20315.0500n {vdd}
-+ 20319.9500n {vdd} 20320.0500n 0 20324.9500n 0 20325.0500n {vdd} 20329.9500n {vdd} 20330.0500n 0
-+ 20334.9500n 0 20335.0500n {vdd} 20339.9500n {vdd} 20340.0500n 0 20344.9500n 0 20345.0500n {vdd}
-+ 20349.9500n {vdd} 20350.0500n 0 20354.9500n 0 20355.0500n {vdd} 20359.9500n {vdd} 20360.0500n 0
-+ 20364.9500n 0 20365.0500n {vdd} 20369.9500n {vdd} 20370.0500n 0 20374.9500n 0 20375.0500n {vdd}
-+ 20379.9500n {vdd} 20380.0500n 0 20384.9500n 0 20385.0500n {vdd} 20389.9500n {vdd} 20390.0500n 0
-+ 20394.9500n 0 20395.0500n {vdd} 20399.9500n {vdd} 20400.0500n 0 20404.9500n 0 20405.0500n {vdd}
-+ 20409.9500n {vdd} 20410.0500n 0 20414.9500n 0 20415.0500n {vdd} 20419.9500n {vdd} 20420.0500n 0
-+ 20424.9500n 0 20425.0500n {vdd} 20429.9500n {vdd} 20430.0500n 0 20434.9500n 0 20435.0500n {vdd}
-+ 20439.9500n {vdd} 20440.0500n 0 20444.9500n 0 20445.0500n {vdd} 20449.9500n {vdd} 20450.0500n 0
-+ 20454.9500n 0 20455.0500n {vdd} 20459.9500n {vdd} 20460.0500n 0 20464.9500n 0 20465.0500n {vdd}
-+ 20469.9500n {vdd} 20470.0500n 0 20474.9500n 0 20475.0500n {vdd} 20479.9500n {vdd} 20480.0500n 0
-+ 20484.9500n 0 20485.0500n {vdd} 20489.9500n {vdd} 20490.0500n 0 20494.9500n 0 20495.0500n {vdd}
-+ 20499.9500n {vdd} 20500.0500n 0 20504.9500n 0 20505.0500n {vdd} 20509.9500n {vdd} 20510.0500n 0
-+ 20514.9500n 0 20515.0500n {vdd} 20519.9500n {vdd} 20520.0500n 0 20524.9500n 0 20525.0500n {vdd}
-+ 20529.9500n {vdd} 20530.0500n 0 20534.9500n 0 20535.0500n {vdd} 20539.9500n {vdd} 20540.0500n 0
-+ 20544.9500n 0 20545.0500n {vdd} 20549.9500n {vdd} 20550.0500n 0 20554.9500n 0 20555.0500n {vdd}
-+ 20559.9500n {vdd} 20560.0500n 0 20564.9500n 0 20565.0500n {vdd} 20569.9500n {vdd} 20570.0500n 0
-+ 20574.9500n 0 20575.0500n {vdd} 20579.9500n {vdd} 20580.0500n 0 20584.9500n 0 20585.0500n {vdd}
-+ 20589.9500n {vdd} 20590.0500n 0 20594.9500n 0 20595.0500n {vdd} 20599.9500n {vdd} 20600.0500n 0
-+ 20604.9500n 0 20605.0500n {vdd} 20609.9500n {vdd} 20610.0500n 0 20614.9500n 0 20615.0500n {vdd}
-+ 20619.9500n {vdd} 20620.0500n 0 20624.9500n 0 20625.0500n {vdd} 20629.9500n {vdd} 20630.0500n 0
-+ 20634.9500n 0 20635.0500n {vdd} 20639.9500n {vdd} 20640.0500n 0 20644.9500n 0 20645.0500n {vdd}
-+ 20649.9500n {vdd} 20650.0500n 0 20654.9500n 0 20655.0500n {vdd} 20659.9500n {vdd} 20660.0500n 0
-+ 20664.9500n 0 20665.0500n {vdd} 20669.9500n {vdd} 20670.0500n 0 20674.9500n 0 20675.0500n {vdd}
-+ 20679.9500n {vdd} 20680.0500n 0 20684.9500n 0 20685.0500n {vdd} 20689.9500n {vdd} 20690.0500n 0
-+ 20694.9500n 0 20695.0500n {vdd} 20699.9500n {vdd} 20700.0500n 0 20704.9500n 0 20705.0500n {vdd}
-+ 20709.9500n {vdd} 20710.0500n 0 20714.9500n 0 20715.0500n {vdd} 20719.9500n {vdd} 20720.0500n 0
-+ 20724.9500n 0 20725.0500n {vdd} 20729.9500n {vdd} 20730.0500n 0 20734.9500n 0 20735.0500n {vdd}
-+ 20739.9500n {vdd} 20740.0500n 0 20744.9500n 0 20745.0500n {vdd} 20749.9500n {vdd} 20750.0500n 0
-+ 20754.9500n 0 20755.0500n {vdd} 20759.9500n {vdd} 20760.0500n 0 20764.9500n 0 20765.0500n {vdd}
-+ 20769.9500n {vdd} 20770.0500n 0 20774.9500n 0 20775.0500n {vdd} 20779.9500n {vdd} 20780.0500n 0
-+ 20784.9500n 0 20785.0500n {vdd} 20789.9500n {vdd} 20790.0500n 0 20794.9500n 0 20795.0500n {vdd}
-+ 20799.9500n {vdd} 20800.0500n 0 20804.9500n 0 20805.0500n {vdd} 20809.9500n {vdd} 20810.0500n 0
-+ 20814.9500n 0 20815.0500n {vdd} 20819.9500n {vdd} 20820.0500n 0 20824.9500n 0 20825.0500n {vdd}
-+ 20829.9500n {vdd} 20830.0500n 0 20834.9500n 0 20835.0500n {vdd} 20839.9500n {vdd} 20840.0500n 0
-+ 20844.9500n 0 20845.0500n {vdd} 20849.9500n {vdd} 20850.0500n 0 20854.9500n 0 20855.0500n {vdd}
-+ 20859.9500n {vdd} 20860.0500n 0 20864.9500n 0 20865.0500n {vdd} 20869.9500n {vdd} 20870.0500n 0
-+ 20874.9500n 0 20875.0500n {vdd} 20879.9500n {vdd} 20880.0500n 0 20884.9500n 0 20885.0500n {vdd}
-+ 20889.9500n {vdd} 20890.0500n 0 20894.9500n 0 20895.0500n {vdd} 20899.9500n {vdd} 20900.0500n 0
-+ 20904.9500n 0 20905.0500n {vdd} 20909.9500n {vdd} 20910.0500n 0 20914.9500n 0 20915.0500n {vdd}
-+ 20919.9500n {vdd} 20920.0500n 0 20924.9500n 0 20925.0500n {vdd} 20929.9500n {vdd} 20930.0500n 0
-+ 20934.9500n 0 20935.0500n {vdd} 20939.9500n {vdd} 20940.0500n 0 20944.9500n 0 20945.0500n {vdd}
-+ 20949.9500n {vdd} 20950.0500n 0 20954.9500n 0 20955.0500n {vdd} 20959.9500n {vdd} 20960.0500n 0
-+ 20964.9500n 0 20965.0500n {vdd} 20969.9500n {vdd} 20970.0500n 0 20974.9500n 0 20975.0500n {vdd}
-+ 20979.9500n {vdd} 20980.0500n 0 20984.9500n 0 20985.0500n {vdd} 20989.9500n {vdd} 20990.0500n 0
-+ 20994.9500n 0 20995.0500n {vdd} 20999.9500n {vdd} 21000.0500n 0 21004.9500n 0 21005.0500n {vdd}
-+ 21009.9500n {vdd} 21010.0500n 0 21014.9500n 0 21015.0500n {vdd} 21019.9500n {vdd} 21020.0500n 0
-+ 21024.9500n 0 21025.0500n {vdd} 21029.9500n {vdd} 21030.0500n 0 21034.9500n 0 21035.0500n {vdd}
-+ 21039.9500n {vdd} 21040.0500n 0 21044.9500n 0 21045.0500n {vdd} 21049.9500n {vdd} 21050.0500n 0
-+ 21054.9500n 0 21055.0500n {vdd} 21059.9500n {vdd} 21060.0500n 0 21064.9500n 0 21065.0500n {vdd}
-+ 21069.9500n {vdd} 21070.0500n 0 21074.9500n 0 21075.0500n {vdd} 21079.9500n {vdd} 21080.0500n 0
-+ 21084.9500n 0 21085.0500n {vdd} 21089.9500n {vdd} 21090.0500n 0 21094.9500n 0 21095.0500n {vdd}
-+ 21099.9500n {vdd} 21100.0500n 0 21104.9500n 0 21105.0500n {vdd} 21109.9500n {vdd} 21110.0500n 0
-+ 21114.9500n 0 21115.0500n {vdd} 21119.9500n {vdd} 21120.0500n 0 21124.9500n 0 21125.0500n {vdd}
-+ 21129.9500n {vdd} 21130.0500n 0 21134.9500n 0 21135.0500n {vdd} 21139.9500n {vdd} 21140.0500n 0
-+ 21144.9500n 0 21145.0500n {vdd} 21149.9500n {vdd} 21150.0500n 0 21154.9500n 0 21155.0500n {vdd}
-+ 21159.9500n {vdd} 21160.0500n 0 21164.9500n 0 21165.0500n {vdd} 21169.9500n {vdd} 21170.0500n 0
-+ 21174.9500n 0 21175.0500n {vdd} 21179.9500n {vdd} 21180.0500n 0 21184.9500n 0 21185.0500n {vdd}
-+ 21189.9500n {vdd} 21190.0500n 0 21194.9500n 0 21195.0500n {vdd} 21199.9500n {vdd} 21200.0500n 0
-+ 21204.9500n 0 21205.0500n {vdd} 21209.9500n {vdd} 21210.0500n 0 21214.9500n 0 21215.0500n {vdd}
-+ 21219.9500n {vdd} 21220.0500n 0 21224.9500n 0 21225.0500n {vdd} 21229.9500n {vdd} 21230.0500n 0
-+ 21234.9500n 0 21235.0500n {vdd} 21239.9500n {vdd} 21240.0500n 0 21244.9500n 0 21245.0500n {vdd}
-+ 21249.9500n {vdd} 21250.0500n 0 21254.9500n 0 21255.0500n {vdd} 21259.9500n {vdd} 21260.0500n 0
-+ 21264.9500n 0 21265.0500n {vdd} 21269.9500n {vdd} 21270.0500n 0 21274.9500n 0 21275.0500n {vdd}
-+ 21279.9500n {vdd} 21280.0500n 0 21284.9500n 0 21285.0500n {vdd} 21289.9500n {vdd} 21290.0500n 0
-+ 21294.9500n 0 21295.0500n {vdd} 21299.9500n {vdd} 21300.0500n 0 21304.9500n 0 21305.0500n {vdd}
-+ 21309.9500n {vdd} 21310.0500n 0 21314.9500n 0 21315.0500n {vdd} 21319.9500n {vdd} 21320.0500n 0
-+ 21324.9500n 0 21325.0500n {vdd} 21329.9500n {vdd} 21330.0500n 0 21334.9500n 0 21335.0500n {vdd}
-+ 21339.9500n {vdd} 21340.0500n 0 21344.9500n 0 21345.0500n {vdd} 21349.9500n {vdd} 21350.0500n 0
-+ 21354.9500n 0 21355.0500n {vdd} 21359.9500n {vdd} 21360.0500n 0 21364.9500n 0 21365.0500n {vdd}
-+ 21369.9500n {vdd} 21370.0500n 0 21374.9500n 0 21375.0500n {vdd} 21379.9500n {vdd} 21380.0500n 0
-+ 21384.9500n 0 21385.0500n {vdd} 21389.9500n {vdd} 21390.0500n 0 21394.9500n 0 21395.0500n {vdd}
-+ 21399.9500n {vdd} 21400.0500n 0 21404.9500n 0 21405.0500n {vdd} 21409.9500n {vdd} 21410.0500n 0
-+ 21414.9500n 0 21415.0500n {vdd} 21419.9500n {vdd} 21420.0500n 0 21424.9500n 0 21425.0500n {vdd}
-+ 21429.9500n {vdd} 21430.0500n 0 21434.9500n 0 21435.0500n {vdd} 21439.9500n {vdd} 21440.0500n 0
-+ 21444.9500n 0 21445.0500n {vdd} 21449.9500n {vdd} 21450.0500n 0 21454.9500n 0 21455.0500n {vdd}
-+ 21459.9500n {vdd} 21460.0500n 0 21464.9500n 0 21465.0500n {vdd} 21469.9500n {vdd} 21470.0500n 0
-+ 21474.9500n 0 21475.0500n {vdd} 21479.9500n {vdd} 21480.0500n 0 21484.9500n 0 21485.0500n {vdd}
-+ 21489.9500n {vdd} 21490.0500n 0 21494.9500n 0 21495.0500n {vdd} 21499.9500n {vdd} 21500.0500n 0
-+ 21504.9500n 0 21505.0500n {vdd} 21509.9500n {vdd} 21510.0500n 0 21514.9500n 0 21515.0500n {vdd}
-+ 21519.9500n {vdd} 21520.0500n 0 21524.9500n 0 21525.0500n {vdd} 21529.9500n {vdd} 21530.0500n 0
-+ 21534.9500n 0 21535.0500n {vdd} 21539.9500n {vdd} 21540.0500n 0 21544.9500n 0 21545.0500n {vdd}
-+ 21549.9500n {vdd} 21550.0500n 0 21554.9500n 0 21555.0500n {vdd} 21559.9500n {vdd} 21560.0500n 0
-+ 21564.9500n 0 21565.0500n {vdd} 21569.9500n {vdd} 21570.0500n 0 21574.9500n 0 21575.0500n {vdd}
-+ 21579.9500n {vdd} 21580.0500n 0 21584.9500n 0 21585.0500n {vdd} 21589.9500n {vdd} 21590.0500n 0
-+ 21594.9500n 0 21595.0500n {vdd} 21599.9500n {vdd} 21600.0500n 0 21604.9500n 0 21605.0500n {vdd}
-+ 21609.9500n {vdd} 21610.0500n 0 21614.9500n 0 21615.0500n {vdd} 21619.9500n {vdd} 21620.0500n 0
-+ 21624.9500n 0 21625.0500n {vdd} 21629.9500n {vdd} 21630.0500n 0 21634.9500n 0 21635.0500n {vdd}
-+ 21639.9500n {vdd} 21640.0500n 0 21644.9500n 0 21645.0500n {vdd} 21649.9500n {vdd} 21650.0500n 0
-+ 21654.9500n 0 21655.0500n {vdd} 21659.9500n {vdd} 21660.0500n 0 21664.9500n 0 21665.0500n {vdd}
-+ 21669.9500n {vdd} 21670.0500n 0 21674.9500n 0 21675.0500n {vdd} 21679.9500n {vdd} 21680.0500n 0
-+ 21684.9500n 0 21685.0500n {vdd} 21689.9500n {vdd} 21690.0500n 0 21694.9500n 0 21695.0500n {vdd}
-+ 21699.9500n {vdd} 21700.0500n 0 21704.9500n 0 21705.0500n {vdd} 21709.9500n {vdd} 21710.0500n 0
-+ 21714.9500n 0 21715.0500n {vdd} 21719.9500n {vdd} 21720.0500n 0 21724.9500n 0 21725.0500n {vdd}
-+ 21729.9500n {vdd} 21730.0500n 0 21734.9500n 0 21735.0500n {vdd} 21739.9500n {vdd} 21740.0500n 0
-+ 21744.9500n 0 21745.0500n {vdd} 21749.9500n {vdd} 21750.0500n 0 21754.9500n 0 21755.0500n {vdd}
-+ 21759.9500n {vdd} 21760.0500n 0 21764.9500n 0 21765.0500n {vdd} 21769.9500n {vdd} 21770.0500n 0
-+ 21774.9500n 0 21775.0500n {vdd} 21779.9500n {vdd} 21780.0500n 0 21784.9500n 0 21785.0500n {vdd}
-+ 21789.9500n {vdd} 21790.0500n 0 21794.9500n 0 21795.0500n {vdd} 21799.9500n {vdd} 21800.0500n 0
-+ 21804.9500n 0 21805.0500n {vdd} 21809.9500n {vdd} 21810.0500n 0 21814.9500n 0 21815.0500n {vdd}
-+ 21819.9500n {vdd} 21820.0500n 0 21824.9500n 0 21825.0500n {vdd} 21829.9500n {vdd} 21830.0500n 0
-+ 21834.9500n 0 21835.0500n {vdd} 21839.9500n {vdd} 21840.0500n 0 21844.9500n 0 21845.0500n {vdd}
-+ 21849.9500n {vdd} 21850.0500n 0 21854.9500n 0 21855.0500n {vdd} 21859.9500n {vdd} 21860.0500n 0
-+ 21864.9500n 0 21865.0500n {vdd} 21869.9500n {vdd} 21870.0500n 0 21874.9500n 0 21875.0500n {vdd}
-+ 21879.9500n {vdd} 21880.0500n 0 21884.9500n 0 21885.0500n {vdd} 21889.9500n {vdd} 21890.0500n 0
-+ 21894.9500n 0 21895.0500n {vdd} 21899.9500n {vdd} 21900.0500n 0 21904.9500n 0 21905.0500n {vdd}
-+ 21909.9500n {vdd} 21910.0500n 0 21914.9500n 0 21915.0500n {vdd} 21919.9500n {vdd} 21920.0500n 0
-+ 21924.9500n 0 21925.0500n {vdd} 21929.9500n {vdd} 21930.0500n 0 21934.9500n 0 21935.0500n {vdd}
-+ 21939.9500n {vdd} 21940.0500n 0 21944.9500n 0 21945.0500n {vdd} 21949.9500n {vdd} 21950.0500n 0
-+ 21954.9500n 0 21955.0500n {vdd} 21959.9500n {vdd} 21960.0500n 0 21964.9500n 0 21965.0500n {vdd}
-+ 21969.9500n {vdd} 21970.0500n 0 21974.9500n 0 21975.0500n {vdd} 21979.9500n {vdd} 21980.0500n 0
-+ 21984.9500n 0 21985.0500n {vdd} 21989.9500n {vdd} 21990.0500n 0 21994.9500n 0 21995.0500n {vdd}
-+ 21999.9500n {vdd} 22000.0500n 0 22004.9500n 0 22005.0500n {vdd} 22009.9500n {vdd} 22010.0500n 0
-+ 22014.9500n 0 22015.0500n {vdd} 22019.9500n {vdd} 22020.0500n 0 22024.9500n 0 22025.0500n {vdd}
-+ 22029.9500n {vdd} 22030.0500n 0 22034.9500n 0 22035.0500n {vdd} 22039.9500n {vdd} 22040.0500n 0
-+ 22044.9500n 0 22045.0500n {vdd} 22049.9500n {vdd} 22050.0500n 0 22054.9500n 0 22055.0500n {vdd}
-+ 22059.9500n {vdd} 22060.0500n 0 22064.9500n 0 22065.0500n {vdd} 22069.9500n {vdd} 22070.0500n 0
-+ 22074.9500n 0 22075.0500n {vdd} 22079.9500n {vdd} 22080.0500n 0 22084.9500n 0 22085.0500n {vdd}
-+ 22089.9500n {vdd} 22090.0500n 0 22094.9500n 0 22095.0500n {vdd} 22099.9500n {vdd} 22100.0500n 0
-+ 22104.9500n 0 22105.0500n {vdd} 22109.9500n {vdd} 22110.0500n 0 22114.9500n 0 22115.0500n {vdd}
-+ 22119.9500n {vdd} 22120.0500n 0 22124.9500n 0 22125.0500n {vdd} 22129.9500n {vdd} 22130.0500n 0
-+ 22134.9500n 0 22135.0500n {vdd} 22139.9500n {vdd} 22140.0500n 0 22144.9500n 0 22145.0500n {vdd}
-+ 22149.9500n {vdd} 22150.0500n 0 22154.9500n 0 22155.0500n {vdd} 22159.9500n {vdd} 22160.0500n 0
-+ 22164.9500n 0 22165.0500n {vdd} 22169.9500n {vdd} 22170.0500n 0 22174.9500n 0 22175.0500n {vdd}
-+ 22179.9500n {vdd} 22180.0500n 0 22184.9500n 0 22185.0500n {vdd} 22189.9500n {vdd} 22190.0500n 0
-+ 22194.9500n 0 22195.0500n {vdd} 22199.9500n {vdd} 22200.0500n 0 22204.9500n 0 22205.0500n {vdd}
-+ 22209.9500n {vdd} 22210.0500n 0 22214.9500n 0 22215.0500n {vdd} 22219.9500n {vdd} 22220.0500n 0
-+ 22224.9500n 0 22225.0500n {vdd} 22229.9500n {vdd} 22230.0500n 0 22234.9500n 0 22235.0500n {vdd}
-+ 22239.9500n {vdd} 22240.0500n 0 22244.9500n 0 22245.0500n {vdd} 22249.9500n {vdd} 22250.0500n 0
-+ 22254.9500n 0 22255.0500n {vdd} 22259.9500n {vdd} 22260.0500n 0 22264.9500n 0 22265.0500n {vdd}
-+ 22269.9500n {vdd} 22270.0500n 0 22274.9500n 0 22275.0500n {vdd} 22279.9500n {vdd} 22280.0500n 0
-+ 22284.9500n 0 22285.0500n {vdd} 22289.9500n {vdd} 22290.0500n 0 22294.9500n 0 22295.0500n {vdd}
-+ 22299.9500n {vdd} 22300.0500n 0 22304.9500n 0 22305.0500n {vdd} 22309.9500n {vdd} 22310.0500n 0
-+ 22314.9500n 0 22315.0500n {vdd} 22319.9500n {vdd} 22320.0500n 0 22324.9500n 0 22325.0500n {vdd}
-+ 22329.9500n {vdd} 22330.0500n 0 22334.9500n 0 22335.0500n {vdd} 22339.9500n {vdd} 22340.0500n 0
-+ 22344.9500n 0 22345.0500n {vdd} 22349.9500n {vdd} 22350.0500n 0 22354.9500n 0 22355.0500n {vdd}
-+ 22359.9500n {vdd} 22360.0500n 0 22364.9500n 0 22365.0500n {vdd} 22369.9500n {vdd} 22370.0500n 0
-+ 22374.9500n 0 22375.0500n {vdd} 22379.9500n {vdd} 22380.0500n 0 22384.9500n 0 22385.0500n {vdd}
-+ 22389.9500n {vdd} 22390.0500n 0 22394.9500n 0 22395.0500n {vdd} 22399.9500n {vdd} 22400.0500n 0
-+ 22404.9500n 0 22405.0500n {vdd} 22409.9500n {vdd} 22410.0500n 0 22414.9500n 0 22415.0500n {vdd}
-+ 22419.9500n {vdd} 22420.0500n 0 22424.9500n 0 22425.0500n {vdd} 22429.9500n {vdd} 22430.0500n 0
-+ 22434.9500n 0 22435.0500n {vdd} 22439.9500n {vdd} 22440.0500n 0 22444.9500n 0 22445.0500n {vdd}
-+ 22449.9500n {vdd} 22450.0500n 0 22454.9500n 0 22455.0500n {vdd} 22459.9500n {vdd} 22460.0500n 0
-+ 22464.9500n 0 22465.0500n {vdd} 22469.9500n {vdd} 22470.0500n 0 22474.9500n 0 22475.0500n {vdd}
-+ 22479.9500n {vdd} 22480.0500n 0 22484.9500n 0 22485.0500n {vdd} 22489.9500n {vdd} 22490.0500n 0
-+ 22494.9500n 0 22495.0500n {vdd} 22499.9500n {vdd} 22500.0500n 0 22504.9500n 0 22505.0500n {vdd}
-+ 22509.9500n {vdd} 22510.0500n 0 22514.9500n 0 22515.0500n {vdd} 22519.9500n {vdd} 22520.0500n 0
-+ 22524.9500n 0 22525.0500n {vdd} 22529.9500n {vdd} 22530.0500n 0 22534.9500n 0 22535.0500n {vdd}
-+ 22539.9500n {vdd} 22540.0500n 0 22544.9500n 0 22545.0500n {vdd} 22549.9500n {vdd} 22550.0500n 0
-+ 22554.9500n 0 22555.0500n {vdd} 22559.9500n {vdd} 22560.0500n 0 22564.9500n 0 22565.0500n {vdd}
-+ 22569.9500n {vdd} 22570.0500n 0 22574.9500n 0 22575.0500n {vdd} 22579.9500n {vdd} 22580.0500n 0
-+ 22584.9500n 0 22585.0500n {vdd} 22589.9500n {vdd} 22590.0500n 0 22594.9500n 0 22595.0500n {vdd}
-+ 22599.9500n {vdd} 22600.0500n 0 22604.9500n 0 22605.0500n {vdd} 22609.9500n {vdd} 22610.0500n 0
-+ 22614.9500n 0 22615.0500n {vdd} 22619.9500n {vdd} 22620.0500n 0 22624.9500n 0 22625.0500n {vdd}
-+ 22629.9500n {vdd} 22630.0500n 0 22634.9500n 0 22635.0500n {vdd} 22639.9500n {vdd} 22640.0500n 0
-+ 22644.9500n 0 22645.0500n {vdd} 22649.9500n {vdd} 22650.0500n 0 22654.9500n 0 22655.0500n {vdd}
-+ 22659.9500n {vdd} 22660.0500n 0 22664.9500n 0 22665.0500n {vdd} 22669.9500n {vdd} 22670.0500n 0
-+ 22674.9500n 0 22675.0500n {vdd} 22679.9500n {vdd} 22680.0500n 0 22684.9500n 0 22685.0500n {vdd}
-+ 22689.9500n {vdd} 22690.0500n 0 22694.9500n 0 22695.0500n {vdd} 22699.9500n {vdd} 22700.0500n 0
-+ 22704.9500n 0 22705.0500n {vdd} 22709.9500n {vdd} 22710.0500n 0 22714.9500n 0 22715.0500n {vdd}
-+ 22719.9500n {vdd} 22720.0500n 0 22724.9500n 0 22725.0500n {vdd} 22729.9500n {vdd} 22730.0500n 0
-+ 22734.9500n 0 22735.0500n {vdd} 22739.9500n {vdd} 22740.0500n 0 22744.9500n 0 22745.0500n {vdd}
-+ 22749.9500n {vdd} 22750.0500n 0 22754.9500n 0 22755.0500n {vdd} 22759.9500n {vdd} 22760.0500n 0
-+ 22764.9500n 0 22765.0500n {vdd} 22769.9500n {vdd} 22770.0500n 0 22774.9500n 0 22775.0500n {vdd}
-+ 22779.9500n {vdd} 22780.0500n 0 22784.9500n 0 22785.0500n {vdd} 22789.9500n {vdd} 22790.0500n 0
-+ 22794.9500n 0 22795.0500n {vdd} 22799.9500n {vdd} 22800.0500n 0 22804.9500n 0 22805.0500n {vdd}
-+ 22809.9500n {vdd} 22810.0500n 0 22814.9500n 0 22815.0500n {vdd} 22819.9500n {vdd} 22820.0500n 0
-+ 22824.9500n 0 22825.0500n {vdd} 22829.9500n {vdd} 22830.0500n 0 22834.9500n 0 22835.0500n {vdd}
-+ 22839.9500n {vdd} 22840.0500n 0 22844.9500n 0 22845.0500n {vdd} 22849.9500n {vdd} 22850.0500n 0
-+ 22854.9500n 0 22855.0500n {vdd} 22859.9500n {vdd} 22860.0500n 0 22864.9500n 0 22865.0500n {vdd}
-+ 22869.9500n {vdd} 22870.0500n 0 22874.9500n 0 22875.0500n {vdd} 22879.9500n {vdd} 22880.0500n 0
-+ 22884.9500n 0 22885.0500n {vdd} 22889.9500n {vdd} 22890.0500n 0 22894.9500n 0 22895.0500n {vdd}
-+ 22899.9500n {vdd} 22900.0500n 0 22904.9500n 0 22905.0500n {vdd} 22909.9500n {vdd} 22910.0500n 0
-+ 22914.9500n 0 22915.0500n {vdd} 22919.9500n {vdd} 22920.0500n 0 22924.9500n 0 22925.0500n {vdd}
-+ 22929.9500n {vdd} 22930.0500n 0 22934.9500n 0 22935.0500n {vdd} 22939.9500n {vdd} 22940.0500n 0
-+ 22944.9500n 0 22945.0500n {vdd} 22949.9500n {vdd} 22950.0500n 0 22954.9500n 0 22955.0500n {vdd}
-+ 22959.9500n {vdd} 22960.0500n 0 22964.9500n 0 22965.0500n {vdd} 22969.9500n {vdd} 22970.0500n 0
-+ 22974.9500n 0 22975.0500n {vdd} 22979.9500n {vdd} 22980.0500n 0 22984.9500n 0 22985.0500n {vdd}
-+ 22989.9500n {vdd} 22990.0500n 0 22994.9500n 0 22995.0500n {vdd} 22999.9500n {vdd} 23000.0500n 0
-+ 23004.9500n 0 23005.0500n {vdd} 23009.9500n {vdd} 23010.0500n 0 23014.9500n 0 23015.0500n {vdd}
-+ 23019.9500n {vdd} 23020.0500n 0 23024.9500n 0 23025.0500n {vdd} 23029.9500n {vdd} 23030.0500n 0
-+ 23034.9500n 0 23035.0500n {vdd} 23039.9500n {vdd} 23040.0500n 0 23044.9500n 0 23045.0500n {vdd}
-+ 23049.9500n {vdd} 23050.0500n 0 23054.9500n 0 23055.0500n {vdd} 23059.9500n {vdd} 23060.0500n 0
-+ 23064.9500n 0 23065.0500n {vdd} 23069.9500n {vdd} 23070.0500n 0 23074.9500n 0 23075.0500n {vdd}
-+ 23079.9500n {vdd} 23080.0500n 0 23084.9500n 0 23085.0500n {vdd} 23089.9500n {vdd} 23090.0500n 0
-+ 23094.9500n 0 23095.0500n {vdd} 23099.9500n {vdd} 23100.0500n 0 23104.9500n 0 23105.0500n {vdd}
-+ 23109.9500n {vdd} 23110.0500n 0 23114.9500n 0 23115.0500n {vdd} 23119.9500n {vdd} 23120.0500n 0
-+ 23124.9500n 0 23125.0500n {vdd} 23129.9500n {vdd} 23130.0500n 0 23134.9500n 0 23135.0500n {vdd}
-+ 23139.9500n {vdd} 23140.0500n 0 23144.9500n 0 23145.0500n {vdd} 23149.9500n {vdd} 23150.0500n 0
-+ 23154.9500n 0 23155.0500n {vdd} 23159.9500n {vdd} 23160.0500n 0 23164.9500n 0 23165.0500n {vdd}
-+ 23169.9500n {vdd} 23170.0500n 0 23174.9500n 0 23175.0500n {vdd} 23179.9500n {vdd} 23180.0500n 0
-+ 23184.9500n 0 23185.0500n {vdd} 23189.9500n {vdd} 23190.0500n 0 23194.9500n 0 23195.0500n {vdd}
-+ 23199.9500n {vdd} 23200.0500n 0 23204.9500n 0 23205.0500n {vdd} 23209.9500n {vdd} 23210.0500n 0
-+ 23214.9500n 0 23215.0500n {vdd} 23219.9500n {vdd} 23220.0500n 0 23224.9500n 0 23225.0500n {vdd}
-+ 23229.9500n {vdd} 23230.0500n 0 23234.9500n 0 23235.0500n {vdd} 23239.9500n {vdd} 23240.0500n 0
-+ 23244.9500n 0 23245.0500n {vdd} 23249.9500n {vdd} 23250.0500n 0 23254.9500n 0 23255.0500n {vdd}
-+ 23259.9500n {vdd} 23260.0500n 0 23264.9500n 0 23265.0500n {vdd} 23269.9500n {vdd} 23270.0500n 0
-+ 23274.9500n 0 23275.0500n {vdd} 23279.9500n {vdd} 23280.0500n 0 23284.9500n 0 23285.0500n {vdd}
-+ 23289.9500n {vdd} 23290.0500n 0 23294.9500n 0 23295.0500n {vdd} 23299.9500n {vdd} 23300.0500n 0
-+ 23304.9500n 0 23305.0500n {vdd} 23309.9500n {vdd} 23310.0500n 0 23314.9500n 0 23315.0500n {vdd}
-+ 23319.9500n {vdd} 23320.0500n 0 23324.9500n 0 23325.0500n {vdd} 23329.9500n {vdd} 23330.0500n 0
-+ 23334.9500n 0 23335.0500n {vdd} 23339.9500n {vdd} 23340.0500n 0 23344.9500n 0 23345.0500n {vdd}
-+ 23349.9500n {vdd} 23350.0500n 0 23354.9500n 0 23355.0500n {vdd} 23359.9500n {vdd} 23360.0500n 0
-+ 23364.9500n 0 23365.0500n {vdd} 23369.9500n {vdd} 23370.0500n 0 23374.9500n 0 23375.0500n {vdd}
-+ 23379.9500n {vdd} 23380.0500n 0 23384.9500n 0 23385.0500n {vdd} 23389.9500n {vdd} 23390.0500n 0
-+ 23394.9500n 0 23395.0500n {vdd} 23399.9500n {vdd} 23400.0500n 0 23404.9500n 0 23405.0500n {vdd}
-+ 23409.9500n {vdd} 23410.0500n 0 23414.9500n 0 23415.0500n {vdd} 23419.9500n {vdd} 23420.0500n 0
-+ 23424.9500n 0 23425.0500n {vdd} 23429.9500n {vdd} 23430.0500n 0 23434.9500n 0 23435.0500n {vdd}
-+ 23439.9500n {vdd} 23440.0500n 0 23444.9500n 0 23445.0500n {vdd} 23449.9500n {vdd} 23450.0500n 0
-+ 23454.9500n 0 23455.0500n {vdd} 23459.9500n {vdd} 23460.0500n 0 23464.9500n 0 23465.0500n {vdd}
-+ 23469.9500n {vdd} 23470.0500n 0 23474.9500n 0 23475.0500n {vdd} 23479.9500n {vdd} 23480.0500n 0
-+ 23484.9500n 0 23485.0500n {vdd} 23489.9500n {vdd} 23490.0500n 0 23494.9500n 0 23495.0500n {vdd}
-+ 23499.9500n {vdd} 23500.0500n 0 23504.9500n 0 23505.0500n {vdd} 23509.9500n {vdd} 23510.0500n 0
-+ 23514.9500n 0 23515.0500n {vdd} 23519.9500n {vdd} 23520.0500n 0 23524.9500n 0 23525.0500n {vdd}
-+ 23529.9500n {vdd} 23530.0500n 0 23534.9500n 0 23535.0500n {vdd} 23539.9500n {vdd} 23540.0500n 0
-+ 23544.9500n 0 23545.0500n {vdd} 23549.9500n {vdd} 23550.0500n 0 23554.9500n 0 23555.0500n {vdd}
-+ 23559.9500n {vdd} 23560.0500n 0 23564.9500n 0 23565.0500n {vdd} 23569.9500n {vdd} 23570.0500n 0
-+ 23574.9500n 0 23575.0500n {vdd} 23579.9500n {vdd} 23580.0500n 0 23584.9500n 0 23585.0500n {vdd}
-+ 23589.9500n {vdd} 23590.0500n 0 23594.9500n 0 23595.0500n {vdd} 23599.9500n {vdd} 23600.0500n 0
-+ 23604.9500n 0 23605.0500n {vdd} 23609.9500n {vdd} 23610.0500n 0 23614.9500n 0 23615.0500n {vdd}
-+ 23619.9500n {vdd} 23620.0500n 0 23624.9500n 0 23625.0500n {vdd} 23629.9500n {vdd} 23630.0500n 0
-+ 23634.9500n 0 23635.0500n {vdd} 23639.9500n {vdd} 23640.0500n 0 23644.9500n 0 23645.0500n {vdd}
-+ 23649.9500n {vdd} 23650.0500n 0 23654.9500n 0 23655.0500n {vdd} 23659.9500n {vdd} 23660.0500n 0
-+ 23664.9500n 0 23665.0500n {vdd} 23669.9500n {vdd} 23670.0500n 0 23674.9500n 0 23675.0500n {vdd}
-+ 23679.9500n {vdd} 23680.0500n 0 23684.9500n 0 23685.0500n {vdd} 23689.9500n {vdd} 23690.0500n 0
-+ 23694.9500n 0 23695.0500n {vdd} 23699.9500n {vdd} 23700.0500n 0 23704.9500n 0 23705.0500n {vdd}
-+ 23709.9500n {vdd} 23710.0500n 0 23714.9500n 0 23715.0500n {vdd} 23719.9500n {vdd} 23720.0500n 0
-+ 23724.9500n 0 23725.0500n {vdd} 23729.9500n {vdd} 23730.0500n 0 23734.9500n 0 23735.0500n {vdd}
-+ 23739.9500n {vdd} 23740.0500n 0 23744.9500n 0 23745.0500n {vdd} 23749.9500n {vdd} 23750.0500n 0
-+ 23754.9500n 0 23755.0500n {vdd} 23759.9500n {vdd} 23760.0500n 0 23764.9500n 0 23765.0500n {vdd}
-+ 23769.9500n {vdd} 23770.0500n 0 23774.9500n 0 23775.0500n {vdd} 23779.9500n {vdd} 23780.0500n 0
-+ 23784.9500n 0 23785.0500n {vdd} 23789.9500n {vdd} 23790.0500n 0 23794.9500n 0 23795.0500n {vdd}
-+ 23799.9500n {vdd} 23800.0500n 0 23804.9500n 0 23805.0500n {vdd} 23809.9500n {vdd} 23810.0500n 0
-+ 23814.9500n 0 23815.0500n {vdd} 23819.9500n {vdd} 23820.0500n 0 23824.9500n 0 23825.0500n {vdd}
-+ 23829.9500n {vdd} 23830.0500n 0 23834.9500n 0 23835.0500n {vdd} 23839.9500n {vdd} 23840.0500n 0
-+ 23844.9500n 0 23845.0500n {vdd} 23849.9500n {vdd} 23850.0500n 0 23854.9500n 0 23855.0500n {vdd}
-+ 23859.9500n {vdd} 23860.0500n 0 23864.9500n 0 23865.0500n {vdd} 23869.9500n {vdd} 23870.0500n 0
-+ 23874.9500n 0 23875.0500n {vdd} 23879.9500n {vdd} 23880.0500n 0 23884.9500n 0 23885.0500n {vdd}
-+ 23889.9500n {vdd} 23890.0500n 0 23894.9500n 0 23895.0500n {vdd} 23899.9500n {vdd} 23900.0500n 0
-+ 23904.9500n 0 23905.0500n {vdd} 23909.9500n {vdd} 23910.0500n 0 23914.9500n 0 23915.0500n {vdd}
-+ 23919.9500n {vdd} 23920.0500n 0 23924.9500n 0 23925.0500n {vdd} 23929.9500n {vdd} 23930.0500n 0
-+ 23934.9500n 0 23935.0500n {vdd} 23939.9500n {vdd} 23940.0500n 0 23944.9500n 0 23945.0500n {vdd}
-+ 23949.9500n {vdd} 23950.0500n 0 23954.9500n 0 23955.0500n {vdd} 23959.9500n {vdd} 23960.0500n 0
-+ 23964.9500n 0 23965.0500n {vdd} 23969.9500n {vdd} 23970.0500n 0 23974.9500n 0 23975.0500n {vdd}
-+ 23979.9500n {vdd} 23980.0500n 0 23984.9500n 0 23985.0500n {vdd} 23989.9500n {vdd} 23990.0500n 0
-+ 23994.9500n 0 23995.0500n {vdd} 23999.9500n {vdd} 24000.0500n 0 24004.9500n 0 24005.0500n {vdd}
-+ 24009.9500n {vdd} 24010.0500n 0 24014.9500n 0 24015.0500n {vdd} 24019.9500n {vdd} 24020.0500n 0
-+ 24024.9500n 0 24025.0500n {vdd} 24029.9500n {vdd} 24030.0500n 0 24034.9500n 0 24035.0500n {vdd}
-+ 24039.9500n {vdd} 24040.0500n 0 24044.9500n 0 24045.0500n {vdd} 24049.9500n {vdd} 24050.0500n 0
-+ 24054.9500n 0 24055.0500n {vdd} 24059.9500n {vdd} 24060.0500n 0 24064.9500n 0 24065.0500n {vdd}
-+ 24069.9500n {vdd} 24070.0500n 0 24074.9500n 0 24075.0500n {vdd} 24079.9500n {vdd} 24080.0500n 0
-+ 24084.9500n 0 24085.0500n {vdd} 24089.9500n {vdd} 24090.0500n 0 24094.9500n 0 24095.0500n {vdd}
-+ 24099.9500n {vdd} 24100.0500n 0 24104.9500n 0 24105.0500n {vdd} 24109.9500n {vdd} 24110.0500n 0
-+ 24114.9500n 0 24115.0500n {vdd} 24119.9500n {vdd} 24120.0500n 0 24124.9500n 0 24125.0500n {vdd}
-+ 24129.9500n {vdd} 24130.0500n 0 24134.9500n 0 24135.0500n {vdd} 24139.9500n {vdd} 24140.0500n 0
-+ 24144.9500n 0 24145.0500n {vdd} 24149.9500n {vdd} 24150.0500n 0 24154.9500n 0 24155.0500n {vdd}
-+ 24159.9500n {vdd} 24160.0500n 0 24164.9500n 0 24165.0500n {vdd} 24169.9500n {vdd} 24170.0500n 0
-+ 24174.9500n 0 24175.0500n {vdd} 24179.9500n {vdd} 24180.0500n 0 24184.9500n 0 24185.0500n {vdd}
-+ 24189.9500n {vdd} 24190.0500n 0 24194.9500n 0 24195.0500n {vdd} 24199.9500n {vdd} 24200.0500n 0
-+ 24204.9500n 0 24205.0500n {vdd} 24209.9500n {vdd} 24210.0500n 0 24214.9500n 0 24215.0500n {vdd}
-+ 24219.9500n {vdd} 24220.0500n 0 24224.9500n 0 24225.0500n {vdd} 24229.9500n {vdd} 24230.0500n 0
-+ 24234.9500n 0 24235.0500n {vdd} 24239.9500n {vdd} 24240.0500n 0 24244.9500n 0 24245.0500n {vdd}
-+ 24249.9500n {vdd} 24250.0500n 0 24254.9500n 0 24255.0500n {vdd} 24259.9500n {vdd} 24260.0500n 0
-+ 24264.9500n 0 24265.0500n {vdd} 24269.9500n {vdd} 24270.0500n 0 24274.9500n 0 24275.0500n {vdd}
-+ 24279.9500n {vdd} 24280.0500n 0 24284.9500n 0 24285.0500n {vdd} 24289.9500n {vdd} 24290.0500n 0
-+ 24294.9500n 0 24295.0500n {vdd} 24299.9500n {vdd} 24300.0500n 0 24304.9500n 0 24305.0500n {vdd}
-+ 24309.9500n {vdd} 24310.0500n 0 24314.9500n 0 24315.0500n {vdd} 24319.9500n {vdd} 24320.0500n 0
-+ 24324.9500n 0 24325.0500n {vdd} 24329.9500n {vdd} 24330.0500n 0 24334.9500n 0 24335.0500n {vdd}
-+ 24339.9500n {vdd} 24340.0500n 0 24344.9500n 0 24345.0500n {vdd} 24349.9500n {vdd} 24350.0500n 0
-+ 24354.9500n 0 24355.0500n {vdd} 24359.9500n {vdd} 24360.0500n 0 24364.9500n 0 24365.0500n {vdd}
-+ 24369.9500n {vdd} 24370.0500n 0 24374.9500n 0 24375.0500n {vdd} 24379.9500n {vdd} 24380.0500n 0
-+ 24384.9500n 0 24385.0500n {vdd} 24389.9500n {vdd} 24390.0500n 0 24394.9500n 0 24395.0500n {vdd}
-+ 24399.9500n {vdd} 24400.0500n 0 24404.9500n 0 24405.0500n {vdd} 24409.9500n {vdd} 24410.0500n 0
-+ 24414.9500n 0 24415.0500n {vdd} 24419.9500n {vdd} 24420.0500n 0 24424.9500n 0 24425.0500n {vdd}
-+ 24429.9500n {vdd} 24430.0500n 0 24434.9500n 0 24435.0500n {vdd} 24439.9500n {vdd} 24440.0500n 0
-+ 24444.9500n 0 24445.0500n {vdd} 24449.9500n {vdd} 24450.0500n 0 24454.9500n 0 24455.0500n {vdd}
-+ 24459.9500n {vdd} 24460.0500n 0 24464.9500n 0 24465.0500n {vdd} 24469.9500n {vdd} 24470.0500n 0
-+ 24474.9500n 0 24475.0500n {vdd} 24479.9500n {vdd} 24480.0500n 0 24484.9500n 0 24485.0500n {vdd}
-+ 24489.9500n {vdd} 24490.0500n 0 24494.9500n 0 24495.0500n {vdd} 24499.9500n {vdd} 24500.0500n 0
-+ 24504.9500n 0 24505.0500n {vdd} 24509.9500n {vdd} 24510.0500n 0 24514.9500n 0 24515.0500n {vdd}
-+ 24519.9500n {vdd} 24520.0500n 0 24524.9500n 0 24525.0500n {vdd} 24529.9500n {vdd} 24530.0500n 0
-+ 24534.9500n 0 24535.0500n {vdd} 24539.9500n {vdd} 24540.0500n 0 24544.9500n 0 24545.0500n {vdd}
-+ 24549.9500n {vdd} 24550.0500n 0 24554.9500n 0 24555.0500n {vdd} 24559.9500n {vdd} 24560.0500n 0
-+ 24564.9500n 0 24565.0500n {vdd} 24569.9500n {vdd} 24570.0500n 0 24574.9500n 0 24575.0500n {vdd}
-+ 24579.9500n {vdd} 24580.0500n 0 24584.9500n 0 24585.0500n {vdd} 24589.9500n {vdd} 24590.0500n 0
-+ 24594.9500n 0 24595.0500n {vdd} 24599.9500n {vdd} 24600.0500n 0 24604.9500n 0 24605.0500n {vdd}
-+ 24609.9500n {vdd} 24610.0500n 0 24614.9500n 0 24615.0500n {vdd} 24619.9500n {vdd} 24620.0500n 0
-+ 24624.9500n 0 24625.0500n {vdd} 24629.9500n {vdd} 24630.0500n 0 24634.9500n 0 24635.0500n {vdd}
-+ 24639.9500n {vdd} 24640.0500n 0 24644.9500n 0 24645.0500n {vdd} 24649.9500n {vdd} 24650.0500n 0
-+ 24654.9500n 0 24655.0500n {vdd} 24659.9500n {vdd} 24660.0500n 0 24664.9500n 0 24665.0500n {vdd}
-+ 24669.9500n {vdd} 24670.0500n 0 24674.9500n 0 24675.0500n {vdd} 24679.9500n {vdd} 24680.0500n 0
-+ 24684.9500n 0 24685.0500n {vdd} 24689.9500n {vdd} 24690.0500n 0 24694.9500n 0 24695.0500n {vdd}
-+ 24699.9500n {vdd} 24700.0500n 0 24704.9500n 0 24705.0500n {vdd} 24709.9500n {vdd} 24710.0500n 0
-+ 24714.9500n 0 24715.0500n {vdd} 24719.9500n {vdd} 24720.0500n 0 24724.9500n 0 24725.0500n {vdd}
-+ 24729.9500n {vdd} 24730.0500n 0 24734.9500n 0 24735.0500n {vdd} 24739.9500n {vdd} 24740.0500n 0
-+ 24744.9500n 0 24745.0500n {vdd} 24749.9500n {vdd} 24750.0500n 0 24754.9500n 0 24755.0500n {vdd}
-+ 24759.9500n {vdd} 24760.0500n 0 24764.9500n 0 24765.0500n {vdd} 24769.9500n {vdd} 24770.0500n 0
-+ 24774.9500n 0 24775.0500n {vdd} 24779.9500n {vdd} 24780.0500n 0 24784.9500n 0 24785.0500n {vdd}
-+ 24789.9500n {vdd} 24790.0500n 0 24794.9500n 0 24795.0500n {vdd} 24799.9500n {vdd} 24800.0500n 0
-+ 24804.9500n 0 24805.0500n {vdd} 24809.9500n {vdd} 24810.0500n 0 24814.9500n 0 24815.0500n {vdd}
-+ 24819.9500n {vdd} 24820.0500n 0 24824.9500n 0 24825.0500n {vdd} 24829.9500n {vdd} 24830.0500n 0
-+ 24834.9500n 0 24835.0500n {vdd} 24839.9500n {vdd} 24840.0500n 0 24844.9500n 0 24845.0500n {vdd}
-+ 24849.9500n {vdd} 24850.0500n 0 24854.9500n 0 24855.0500n {vdd} 24859.9500n {vdd} 24860.0500n 0
-+ 24864.9500n 0 24865.0500n {vdd} 24869.9500n {vdd} 24870.0500n 0 24874.9500n 0 24875.0500n {vdd}
-+ 24879.9500n {vdd} 24880.0500n 0 24884.9500n 0 24885.0500n {vdd} 24889.9500n {vdd} 24890.0500n 0
-+ 24894.9500n 0 24895.0500n {vdd} 24899.9500n {vdd} 24900.0500n 0 24904.9500n 0 24905.0500n {vdd}
-+ 24909.9500n {vdd} 24910.0500n 0 24914.9500n 0 24915.0500n {vdd} 24919.9500n {vdd} 24920.0500n 0
-+ 24924.9500n 0 24925.0500n {vdd} 24929.9500n {vdd} 24930.0500n 0 24934.9500n 0 24935.0500n {vdd}
-+ 24939.9500n {vdd} 24940.0500n 0 24944.9500n 0 24945.0500n {vdd} 24949.9500n {vdd} 24950.0500n 0
-+ 24954.9500n 0 24955.0500n {vdd} 24959.9500n {vdd} 24960.0500n 0 24964.9500n 0 24965.0500n {vdd}
-+ 24969.9500n {vdd} 24970.0500n 0 24974.9500n 0 24975.0500n {vdd} 24979.9500n {vdd} 24980.0500n 0
-+ 24984.9500n 0 24985.0500n {vdd} 24989.9500n {vdd} 24990.0500n 0 24994.9500n 0 24995.0500n {vdd}
-+ 24999.9500n {vdd} 25000.0500n 0 25004.9500n 0 25005.0500n {vdd} 25009.9500n {vdd} 25010.0500n 0
-+ 25014.9500n 0 25015.0500n {vdd} 25019.9500n {vdd} 25020.0500n 0 25024.9500n 0 25025.0500n {vdd}
-+ 25029.9500n {vdd} 25030.0500n 0 25034.9500n 0 25035.0500n {vdd} 25039.9500n {vdd} 25040.0500n 0
-+ 25044.9500n 0 25045.0500n {vdd} 25049.9500n {vdd} 25050.0500n 0 25054.9500n 0 25055.0500n {vdd}
-+ 25059.9500n {vdd} 25060.0500n 0 25064.9500n 0 25065.0500n {vdd} 25069.9500n {vdd} 25070.0500n 0
-+ 25074.9500n 0 25075.0500n {vdd} 25079.9500n {vdd} 25080.0500n 0 25084.9500n 0 25085.0500n {vdd} )
++ 5049.9500n {vdd} 5050.0500n 0 5054.9500n 0 5055.0500n {vdd} )
 XDRV_clk clk clk_src vbench 0 sg13g2_inv_2
-Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd}
-+ 20065.0000n {vdd} 20065.1000n 0 20075.0000n 0 20075.1000n {vdd} )
+Vrden rden_src 0 pwl( 0 0 2.0000n {vdd} 35.0000n {vdd} 35.1000n 0 45.0000n 0 45.1000n {vdd} )
 XDRV_rden rden rden_src vbench 0 sg13g2_inv_2
 Vwren wren_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 35.0000n 0 35.1000n {vdd} 45.0000n
-+ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} 20055.0000n {vdd} 20055.1000n 0 20065.0000n 0
-+ 20065.1000n {vdd} 20075.0000n {vdd} 20075.1000n 0 20085.0000n 0 20085.1000n {vdd} )
++ {vdd} 45.1000n 0 55.0000n 0 55.1000n {vdd} )
 XDRV_wren wren wren_src vbench 0 sg13g2_inv_2
-Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 55.0000n 0 55.1000n {vdd}
-+ 20055.0000n {vdd} 20055.1000n 0 20085.0000n 0 20085.1000n {vdd} )
+Vaddr0 addr0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 55.0000n 0 55.1000n {vdd} )
 XDRV_addr0 addr0 addr0_src vbench 0 sg13g2_inv_2
-Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 55.0000n 0 55.1000n {vdd}
-+ 20055.0000n {vdd} 20055.1000n 0 20085.0000n 0 20085.1000n {vdd} )
+Vaddr1 addr1_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 55.0000n 0 55.1000n {vdd} )
 XDRV_addr1 addr1 addr1_src vbench 0 sg13g2_inv_2
 Vaddr2 addr2_src 0 pwl( 0 0 2.0000n {vdd} )
 XDRV_addr2 addr2 addr2_src vbench 0 sg13g2_inv_2
 Vaddr3 addr3_src 0 pwl( 0 0 2.0000n {vdd} )
 XDRV_addr3 addr3 addr3_src vbench 0 sg13g2_inv_2
-Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd} 25.0000n {vdd} 25.1000n 0 45.0000n 0 45.1000n {vdd}
-+ 20075.0000n {vdd} 20075.1000n 0 20085.0000n 0 20085.1000n {vdd} )
+Vdin0 din0_src 0 pwl( 0 0 2.0000n {vdd*hold_value} 25.0000n {vdd*hold_value} 25.1000n
++ {vdd*(1-hold_value)} 45.0000n {vdd*(1-hold_value)} 45.1000n {vdd*hold_value} )
 XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
 Vsleep sleep 0 0
 .option method=trap reltol=1e-3 klu
-.tran 10p 40090.0000n 0 100.0000n
+.tran 10p 20060.0000n 0 100.0000n
 .control
 save v(dout)
 let supply = vdd
@@ -788,27 +450,14 @@ let vlow = vdd/10
 let high = 0.8*vdd
 let low = 0.2*vdd
 run
-let dout_flips = 0
-meas tran worst5 min v(dout) from=60.0000n to=20060.0000n
-if worst5 < high
-  let dout_flips = dout_flips + 1
-end
-echo "hold1_worst_v = $&worst5"
-meas tran worst2008 max v(dout) from=20090.0000n to=40090.0000n
-if worst2008 > low
-  let dout_flips = dout_flips + 1
-end
-echo "hold0_worst_v = $&worst2008"
+let target = hold_value*supply
+let shift = abs(v(dout) - target)
+meas tran dout_read find v(dout) at=49.0000n
+let read_errors = abs(dout_read - target) gt low
+meas tran worst max shift from=60.0000n to=20060.0000n
+let dout_flips = worst gt low
+echo "dout_worst_shift_v = $&worst"
 echo "dout_flips = $&dout_flips"
-let read_errors = 0
-meas tran dout_at3 find v(dout) at=49.0000n
-if dout_at3 < high
-  let read_errors = read_errors + 1
-end
-meas tran dout_at2006 find v(dout) at=20079.0000n
-if dout_at2006 > low
-  let read_errors = read_errors + 1
-end
 echo "read_errors = $&read_errors"
 .endc
 .end

@@ -246,7 +246,7 @@ CW_dout14 dout14 0 10f
 XLOAD_dout15 dout15_load dout15 vbench 0 sg13g2_inv_1
 CW_dout15 dout15 0 10f
 .option method=gear reltol=1e-3 klu
-.tran 10p 24400.0000n 0 5.0000n
+.tran 10p 24400.0000n 0 100.0000n
 .control
 save i(vdd) v(xdut.vssa) v(xdut.vddp)
 let supply = vdd

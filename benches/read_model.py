@@ -1,9 +1,10 @@
-"""Bitline and sense-node differential of a read from the model, against the strobe bench's deck at the same corner.
+"""Bitline and sense-node differential of a read from the model, against the same read on the transistors.
 
 The model takes the bit cell's read current, the isolation's current, the charge of the bitline and of the
 sense node, and the word-line, SensePulse and Strobe waveforms of the generators and decoder from block runs
-made here. `--cell` runs the bit cell alone, for the spread of its current over mismatch samples, and
-`--noise` estimates the sampled noise on the sense nodes from .noise.
+made here. The read run that gives those waveforms holds the column as well, and its bitline and sense nodes
+at Strobe are the transistors' figures. `--cell` runs the bit cell alone, for the spread of its current over
+mismatch samples, and `--noise` estimates the sampled noise on the sense nodes from .noise.
 """
 import os
 import sys
@@ -19,9 +20,10 @@ sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
 from model.bitline import ModelError, error_pct  # noqa: E402
 
+# the near word holds the opposite data, so its read leaves the sense path and DOUT opposite to the far read
 READ_CYCLES = [seq.Cycle("idle")] * seq.IDLE_CYCLES + [
-    seq.Cycle("write", seq.FAR_ROW, 0), seq.Cycle("read", seq.NEAR_ROW, 0xFFFF),
-    seq.Cycle("read", seq.FAR_ROW, 0)]
+    seq.Cycle("write", seq.FAR_ROW, 0), seq.Cycle("write", seq.NEAR_ROW, 0xFFFF),
+    seq.Cycle("read", seq.NEAR_ROW, 0xFFFF), seq.Cycle("read", seq.FAR_ROW, 0)]
 READ_EDGE_S = seq.edge_ns(len(READ_CYCLES) - 1) * 1e-9
 
 
@@ -34,8 +36,11 @@ def with_includes(deck, includes):
 def read_deck():
     body, stop = gen_decks.slice_deck("model block: generators and decoder timing one read of the far word",
                                       READ_CYCLES)
-    saves = ["v(clk)", f"v(wl{seq.FAR_ROW})", "v(sns_n)", "v(stb)"]
-    write = "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n" + gen_decks.wrap(saves, "wrdata read.dat")
+    window = ["v(clk)", f"v(wl{seq.FAR_ROW})", "v(sns_n)", "v(stb)"]
+    measures, _ = gen_decks.strobe_differentials(READ_CYCLES)
+    write = "\n".join(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                       gen_decks.wrap(window, "wrdata read.dat"), *measures, gen_decks.read_checks(READ_CYCLES)])
+    saves = window + [node for node in gen_decks.DIFFERENTIAL_SAVES if node not in window]
     return body + "\n" + gen_decks.tran(stop, 0.5) + "\n" + gen_decks.control(saves, write)
 
 
@@ -46,11 +51,12 @@ def simulate(folder, name, deck):
 
 
 def model_read(folder, header, netlist, vdd):
+    """The model's read; returns it with the log of the read run."""
     simulate(folder, "cell_current", blocks.cell_current_deck(header, netlist, vdd))
     simulate(folder, "isolation", blocks.isolation_deck(header, netlist, vdd))
     for node in ("bl", "s"):
         simulate(folder, f"charge_{node}", blocks.node_charge_deck(header, netlist, vdd, node, f"charge_{node}.dat"))
-    simulate(folder, "read", with_includes(read_deck(), [header, netlist, spice_run.kit_paths()["cells"]]))
+    log = simulate(folder, "read", with_includes(read_deck(), [header, netlist, spice_run.kit_paths()["cells"]]))
     model = blocks.load(folder, vdd, READ_EDGE_S)
     read = model.read()
 
@@ -61,16 +67,14 @@ def model_read(folder, header, netlist, vdd):
     print(f"strobe_ns = {model.window.strobe * 1e9:.4f}")
     print(f"sense_diff_mv = {read.sense_differential * 1000:.2f}")
     print(f"bl_diff_mv = {read.bitline_differential * 1000:.2f}")
-    return read
+    return read, log
 
 
-def compare(folder, header, netlist, read):
-    includes = [header, netlist, spice_run.kit_paths()["cells"]]
-    log = simulate(folder, "strobe", with_includes(gen_decks.strobe_deck(), includes))
+def compare(read, log):
     wrong = blocks.figure(log, "read_errors")
     if wrong != 0:
         print(f"transistor_read_errors = {wrong:.0f}")
-        raise ModelError("the strobe deck read wrong data, so its differential is no reference")
+        raise ModelError("the read run read wrong data, so its differential is no reference")
     transistors_mv = blocks.figure(log, "bl_diff_mv")
     print(f"transistor_sense_diff_mv = {blocks.figure(log, 'sense_diff_mv'):.2f}")
     print(f"transistor_bl_diff_mv = {transistors_mv:.2f}")
@@ -106,8 +110,7 @@ def main(argv):
         elif argv == ["--noise"]:
             sense_noise(folder, header, netlist, vdd)
         elif not argv:
-            read = model_read(folder, header, netlist, vdd)
-            compare(folder, header, netlist, read)
+            compare(*model_read(folder, header, netlist, vdd))
         else:
             print(f"model: unknown arguments {argv}", file=sys.stderr)
             return 2

@@ -327,7 +327,7 @@ Vpace192 pace192 0 pwl( 192.0000n 0 192.1000n 1m 192.2000n 0 192.3000n 1m 192.40
 + 4521.9000n 0 4522.0000n 1m 4522.1000n 0 4522.2000n 1m 4522.3000n 0 4522.4000n 1m 4522.5000n 0 )
 Rpace192 pace192 0 1k
 .option method=gear reltol=1e-3 klu
-.tran 10p 4670.0000n 0 5.0000n
+.tran 10p 4670.0000n 0 50.0000n
 .control
 save v(clk) v(dout) v(vssa) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9)
 + v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

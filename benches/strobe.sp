@@ -137,7 +137,7 @@ XDRV_din0 din0 din0_src vbench 0 sg13g2_inv_2
 Vsleep sleep 0 0
 .tran 10p 170.0000n 0 0.5000n
 .control
-save v(clk) v(stb) v(sns_n) v(pre_n) v(enwl) v(xcol.bl) v(xcol.blb) v(xcol.s) v(xcol.sb) v(dout)
+save v(clk) v(stb) v(sns_n) v(xcol.bl) v(xcol.blb) v(xcol.s) v(xcol.sb) v(dout) v(pre_n) v(enwl)
 let supply = vdd
 let vh = vdd/2
 let vlow = vdd/10
@@ -216,6 +216,12 @@ end
 if sep15 < sns_to_stb_ns
   let sns_to_stb_ns = sep15
 end
+echo "read6_bl_diff_mv = $&bldiff6"
+echo "read8_bl_diff_mv = $&bldiff8"
+echo "read13_bl_diff_mv = $&bldiff13"
+echo "read15_bl_diff_mv = $&bldiff15"
+echo "bl_diff_mv = $&bl_diff_mv"
+echo "sense_diff_mv = $&sense_diff_mv"
 let strobe_shift_ps = 0
 let shift = abs(strobe8 - strobe6)
 if shift > strobe_shift_ps
@@ -251,12 +257,6 @@ let stb_end_ns = (stbend - clk8)*1e9
 echo "stb_end_ns = $&stb_end_ns"
 meas tran stbpeak max v(stb) from=89.5000n to=98.5000n
 echo "stb_peak_v = $&stbpeak"
-echo "read6_bl_diff_mv = $&bldiff6"
-echo "read8_bl_diff_mv = $&bldiff8"
-echo "read13_bl_diff_mv = $&bldiff13"
-echo "read15_bl_diff_mv = $&bldiff15"
-echo "bl_diff_mv = $&bl_diff_mv"
-echo "sense_diff_mv = $&sense_diff_mv"
 echo "sns_to_stb_ns = $&sns_to_stb_ns"
 echo "strobe_shift_ps = $&strobe_shift_ps"
 let sense_imbalance_mv = 0

@@ -436,9 +436,10 @@ C_BL(V_BL) dV_BL/dt = -I_cell(V_BL, V_WL) + I_iso and C_S(V_S) dV_S/dt = -I_iso,
 I_iso(V_BL, V_S, V_SNS_N) flows only while SNS_N lets it. Its parameters come from block runs that the ``model``
 bench makes at the same corner through the run's own models and netlists: a DC sweep of one cell over bitline and
 word-line voltage, a DC sweep of the sense amplifier's isolation, the charge of the bitline and of the sense node
-of the extracted column under a constant current, and the word-line, SensePulse and Strobe waveforms of the
-generators and decoder. The same bench runs the strobe deck and compares. The partner sense node follows the
-falling one through their coupling (9.3 to 10.0 fF, from the sense-node run).
+of the extracted column under a constant current, and the word-line, SensePulse and Strobe waveforms of a column
+slice with the generators and decoder reading the far cell after the near cell of opposite data. That slice holds
+the extracted column, so its bitline and sense nodes at Strobe give the transistors' figures of the same read. The
+partner sense node follows the falling one through their coupling (9.3 to 10.0 fF, from the sense-node run).
 
 .. list-table::
    :header-rows: 1

@@ -94,7 +94,8 @@ part of ``make ci`` now.
      - The strobe bench also prints the sense-node differential as Strobe starts, held to 80 mV by a row of
        the project's own. The model's failure prediction compares the sense-node differential, not the
        bitline's, with the sampled offset.
-     - row ``sense_differential`` from ``strobe``; ``model`` prints both differentials beside the strobe deck's
+     - row ``sense_differential`` from ``strobe``; ``model`` prints both differentials beside those of the
+       same read on the transistors
      - yes
    * - C3
      - Inputs latched by transparent-low latches behind the clock buffer need a positive hold time, which no

@@ -276,8 +276,10 @@ Planted fault that moves the model
    With the side of the SensePulse width capacitor typed as 2.5 um for 5.2 um
    (``tests/faults/sense_pulse_width_capacitor.patch``), the strobe deck at ss with fast passives gave 10.4 mV of
    sense differential and the model 7.9 mV, against 164 and 159 mV without it (``signoff sim`` of ``strobe`` and
-   ``model`` on a patched copy, extracted column). The row ``sense_differential`` catches it; in the CI run of
-   39d7a20 all four planted faults of the configuration were caught.
+   ``model`` on a patched copy, extracted column). The row ``sense_differential`` caught it in the CI run of
+   39d7a20. It now fails the model's own row, ``model_sense_differential``: on a patched copy the model gave
+   69.7 mV at tt and 107 mV at ff against the 80 mV of the row (``signoff sim`` of ``model``, extracted column),
+   and the transistors of the same read 71.8 and 109 mV.
 
 Reads below the supply range fail in the output latch
    ``make read-failures`` ran the model bench, the cell spread, the offset and the noise estimate at tt from 0.6 to

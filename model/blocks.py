@@ -245,7 +245,7 @@ def read_window(path, vdd, edge_s):
                       strobe=strobe_time - edge)
 
 
-# transistors: the strobe bench's figure from its own deck
+# figures printed by a run
 
 def figure(log, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)

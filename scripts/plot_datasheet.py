@@ -113,7 +113,7 @@ def plot_failures(path, out):
         if points:
             vdd, p = zip(*points)
             ax.semilogy(vdd, np.maximum(p, 1e-30), marker="o", color=COLOURS[temp], label=f"{temp} C, model")
-        # supplies at which the strobe deck itself read wrong data or did not run
+        # supplies at which the transistors' read itself was wrong or did not run
         failed = [float(r["vdd_v"]) for r in rows if int(float(r["temp_c"])) == temp and not r["bl_diff_error_pct"]]
         if failed:
             ax.semilogy(failed, [0.3] * len(failed), "x", color=COLOURS[temp], markersize=9,

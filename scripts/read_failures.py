@@ -1,6 +1,6 @@
 """Read-failure prediction over supply and temperature at the typical process, outside CI.
 
-At each point the model bench gives the block results and the strobe deck's reference, the cell bench gives
+At each point the model bench gives the block results and the transistors' figures of the same read, the cell bench gives
 the read current of 30 mismatch samples, the offset bench the offset of 30 samples, and the noise bench the
 sampled noise on the sense nodes. The probability that one read of one bit fails comes from model/failures.py.
 
@@ -87,9 +87,9 @@ def point(out, temp, vdd):
         row["transistor_sense_diff_mv"] = model_log["transistor_sense_diff_mv"]
         row["bl_diff_error_pct"] = model_log["bl_diff_error_pct"]
     elif "transistor_read_errors" in model_log:
-        notes.append(f"strobe deck: {model_log['transistor_read_errors']:.0f} wrong reads")
+        notes.append(f"read run: {model_log['transistor_read_errors']:.0f} wrong reads")
     else:
-        notes.append("strobe deck did not finish")
+        notes.append("read run did not finish")
 
     currents = sampled(out, "cell_spread", temp, vdd, "command.log", "cell_current_ua")
     offsets = sampled(out, "offset", temp, vdd, "run.log", "offset_mv")

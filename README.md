@@ -82,7 +82,17 @@ Rows of the project's own, from the design reviews, in the same run:
 | LU.b: N+ area outside a well to a substrate tie | at most 20 um | 14.9 um | | `layout_rules` (column configuration) |
 | space beside wide metal less the rule | at least 0 um | 0.000 um (Metal3) | | `layout_rules` (column configuration) |
 
-The planted faults of both configurations (six) were each caught by their row in the same run.
+The planted faults (`tests/faults/`) were each caught by their row in the same run. Each aims at a row of a short
+bench, because signoff reruns the row at each of its corners after the specification check:
+
+| fault | slip | row | bench |
+|---|---|---|---|
+| `bitcell_swapped_widths` | pull-down and pass-gate widths swapped | `read_snm` | `rsnm` |
+| `strobe_delay_capacitor` | Strobe delay capacitor a quarter of its size | `generator_isolation_before_strobe` | `timing_check` |
+| `sense_pulse_width_capacitor` | SensePulse width capacitor a quarter of its size | `model_sense_differential` | `model` |
+| `array_clamp_left_out` | clamp of the array rail left out | `hold_margin_sleep` | `hold_snm` |
+| `march_last_failing_address` | BIST_ADDR takes every failing address | `march_bench` | `march` |
+| `array_top_ties_left_out` | top tie row of the array left out (column configuration) | `tie_distance` | `layout_rules` |
 
 The drawn column is clean in the kit's KLayout DRC and matches its schematic in LVS (column configuration).
 
