@@ -71,10 +71,13 @@ def model_read(folder, header, netlist, vdd):
 
 
 def compare(read, log):
+    """The transistors' figures of the same read, and the model's error; a read with wrong data leaves the
+    model's own figures standing but gives no reference, so no error is printed for it."""
     wrong = blocks.figure(log, "read_errors")
+    print(f"transistor_read_errors = {wrong:.0f}")
     if wrong != 0:
-        print(f"transistor_read_errors = {wrong:.0f}")
-        raise ModelError("the read run read wrong data, so its differential is no reference")
+        print("model: the read run read wrong data, so its differential is no reference", file=sys.stderr)
+        return
     transistors_mv = blocks.figure(log, "bl_diff_mv")
     print(f"transistor_sense_diff_mv = {blocks.figure(log, 'sense_diff_mv'):.2f}")
     print(f"transistor_bl_diff_mv = {transistors_mv:.2f}")

@@ -281,6 +281,14 @@ Planted fault that moves the model
    69.7 mV at tt and 107 mV at ff against the 80 mV of the row (``signoff sim`` of ``model``, extracted column),
    and the transistors of the same read 71.8 and 109 mV.
 
+Model bench stopped by the fault it should catch
+   In the first CI run with that row (ba09a5d) the fault was not counted as caught. At sf and one more corner the
+   patched read run read wrong data, and the bench stopped with an error, so those corners gave no figure and
+   the row never went from pass to fail. The bench now prints ``transistor_read_errors``, held to 0 by the row
+   ``read_data_model``, and leaves out only the error against the transistors when their read is wrong, so that
+   ``model_agreement`` still fails there for want of a figure. On the patched copy at sf the model gives 6.5 mV
+   of sense differential and the read run one wrong read (``signoff sim`` of ``model``).
+
 Reads below the supply range fail in the output latch
    ``make read-failures`` ran the model bench, the cell spread, the offset and the noise estimate at tt from 0.6 to
    1.32 V at -40, 27 and 125 C. The strobe deck read wrong data at 0.8 V and below at -40 and 27 C, and at 0.7 V
