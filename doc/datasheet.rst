@@ -455,7 +455,7 @@ partner sense node follows the falling one through their coupling (9.3 to 10.0 f
      - 1134
      - 1199
      - 5.7
-     - 364
+     - 366
      - 351
      - 17.4
    * - ss
@@ -466,10 +466,10 @@ partner sense node follows the falling one through their coupling (9.3 to 10.0 f
      - 212
      - 17.4
    * - ff
-     - 1242
+     - 1243
      - 1320
      - 6.2
-     - 442
+     - 447
      - 415
      - 17.4
    * - sf
@@ -489,14 +489,16 @@ partner sense node follows the falling one through their coupling (9.3 to 10.0 f
    * - ss, fast passives
      - 661
      - 717
-     - 8.6
+     - 8.5
      - 146
      - 147
      - 17.4
 
-The transistor figures are the strobe deck's, the worst of four reads of the far cell, on the extracted column.
-The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``). All come
-from the CI run of d67be0c. The specification asks for agreement within 15% on the bitline differential.
+The transistor figures are those of the model's read run, the far cell read after the near one, on the extracted
+column. The strobe deck's worst read of the far cell agrees with them within 1 mV on the bitline and 5 mV on the
+sense nodes. The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``).
+All come from the CI run of c016292. The specification asks for agreement within 15% on the bitline
+differential.
 
 The offset of the mismatch samples leaves out layout stress: the kit's models carry no stress or well-proximity
 parameters, so neither the schematic nor the extracted column shows it. The input pair is drawn as a

@@ -508,10 +508,7 @@ CI time
 -------
 
 The specification aims at 30 minutes for CI. Fresh clones of 39d7a20 with an empty HOME took 36 to 42 minutes of
-wall time on 8 cores (one run 41.8 minutes and 289 CPU-minutes). Three rounds of changes were made and measured;
-the CI run of d67be0c, with all of them and with the design fixes above (the larger decoupling on VDDP and the
-reordered stack of the sleep control), took 34.9 minutes and 224 CPU-minutes, and the run of 2205d6c 33.9
-minutes and 217 CPU-minutes.
+wall time on 8 cores (one run 41.8 minutes and 289 CPU-minutes). Four rounds of changes were made and measured.
 
 1. Runs restructured. ``setup_hold`` runs every bisection step as a block of cycles in one transient that pauses
    between blocks, instead of a run a step, and ``hold`` takes steps of up to 100 ns while the clock is stopped.
@@ -523,7 +520,8 @@ minutes and 217 CPU-minutes.
    reltol 1e-4 (the strobe deck at ss in 88 s against 105 s, figures within 0.5 mV and 0.3 ps). The column's
    configuration runs beside the macro's, and the rows are ordered so that the long runs of the project's own rows
    start first. The CI run of 556689c, with the first two of these, took 35.8 minutes and 216 CPU-minutes, with
-   ``function`` stopped early at two corners.
+   ``function`` stopped early at two corners. The CI run of d67be0c, with all of them and with the design fixes
+   above, took 34.9 minutes and 224 CPU-minutes, and the run of 2205d6c 33.9 minutes and 217 CPU-minutes.
 3. The function deck, whose six runs take a third of the CPU time, was run over its first 200 ns at tt with
    other settings (``ngspice`` alone, one thread): the largest step at 2 ns instead of 0.5 ns, 4% faster; the
    input edges moved onto the clock's falling edge, 6% fewer time points but the same time; the 0.1 ns pacing after
@@ -532,9 +530,22 @@ minutes and 217 CPU-minutes.
    stopped the same way; newtrunc changed nothing; gear at maxord 2 was 17% slower. None was kept. The run is set
    by device evaluation: 14 ms of loading an iteration for 2,908 PSP devices, at about 4.4 iterations a time point and 94 time
    points a cycle, and the cycles and corners are the specification's.
+4. The planted faults ran after the specification check for 8.8 minutes, two of them rerunning the strobe deck at
+   six corners. The Strobe delay fault now fails a row of ``timing_check`` (SensePulse end before Strobe in the
+   generators alone, 20 s a corner) and the SensePulse width fault the model's own sense-differential row. The
+   model bench compares with the bitline of its own read run, which holds the extracted column, instead of
+   running the strobe deck again (38 s at ss against 118 s, the transistors' bitline within 0.01 mV of the strobe
+   deck's same read). Each ``hold`` run holds one value, set by a parameter of its rows, so the two values run side
+   by side (6.1 minutes each at ff, 125 C against 11.6 for both). ``leakage`` takes steps of up to 100 ns through
+   its sleep (260 s against 431 s, the two run side by side, standby current equal to six digits) and ``retention`` of up to 50 ns
+   (188 s against 201 s, reads equal). Rejected: gear at reltol 1e-3 for the strobe and access decks, twice as fast
+   but the sense differential 7% lower at ss; longer steps in the running-clock idle of ``hold``, whose 47 time
+   points a cycle are set by the clock's edges. The fresh clone of ba09a5d took 28.8 minutes and 202
+   CPU-minutes (faults 4.2 minutes after the check) and that of c016292, with the same benches, 32.3 minutes and
+   225 CPU-minutes (faults 5.5 minutes).
 
-Where the time goes: the locked rows come first in the configuration, and signoff starts the runs in the order of
-the rows, so the long project runs (``hold``, ``setup_hold``, ``retention``) start about 14 minutes in; the
-planted faults run only after the specification check, each with one core, and the two that move the strobe deck
-run it at six corners two at a time, 8.5 minutes in the CI run of 556689c. The aim of 30 minutes is therefore
-listed as open in ``signoff/pending``.
+Where the time goes: the CI run of c016292 spent 210 CPU-minutes in the specification check, 64 of them in
+``function``, with all 8 cores busy through most of it, so the check takes 24 to 27 minutes however the runs are ordered. The
+planted faults then add 4 to 6 minutes, the longest being the SensePulse fault's six model runs, and set-up and
+tests about one. The same commit's CPU time differs by 10% from run to run on these machines, so the aim of 30
+minutes is met in some runs and missed in others, and it stays listed in ``signoff/pending``.

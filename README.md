@@ -18,7 +18,7 @@ failures over supply and temperature.
 
 A SLEEP input puts the macro into retention standby. The cells keep VDD on their pull-ups while their NMOS
 sources sit on their own rail, VSSA. Its footers turn off in sleep, and diode clamps let it rise to 0.19 to
-0.49 V over the corners and mismatch samples (`hold_snm`, CI run of d67be0c). Everything else runs on VDDP behind a PMOS header that turns off in sleep, and the word
+0.49 V over the corners and mismatch samples (`hold_snm`, CI run of c016292). Everything else runs on VDDP behind a PMOS header that turns off in sleep, and the word
 lines are clamped low from the always-on supply.
 
 The sense nodes of every column have their own precharge line, SPRE_N, which is low while CLK is low and during
@@ -28,7 +28,7 @@ rails of their own.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a fresh clone of commit d67be0c with an empty HOME (`make signoff`,
+The figures below come from one `bash .ci/run` on a fresh clone of commit c016292 with an empty HOME (`make signoff`,
 which runs `signoff run` on `signoff/sram16x16.toml` and, beside it, on `signoff/column.toml`). Both configurations
 ended SIGNOFF PASS. The reference manual is the sram16x16 datasheet, which gives these figures by corner with the
 timing, the standby mode, the test mode and the read model. Every bench that holds the column (function, power,
@@ -48,7 +48,7 @@ column and are schematic. The corners are those of the specification plus ss wit
 | WritePulse over cell flip time | at least 1.5 | 5.27 | ss, -40 C | extracted column | `write` |
 | average power, reads and writes alternating | at most 600 uW | 320 uW | tt | extracted column | `power` |
 | standby leakage in sleep (stretch) | at most 1 uA | 0.94 uA | ff, 125 C | extracted column | `leakage` |
-| model against transistors, bitline differential | at most 15% | 8.6% | ss_bcs | model against extracted column | `model` |
+| model against transistors, bitline differential | at most 15% | 8.5% | ss_bcs | model against extracted column | `model` |
 | march C- bench, failed checks | 0 | 0 | | RTL | `march` |
 | unknown outputs after reset, Icarus | 0 | 0 | | RTL | `march` |
 | flow: routing and antenna violations | 0 | 0 | | routed controller | `flow` |
@@ -64,14 +64,16 @@ Rows of the project's own, from the design reviews, in the same run:
 |---|---|---|---|---|
 | sense-node differential as Strobe starts | at least 80 mV | 146 mV | ss_bcs | `strobe` |
 | \|S - SB\| as SensePulse opens the isolation, every read | at most 20 mV | 1.73 mV | ff | `strobe` |
-| wrong DOUT in the reads of strobe, access and write | 0 | 0 at all six corners | | `strobe`, `access`, `write` |
+| sense-node differential as Strobe starts, read model | at least 80 mV | 147 mV | ss_bcs | `model` |
+| wrong DOUT in the reads of strobe, access, write and the model's read run | 0 | 0 at all six corners | | `strobe`, `access`, `write`, `model` |
 | wrong DOUT in the reads of hold | 0 | 0 | fs and ff, 125 C | `hold` |
 | wrong reads after a supply ramp with CLK high | 0 | 0 at all six corners | | `power_up` |
 | Strobe shift between back-to-back reads | at most 20 ps | 2.1 ps | ss | `strobe` |
 | SensePulse end to Strobe start | at least 0 ns | 0.28 ns | ss_bcs | `function` |
+| SensePulse end to Strobe start, generators and decoder alone | at least 0 ns | 0.20 ns | ss_bcs | `timing_check` |
 | Precharge to WritePulse | at least 0 ns | 0.33 ns | ss_bcs | `function` |
 | one generator over ten cycles, delay spread | at most 20 ps | 0.46 ps | ss | `pulse_gen_cycles` |
-| DOUT changes in 20 us of idle after a write of the opposite data | 0 | 0 | fs and ff, 125 C | `hold` |
+| DOUT changes in 20 us of idle after a write of the opposite data, each value in its own run | 0 | 0 | fs and ff, 125 C | `hold` |
 | sg13g2_dfrbp_1 clock-to-Q less the largest input hold | at least 0 ns | 0.016 ns | ff | `setup_hold` |
 | sense offset at every corner, 30 samples each | at most 40 mV | 17.7 mV | sf | `offset` |
 | wrong reads after 2 us of sleep at each clock level | 0 | 0 at all six corners and at ff, 125 C | | `retention` |
@@ -111,7 +113,7 @@ outside CI, on the design of d67be0c with the solver settings of this tree) and 
 | bit cell area | 5.76 um2 sketched | 5.76 um2 drawn |
 
 At ss on the extracted column, the read of the far cell after a read of the near one spends its time as
-follows, from the clock edge at the pin (CI run of d67be0c, `strobe` and `access`):
+follows, from the clock edge at the pin (CI run of c016292, `strobe` and `access`):
 
 | interval | ns |
 |---|---|
@@ -151,8 +153,8 @@ cells' leakage, which has no loop and no state to start. No stability or start-u
 and two idle cycles, which covers the generators' power-up.
 
 `signoff/pending`, which CI prints, lists what is open: the aim of 30 minutes for CI, which the run below misses
-(the Design notes, CI time, give the three rounds of changes and where the time goes), and the one injected fault
-that the march bench keeps as a listed miss because march C- cannot detect it.
+by 2.3 minutes (see Simulation cost, and the Design notes, CI time, for the four rounds of changes), and the one
+injected fault that the march bench keeps as a listed miss because march C- cannot detect it.
 
 ## Set-up and run
 
@@ -230,23 +232,39 @@ and switches, the input latches, the kit clock buffer and the bench drivers and 
 printed by `make signoff`). It runs 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol
 1e-4 took 40.6 minutes at tt.
 
-The `bash .ci/run` of the Results (fresh clone of d67be0c, empty HOME, 8 cores) took 34 minutes 52 seconds of wall
-time, and 224 CPU-minutes (13,369 s of user and 71 s of system time, from `/usr/bin/time -v` and the shell's
-`times`, which `.ci/run` prints). The sram16x16 specification check took 1,535 s and its five planted faults 528 s
-after it; the column's configuration ran beside them. Its log gives these run times in minutes:
+The `bash .ci/run` of the Results (fresh clone of c016292, empty HOME, 8 cores) took 32 minutes 21 seconds of wall
+time and 225 CPU-minutes (13,429 s of user and 73 s of system time, from `/usr/bin/time -v`; `.ci/run` also prints
+the shell's `times`). The sram16x16 specification check took 1,581 s and its five planted faults 332 s after it;
+the column's configuration ran beside them. `make signoff` prints the run minutes of every bench, each run being
+one ngspice thread, so that they stand for its CPU time:
 
-| run | tt | ss | ff | sf | fs | ss_bcs |
-|---|---|---|---|---|---|---|
-| function | 11.2 | 10.0 | 11.6 | 10.5 | 9.9 | 9.9 |
-| hold at 125 C | | | 11.6 | | 11.6 | |
-| setup_hold | 3.9 | 3.5 | 3.8 | 3.7 | 3.3 | 3.3 |
-| retention | 3.7 | 3.4 | 3.8 | 3.5 | 3.2 | 3.1 |
-| power_up | 1.5 | 1.5 | 1.6 | 1.6 | 1.6 | 1.6 |
-| leakage at 125 C | | | 7.4 | | | |
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| function | 6 | 64.3 | 11.8 (ff) |
+| retention | 7 | 27.0 | 4.4 (tt) |
+| hold | 4 | 26.1 | 6.6 (fs, 125 C) |
+| setup_hold | 6 | 23.1 | 4.3 (sf) |
+| access | 6 | 12.3 | |
+| power_up | 6 | 10.7 | 1.8 |
+| strobe | 6 | 9.8 | |
+| offset | 180 | 8.5 | |
+| write | 7 | 6.9 | |
+| leakage | 1 | 4.5 | 4.5 (ff, 125 C) |
+| model | 6 | 4.2 | |
+| hold_snm | 150 | 4.0 | |
+| flow | 1 | 2.9 | |
+| power | 1 | 2.8 | |
+| timing_check | 6 | 2.3 | |
+| rsnm, march, pulse_gen_cycles | 152 | 0.8 | |
+| specification check | 545 | 210.1 | |
+| planted faults (model 10.3, hold_snm 7.1, timing_check 5.6, rsnm 1.6, march 0.1) | 313 | 24.7 | |
+| column configuration (column_read) | 5 | 1.2 | |
 
-Retention also ran at ff, 125 C (3.4 minutes). A second `bash .ci/run` on a fresh clone of 2205d6c, which changes
-only the user model's data hold, the march bench's cases for it and the docs, gave the same figures, both
-configurations SIGNOFF PASS, in 33 minutes 51 seconds and 217 CPU-minutes (specification check 1,488 s, planted
-faults 516 s). This misses the specification's aim of 30 minutes, which stays open
-in `signoff/pending`; the Design notes, CI time, give the three rounds of changes and where the time goes. A run on
-a 2-core machine has not been made.
+The runs of one bench share the machine with seven others, so a run takes longer than alone: `timing_check` took
+20 s at ss alone and 23 s on average in the check. An earlier fresh clone of ba09a5d, the same benches without the
+row `read_data_model`, took 28 minutes 45 seconds and 202 CPU-minutes (specification check 1,441 s, faults 253 s),
+but ended SIGNOFF FAIL because the SensePulse fault stopped the model bench instead of failing its row (Design
+notes, Model bench stopped by the fault it should catch). The same work thus takes 10% more CPU time from one run
+to the next on this machine, and the aim of 30 minutes is met in one run and missed in the other; it stays open in
+`signoff/pending`. Against the run of d67be0c (34 minutes 52 seconds, 224 CPU-minutes), the planted faults now
+take 5.5 minutes after the specification check instead of 8.8. A run on a 2-core machine has not been made.
