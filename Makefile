@@ -46,7 +46,7 @@ signoff: layout
 	signoff run signoff/sram16x16.toml || status=1; \
 	wait $$column || status=1; \
 	cat build/column_signoff.log; \
-	for bench in function hold setup_hold retention leakage power_up; do \
+	for bench in function macro_read hold setup_hold retention leakage power_up; do \
 		$(PYTHON) scripts/run_times.py $(RUNS)/$$bench; \
 	done; \
 	echo "run minutes by bench, specification check:"; \

@@ -21,39 +21,39 @@ Xdut a0 a1 a2 a3 enwl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 w
 
 * ENWL wire over 16 rows of about 3 um
 Cwenwl enwl 0 9.6f
-* word lines: 32 pass gates of 0.2u and 35 um of wire each
+* word lines: 32 pass gates of 0.2u and the wire that 16 drawn columns extract
 Xlwl0 0 wl0 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw0 wl0 0 7f
+Cw0 wl0 0 25.4f
 Xlwl1 0 wl1 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw1 wl1 0 7f
+Cw1 wl1 0 25.4f
 Xlwl2 0 wl2 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw2 wl2 0 7f
+Cw2 wl2 0 25.4f
 Xlwl3 0 wl3 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw3 wl3 0 7f
+Cw3 wl3 0 25.4f
 Xlwl4 0 wl4 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw4 wl4 0 7f
+Cw4 wl4 0 25.4f
 Xlwl5 0 wl5 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw5 wl5 0 7f
+Cw5 wl5 0 25.4f
 Xlwl6 0 wl6 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw6 wl6 0 7f
+Cw6 wl6 0 25.4f
 Xlwl7 0 wl7 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw7 wl7 0 7f
+Cw7 wl7 0 25.4f
 Xlwl8 0 wl8 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw8 wl8 0 7f
+Cw8 wl8 0 25.4f
 Xlwl9 0 wl9 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw9 wl9 0 7f
+Cw9 wl9 0 25.4f
 Xlwl10 0 wl10 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw10 wl10 0 7f
+Cw10 wl10 0 25.4f
 Xlwl11 0 wl11 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw11 wl11 0 7f
+Cw11 wl11 0 25.4f
 Xlwl12 0 wl12 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw12 wl12 0 7f
+Cw12 wl12 0 25.4f
 Xlwl13 0 wl13 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw13 wl13 0 7f
+Cw13 wl13 0 25.4f
 Xlwl14 0 wl14 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw14 wl14 0 7f
+Cw14 wl14 0 25.4f
 Xlwl15 0 wl15 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw15 wl15 0 7f
+Cw15 wl15 0 25.4f
 
 .option method=gear reltol=1e-4 num_threads=1
 .save v(enwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)

@@ -181,6 +181,19 @@ def function_deck():
     return body + "\n" + tran(stop, 0.5, long_run=True) + "\n" + control(saves, write)
 
 
+def macro_read_deck():
+    cycles = seq.macro_read_cycles()
+    body, stop = macro_deck("macro_read: far and near word, each value after a write and after a read", cycles)
+    saves = (["v(clk)", "v(xdut.stb)"] + [f"v(dout{i})" for i in range(seq.BITS)]
+             + [f"v(xdut.xcol{i}.xl_{node})" for i in range(seq.BITS) for node in ("q", "qb")])
+    # each output latch as Q - QB, positive while it holds a 1, by the net names of the drawn column's extraction
+    latches = "\n".join(f"let latch{i} = v(xdut.xcol{i}.xl_q) - v(xdut.xcol{i}.xl_qb)" for i in range(seq.BITS))
+    vectors = ["v(clk)", "v(xdut.stb)"] + [f"v(dout{i})" for i in range(seq.BITS)] + [f"latch{i}" for i in range(seq.BITS)]
+    write = (latches + "\nset wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
+             + wrap(vectors, "wrdata macro_read.dat"))
+    return body + "\n" + tran(stop, 0.5, gear=True) + "\n" + control(saves, write)
+
+
 def power_deck():
     cycles = seq.power_cycles()
     body, stop = macro_deck("power: reads and writes alternating at 100 MHz", cycles)
@@ -293,9 +306,7 @@ def slice_circuit():
               f"XCOL {wl} pre_n spre_n wrp sns_n stb d dout vdd vddp vssa 0 column",
               f"XWLL {wl} vdd 0 wl_load",
               "XCTL pre_n spre_n wrp sns_n stb vddp 0 control_load",
-              "* estimated word-line wire over this column's own pitch; wl_load carries the rest"]
-    lines += [f"CWWL{i} wl{i} 0 0.64f" for i in range(seq.WORDS)]
-    lines.append(dout_load("dout"))
+              dout_load("dout")]
     return "\n".join(lines)
 
 
@@ -591,7 +602,7 @@ def column_deck():
 
 
 def main():
-    for name, deck in (("function", function_deck), ("power", power_deck), ("leakage", leakage_deck),
+    for name, deck in (("function", function_deck), ("macro_read", macro_read_deck), ("power", power_deck), ("leakage", leakage_deck),
                        ("access", access_deck), ("strobe", strobe_deck),
                        ("write", write_deck), ("hold", hold_deck), ("retention", retention_deck),
                        ("power_up", power_up_deck), ("column_read", column_deck)):

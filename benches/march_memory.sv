@@ -23,7 +23,7 @@ endpackage
 module march_fault_memory
     import march_faults::*; #(
     parameter real ACCESS_MIN = 1.5,
-    parameter real ACCESS_MAX = 4.40,
+    parameter real ACCESS_MAX = 4.45,
     parameter int RETENTION_CYCLES = 500,
     parameter logic [15:0] FLOATING_WORD = 16'h0000,
     parameter int TRACE_LENGTH = 1024

@@ -5,7 +5,7 @@ module march_tb;
 
     localparam real PERIOD = 10.0;
     localparam real ACCESS_MIN = 1.5;
-    localparam real ACCESS_MAX = 4.40;
+    localparam real ACCESS_MAX = 4.45;
     localparam int SEED = 7919;
 
     // falling edges from TEST high: reset release, idle cycles, then the result two edges after the last

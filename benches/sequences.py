@@ -100,6 +100,18 @@ def timed_reads(cycles, row=FAR_ROW):
     return timed
 
 
+def macro_read_cycles():
+    """The far and the near word written with each checkerboard value and read back, each value read both
+    after a write and after a read of the other word."""
+    cycles = [Cycle("idle")] * IDLE_CYCLES
+    for far in (CHECKERBOARD, CHECKERBOARD ^ 0xFFFF):
+        near = far ^ 0xFFFF
+        cycles += [Cycle("write", FAR_ROW, far), Cycle("write", NEAR_ROW, near)]
+        reads = [Cycle("read", FAR_ROW, far), Cycle("read", NEAR_ROW, near)]
+        cycles += reads if far == CHECKERBOARD else reads[::-1]
+    return cycles + [Cycle("write", FAR_ROW, CHECKERBOARD), Cycle("read", FAR_ROW, CHECKERBOARD)]
+
+
 def power_up_cycles():
     """After a supply ramp with CLK high: the idle cycles, then each checkerboard value written to the far
     word and read back."""

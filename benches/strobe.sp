@@ -72,23 +72,6 @@ XDEC a0 a1 a2 a3 enwl hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl1
 XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n spre_n wrp sns_n stb d dout vdd vddp vssa 0 column
 XWLL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 wl_load
 XCTL pre_n spre_n wrp sns_n stb vddp 0 control_load
-* estimated word-line wire over this column's own pitch; wl_load carries the rest
-CWWL0 wl0 0 0.64f
-CWWL1 wl1 0 0.64f
-CWWL2 wl2 0 0.64f
-CWWL3 wl3 0 0.64f
-CWWL4 wl4 0 0.64f
-CWWL5 wl5 0 0.64f
-CWWL6 wl6 0 0.64f
-CWWL7 wl7 0 0.64f
-CWWL8 wl8 0 0.64f
-CWWL9 wl9 0 0.64f
-CWWL10 wl10 0 0.64f
-CWWL11 wl11 0 0.64f
-CWWL12 wl12 0 0.64f
-CWWL13 wl13 0 0.64f
-CWWL14 wl14 0 0.64f
-CWWL15 wl15 0 0.64f
 XLOAD_dout dout_load dout vbench 0 sg13g2_inv_1
 CW_dout dout 0 10f
 Vclk clk_src 0 pwl( 0 0 2.0000n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n

@@ -42,7 +42,7 @@ Xlwrp 0 wrp 0 0 sg13_lv_nmos w=38.4u l=0.13u
 Cwwrp wrp 0 6.4f
 * ENWL: the decoder above, 16 rows of about 3 um
 Cwenwl enwl 0 9.6f
-* word lines: 32 pass gates of 0.2u and 35 um of wire each
+* word lines: 32 pass gates of 0.2u and the wire that 16 drawn columns extract
 Xlwl0 0 wl0 0 0 sg13_lv_nmos w=6.4u l=0.13u
 Xlwl1 0 wl1 0 0 sg13_lv_nmos w=6.4u l=0.13u
 Xlwl2 0 wl2 0 0 sg13_lv_nmos w=6.4u l=0.13u
@@ -59,22 +59,22 @@ Xlwl12 0 wl12 0 0 sg13_lv_nmos w=6.4u l=0.13u
 Xlwl13 0 wl13 0 0 sg13_lv_nmos w=6.4u l=0.13u
 Xlwl14 0 wl14 0 0 sg13_lv_nmos w=6.4u l=0.13u
 Xlwl15 0 wl15 0 0 sg13_lv_nmos w=6.4u l=0.13u
-Cw0 wl0 0 7f
-Cw1 wl1 0 7f
-Cw2 wl2 0 7f
-Cw3 wl3 0 7f
-Cw4 wl4 0 7f
-Cw5 wl5 0 7f
-Cw6 wl6 0 7f
-Cw7 wl7 0 7f
-Cw8 wl8 0 7f
-Cw9 wl9 0 7f
-Cw10 wl10 0 7f
-Cw11 wl11 0 7f
-Cw12 wl12 0 7f
-Cw13 wl13 0 7f
-Cw14 wl14 0 7f
-Cw15 wl15 0 7f
+Cw0 wl0 0 25.4f
+Cw1 wl1 0 25.4f
+Cw2 wl2 0 25.4f
+Cw3 wl3 0 25.4f
+Cw4 wl4 0 25.4f
+Cw5 wl5 0 25.4f
+Cw6 wl6 0 25.4f
+Cw7 wl7 0 25.4f
+Cw8 wl8 0 25.4f
+Cw9 wl9 0 25.4f
+Cw10 wl10 0 25.4f
+Cw11 wl11 0 25.4f
+Cw12 wl12 0 25.4f
+Cw13 wl13 0 25.4f
+Cw14 wl14 0 25.4f
+Cw15 wl15 0 25.4f
 
 .option method=gear reltol=1e-4 num_threads=1
 .save v(clk) v(pre_n) v(enwl) v(wrp) v(sns_n) v(stb) v(wl5) i(vdd) i(vdec)

@@ -6,12 +6,12 @@ XPRE VDD PRE_N VDD VDD sg13_lv_pmos w=31.5u l=0.13u    ; 15 x (2 x 0.8 + 0.5) pr
 XSPRE VDD SPRE_N VDD VDD sg13_lv_pmos w=18u l=0.13u    ; 15 x 3 x 0.4 sense-node precharge
 XWRP VSS WRP VSS VSS sg13_lv_nmos w=30u l=0.13u        ; 15 x 2 x 1.0 write stack, drain low: on VDDP it would be a DC path
 XSNS VDD SNS_N VDD VDD sg13_lv_pmos w=18u l=0.13u      ; 15 x 2 x 0.6 isolation, on bitlines near VDD
-XSTB VSS STB VSS VSS sg13_lv_nmos w=67.5u l=0.13u      ; 15 x (1.5 tail, 2 x 1.5 output latch)
+XSTB VSS STB VSS VSS sg13_lv_nmos w=82.5u l=0.13u      ; 15 x (1.5 tail, 2 x 2 output latch)
 
-* estimated wire: 15 pitches of 3.2 um at 0.2 fF/um
-CWPRE PRE_N VSS 9.6f
-CWSPRE SPRE_N VSS 9.6f
-CWWRP WRP VSS 9.6f
-CWSNS SNS_N VSS 9.6f
-CWSTB STB VSS 9.6f
+* wire: 15 times what the drawn column's extraction puts on each line
+CWPRE PRE_N VSS 13.7f
+CWSPRE SPRE_N VSS 19.4f
+CWWRP WRP VSS 22.2f
+CWSNS SNS_N VSS 14.3f
+CWSTB STB VSS 100.4f
 .ends

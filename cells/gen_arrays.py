@@ -5,9 +5,6 @@ HERE = Path(__file__).resolve().parent
 ROWS = 16
 BITS = 16
 
-# estimated word-line wire, 0.2 fF/um; the bitline wire comes from the drawn column
-WORDLINE_WIRE_F = "10.2f"  # 16 column pitches of 3.2 um
-
 NOTICE = "* written by cells/gen_arrays.py; edit the script, not this file"
 
 
@@ -50,11 +47,9 @@ def sram16x16():
               "XT CLKT RDEN_L WREN_L PRE_N SPRE_N ENWL WRP SNS_N STB VDDP VSS timing",
               f"XDEC A0 A1 A2 A3 ENWL HOLD {words('WL', ROWS)} VDDP VSS row_decoder",
               "",
-              "* array"]
+              "* array; the word-line and bitline wire is in the drawn column's extraction"]
     lines += [f"XCOL{bit} {words('WL', ROWS)} PRE_N SPRE_N WRP SNS_N STB D{bit} DOUT{bit} VDD VDDP VSSA VSS column"
               for bit in range(BITS)]
-    lines += ["", "* estimated word-line wire"]
-    lines += [f"CWWL{row} WL{row} VSS {WORDLINE_WIRE_F}" for row in range(ROWS)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

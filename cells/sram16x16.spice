@@ -49,7 +49,7 @@ XLD15 DIN15 CLKI CLK_N D15 VDDP VSS in_latch
 XT CLKT RDEN_L WREN_L PRE_N SPRE_N ENWL WRP SNS_N STB VDDP VSS timing
 XDEC A0 A1 A2 A3 ENWL HOLD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder
 
-* array
+* array; the word-line and bitline wire is in the drawn column's extraction
 XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D0 DOUT0 VDD VDDP VSSA VSS column
 XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D1 DOUT1 VDD VDDP VSSA VSS column
 XCOL2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D2 DOUT2 VDD VDDP VSSA VSS column
@@ -66,22 +66,4 @@ XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE
 XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D13 DOUT13 VDD VDDP VSSA VSS column
 XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D14 DOUT14 VDD VDDP VSSA VSS column
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N SPRE_N WRP SNS_N STB D15 DOUT15 VDD VDDP VSSA VSS column
-
-* estimated word-line wire
-CWWL0 WL0 VSS 10.2f
-CWWL1 WL1 VSS 10.2f
-CWWL2 WL2 VSS 10.2f
-CWWL3 WL3 VSS 10.2f
-CWWL4 WL4 VSS 10.2f
-CWWL5 WL5 VSS 10.2f
-CWWL6 WL6 VSS 10.2f
-CWWL7 WL7 VSS 10.2f
-CWWL8 WL8 VSS 10.2f
-CWWL9 WL9 VSS 10.2f
-CWWL10 WL10 VSS 10.2f
-CWWL11 WL11 VSS 10.2f
-CWWL12 WL12 VSS 10.2f
-CWWL13 WL13 VSS 10.2f
-CWWL14 WL14 VSS 10.2f
-CWWL15 WL15 VSS 10.2f
 .ends

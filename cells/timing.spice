@@ -27,7 +27,7 @@ XSTB CLK READ STB_OUT STB_OUTB VDD VSS pulse_gen delay_length=52.8u width_length
 * line drivers
 XMpre_p PRE_N PRE_OUT VDD VDD sg13_lv_pmos w=8u l=0.13u ; about 60 fF: 48 PMOS gates and the wire
 XMpre_n PRE_N PRE_OUT VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMenwl_p ENWL ENWL_OUTB VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 50 fF: 16 row gates and the wire
+XMenwl_p ENWL ENWL_OUTB VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 60 fF: 16 row gates and the wire
 XMenwl_n ENWL ENWL_OUTB VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMwrp_p WRP WRP_OUTB VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 70 fF: 64 write-driver gates and the wire
 XMwrp_n WRP WRP_OUTB VSS VSS sg13_lv_nmos w=3u l=0.13u
@@ -40,7 +40,7 @@ XMspre_p SPRE_N SPRE VDD VDD sg13_lv_pmos w=4u l=0.13u ; about 40 fF: 48 sense-n
 XMspre_n SPRE_N SPRE VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMsns_p SNS_N SNS_OUT VDD VDD sg13_lv_pmos w=6u l=0.13u ; about 45 fF: 32 isolation gates and the wire
 XMsns_n SNS_N SNS_OUT VSS VSS sg13_lv_nmos w=3u l=0.13u
-* Strobe drives 16 tails and 32 output-latch stacks, about 90 fF with the wire, so it gets two stages
+* Strobe drives 16 tails and 32 output-latch stacks, about 200 fF with the extracted wire, so it gets two stages
 XMstb1p STB_B STB_OUT VDD VDD sg13_lv_pmos w=3u l=0.13u
 XMstb1n STB_B STB_OUT VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMstb_p STB STB_B VDD VDD sg13_lv_pmos w=16u l=0.13u

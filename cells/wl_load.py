@@ -4,14 +4,14 @@ from pathlib import Path
 
 ROWS = 16
 GATE_WIDTH_UM = 15 * 0.20
-WIRE_FF = 15 * 3.2 * 0.2
+WIRE_FF = 15 * 1.59
 
 HEAD = """\
 * 15 columns hang 30 pass gates on each word line, half of them beside a low storage node. Per line, one
 * NMOS of 15 gates' width held at VSS stands for those (its channel inverts as theirs does), one held at
 * VDD for the gates beside a high node. Against 15 real cells this pair takes 7 to 11% more charge per
 * word-line rise than the gates do at the five corners, and a single 30-gate device at VDD 7 to 10% less.
-* wire: 15 pitches of 3.2 um at 0.2 fF/um
+* wire: the drawn column extracts 1.59 fF on each word line, so 15 columns carry 23.9 fF
 """
 
 

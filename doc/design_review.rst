@@ -218,3 +218,9 @@ part of ``make ci`` now.
      - The tests call ngspice and import KLayout directly, so a missing tool fails them.
      - ``make test``
      - yes
+   * - E8
+     - At ss with fast passives the whole macro lost reads with mismatch: Strobe ended before the output latch flipped.
+     - high
+     - Word-line driver sized for its extracted load, output-latch inverters and stacks widened.
+     - rows ``macro_read_cold``, ``macro_read_mismatch``
+     - yes

@@ -326,6 +326,45 @@ Reads of the far word after a full write lost at ss with fast passives
    only after other reads. The decoupling is now 1800 um by 1 um, and ``power_up`` read every word at every corner in the CI run of
    d67be0c.
 
+Reads lost at slow transistors with fast passives
+   The whole macro, read with a mismatch draw for every device at ss_bcs, returned wrong words: the output latch
+   of a column was not written before Strobe ended (``macro_read``, added for it). At ss, 1.0 V, -40 C with fast
+   passives and no mismatch it read right, but one latch flipped 19 ps after Strobe fell. The waveforms of that
+   read show where the 0.70 ns of Strobe went: the word line rose 0.34 ns after EnableWL, so the sense nodes held
+   80 mV as Strobe started, SB crossed 0.43 VDD 0.21 ns after Strobe, the inverter after it took 0.18 ns, and the
+   set stack then took 0.33 ns to pull QB down, because its gate was still at 0.8 V against a storage pull-up fully
+   on with VDDP at 0.96 V.
+
+   The benches had hidden it. Each drawn column extracts 1.59 fF on every word line, and the top level added a
+   10.2 fF estimate of word-line wire on top of the 16 extractions. The one-column benches stood the other 15
+   columns by 9.6 fF of word-line wire where they extract 23.9 fF, and by 9.6 fF on each pulse line where they
+   extract 14 to 22 fF, and 100 fF on STB. The word-line driver (1.6 um PMOS) was sized for 18 fF, about
+   half of the load that it drives.
+
+   Attempts, each on a copy of the failing runs with the extracted netlist edited (whole macro, ss_bcs sample 1 /
+   ss, -40 C with fast passives, least time from a latch flip to Strobe falling):
+
+   1. Word-line driver of 4 um PMOS and a row gate of 1.5 um devices: 34 ps / 120 ps; with a 6 um PMOS 66 ps /
+      95 ps, because the heavier row gates slow EnableWL.
+   2. A Strobe driver 1.5 times wider, with the 4 um word-line driver: 22 and 24 wrong bits, because Strobe fell
+      sooner as well.
+   3. PMOS set paths from S and SB, gated by a Strobe inverter in each column, beside the NMOS stacks: 140 ps /
+      198 ps, and with the word-line driver 138 to 207 ps over five samples / 231 ps. It needs six more devices
+      and a PMOS row whose drains cross to Q and QB, so it was not drawn.
+   4. With the word-line driver, sense-node inverters of 1/3 um instead of 0.5/1.5 um and set stacks of 2 um
+      instead of 1.5 um: 148 ps / 196 ps.
+
+   Widening Strobe (a width resistor of 60 um instead of 40 um) also reads right, but it moves the latest pulse
+   end toward the 4.5 ns minimum CLK high time, so it was not used. The fourth attempt was kept and drawn: the
+   latch is 2.5 um taller and the column 69.7 um. The benches now take their loads from the extraction:
+   ``wl_load`` and ``control_load`` carry 15 times the extracted wire of a column, the top level no estimate,
+   and ``timing_check`` and ``decoder_check`` 25.4 fF on each word line. ``signoff sim`` of ``macro_read`` on
+   the drawn column then gave no wrong bit in five samples at ss_bcs, with 74 to 158 ps from the latest latch
+   flip to Strobe falling (mean 126 ps, sigma 34 ps), and 189 ps at ss, 1.0 V, -40 C with fast passives. The
+   rows ``macro_read_cold`` and ``macro_read_mismatch`` hold both cases. Simulating the access deck at gear,
+   reltol 1e-3 to save CPU time gave 3.996 ns at ss against 3.962 ns, so it stays at 1e-4; the mismatch runs of
+   ``macro_read`` stopped at 'timestep too small' in the sleep control with trapezoidal steps, so it runs at gear.
+
 Planted fault that had lost half its change
    When the bit cell's pull-down moved to VSSA, ``tests/faults/bitcell_swapped_widths.patch`` was written again
    with the narrower pull-down alone and not the wider pass gate, and in the CI run of 556689c the read SNM stayed

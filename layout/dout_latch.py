@@ -12,9 +12,9 @@ from sense_amp import (  # noqa: E402
     VIA, X_S, X_SB, X_STB, Sketch, supply_pad)
 
 # device widths from cells/dout_latch.spice
-W_INPUT_N = 1.5
-W_INPUT_P = 0.5
-W_STACK = 1.5
+W_INPUT_N = 3.0
+W_INPUT_P = 1.0
+W_STACK = 2.0
 W_STORE_N = 0.3
 W_STORE_P = 0.5
 W_DRIVE_N = 0.8

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sram16x16_model #(
-    parameter real ACCESS_MAX = 4.40,
+    parameter real ACCESS_MAX = 4.45,
     parameter real ACCESS_MIN = 1.5,
     parameter real SETUP_ENABLE = 0.45,
     parameter real HOLD_ENABLE = 0.0,
@@ -70,7 +70,7 @@ endmodule
 
 
 module sram16x16_core_model #(
-    parameter real ACCESS_MAX = 4.40,
+    parameter real ACCESS_MAX = 4.45,
     parameter real ACCESS_MIN = 1.5,
     parameter real SETUP_ENABLE = 0.45,
     parameter real HOLD_ENABLE = 0.0,
