@@ -101,6 +101,26 @@ def slowest_access(waves, cycles, vdd):
     return slowest
 
 
+def latest_strobe_end(waves, cycles, vdd):
+    """Latest fall of Strobe at half supply after CLK crosses half supply, over every read, in seconds."""
+    time = wv.signal(waves, "time")
+    clock = wv.signal(waves, "clk")
+    strobe = wv.signal(waves, "xdut.stb")
+    latest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        edge = seq.edge_ns(index) * 1e-9
+        window = (time >= edge - 1e-9) & (time < edge + seq.PERIOD_NS * 1e-9)
+        rise = first_crossing(time[window], clock[window] - vdd / 2, True, edge - 1e-9)
+        spans = wv.intervals(time[window], strobe[window], vdd / 2)
+        if rise is None or len(spans) != 1:
+            raise wv.WaveformError(f"read {index}: no clock edge or not one Strobe pulse")
+        end = spans[0][1] - rise
+        latest = end if latest is None else max(latest, end)
+    return latest
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -110,12 +130,14 @@ def main():
         bit_errors, read_errors = dout_errors(waves, cycles, vdd)
         least, missed = latch_margins(waves, cycles, vdd)
         access = slowest_access(waves, cycles, vdd) if not bit_errors else None
+        strobe_end = latest_strobe_end(waves, cycles, vdd)
     except (KeyError, ValueError, wv.WaveformError) as error:
         print(f"macro_read_check: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {bit_errors}")
     print(f"read_errors = {read_errors}")
     print(f"unflipped_latches = {len(missed)}")
+    print(f"strobe_end_ns = {strobe_end * 1e9:.6g}")
     for index, bit in missed:
         print(f"read {index}: output latch of column {bit} did not flip")
     if least is not None:

@@ -150,3 +150,19 @@ def test_first_read_is_left_out():
 def test_changing_bit_without_an_edge_fails():
     with pytest.raises(wv.WaveformError):
         mrc.slowest_access(run(wrong_dout={(READS[2], 6)}), CYCLES, VDD)
+
+
+def test_strobe_end_is_the_latest_fall_after_the_clock():
+    assert mrc.latest_strobe_end(run(), CYCLES, VDD) * 1e9 == pytest.approx(3.35, abs=0.005)
+    strobes = {i: [STROBE_NS] for i in READS}
+    strobes[READS[1]] = [(2.6, 3.9)]
+    assert mrc.latest_strobe_end(run(strobes=strobes), CYCLES, VDD) * 1e9 == pytest.approx(3.9, abs=0.005)
+    strobes[READS[1]], strobes[READS[4]] = [STROBE_NS], [(2.6, 3.9)]
+    assert mrc.latest_strobe_end(run(strobes=strobes), CYCLES, VDD) * 1e9 == pytest.approx(3.9, abs=0.005)
+
+
+def test_missing_clock_fails():
+    waves = run()
+    del waves["clk"]
+    with pytest.raises(wv.WaveformError):
+        mrc.latest_strobe_end(waves, CYCLES, VDD)
