@@ -495,7 +495,7 @@ XLOAD_dout14 dout14_load dout14 vbench 0 sg13g2_inv_1
 CW_dout14 dout14 0 10f
 XLOAD_dout15 dout15_load dout15 vbench 0 sg13g2_inv_1
 CW_dout15 dout15 0 10f
-.option method=trap reltol=1e-3 klu
+.option method=trap reltol=1e-3 klu xmu=0.49
 .tran 10p 670.0000n 0 0.5000n
 .control
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)

@@ -134,7 +134,7 @@ def header(title, includes):
     return "\n".join(lines)
 
 
-def tran(stop_ns, max_step_ns, long_run=False, gear=False):
+def tran(stop_ns, max_step_ns, long_run=False, gear=False, xmu=None):
     # a short first step carries the run through the supply ramp
     line = f".tran 10p {ns(stop_ns)} 0 {ns(max_step_ns)}"
     if gear:
@@ -144,7 +144,8 @@ def tran(stop_ns, max_step_ns, long_run=False, gear=False):
     if long_run:
         # the whole macro with gear at reltol 1e-4 takes about 30 s a cycle; trapezoidal steps at the
         # default tolerance take a quarter of that
-        line = ".option method=trap reltol=1e-3 klu\n" + line
+        damping = f" xmu={xmu}" if xmu else ""
+        line = f".option method=trap reltol=1e-3 klu{damping}\n" + line
     return line
 
 
@@ -178,7 +179,9 @@ def function_deck():
              + ["v(xdut.pre_n)", "v(xdut.enwl)", "v(xdut.sns_n)", "v(xdut.stb)", "v(xdut.wrp)"])
     write = ("set wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
              + wrap(saves, "wrdata function.dat"))
-    return body + "\n" + tran(stop, 0.5, long_run=True) + "\n" + control(saves, write)
+    # Trapezoidal steps at xmu 0.49, a little damped: at 0.5 the runs at ss and sf stopped with 'timestep too
+    # small' at SLPB as Strobe fired in a read that flips every DOUT, and gear of order 2 stopped at sf as well.
+    return body + "\n" + tran(stop, 0.5, long_run=True, xmu=0.49) + "\n" + control(saves, write)
 
 
 def macro_read_deck():
