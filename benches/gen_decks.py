@@ -194,6 +194,7 @@ def macro_read_deck():
     vectors = ["v(clk)", "v(xdut.stb)"] + [f"v(dout{i})" for i in range(seq.BITS)] + [f"latch{i}" for i in range(seq.BITS)]
     write = (latches + "\nset wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
              + wrap(vectors, "wrdata macro_read.dat"))
+    # gear: with trapezoidal steps the mismatch runs stopped with 'timestep too small' in the sleep control
     return body + "\n" + tran(stop, 0.5, gear=True) + "\n" + control(saves, write)
 
 

@@ -8,7 +8,7 @@ sections of rppd and cap_cmim. They make Precharge, EnableWL, WritePulse, SenseP
 row, so there is no column multiplexer. A march C- controller gives a production tester a one-pin test mode.
 
 Each of the 16 columns holds 16 cells, a precharge and equaliser, a write driver, a latch-type sense amplifier
-with PMOS isolation and an output latch. One column is drawn: 3.2 um wide and 67.2 um tall, with a 3.2 by
+with PMOS isolation and an output latch. One column is drawn: 3.2 um wide and 69.7 um tall, with a 3.2 by
 1.8 um cell. The figures below say for each value whether it comes from the schematic, from the column extracted
 from its layout, or from the read model, and which run made it.
 
@@ -83,8 +83,9 @@ it did.
 
 Two rules follow from the generators. The first two cycles after power-up must be idle, because the generator
 latches start in an unknown state. CLK must stay high for at least 4.5 ns, because each capacitor starts to
-discharge at the falling edge and the latest pulse ends 4.03 ns after the rising edge (ss, 1.0 V, -40 C with
-slow passives, ``timing_check`` in the crossings runs). The macro is characterised at 100 MHz with a 50% duty
+discharge at the falling edge and the latest pulse, Strobe, ends 4.49 ns after the rising edge at the pin (ss,
+1.0 V, -40 C with slow passives, whole macro with extracted columns, ``signoff sim`` of ``macro_read`` outside
+CI). The macro is characterised at 100 MHz with a 50% duty
 cycle. Shorter low phases are not characterised.
 
 Timing diagram
@@ -103,7 +104,7 @@ supply (strobe deck, extracted column, CI run).
    STB         _______________________/‾‾‾‾‾\__________________________
    DOUT        ===========================X============================
 
-Each character is 0.1 ns. DOUT takes the new word 2.52 ns after the edge.
+Each character is 0.1 ns. DOUT takes the new word 2.54 ns after the edge.
 
 ADDR, DIN, RDEN and WREN may change from the falling edge of CLK on (they are latched at the rising edge), and
 the addressed word line rises with ENWL. A write replaces SNS_N and STB by WRP, which rises with ENWL and ends
@@ -122,49 +123,49 @@ Read pulse timing at each corner, from the same read:
      - Access
    * - tt, 1.2 V, 27 C
      - 0.47 to 0.79
-     - 1.24 to 2.33
-     - 1.23 to 1.81
-     - 2.17 to 2.72
-     - 2.52
+     - 1.25 to 2.34
+     - 1.24 to 1.81
+     - 2.20 to 2.75
+     - 2.54
    * - ss, 1.0 V, 125 C, slow passives
      - 0.88 to 1.38
-     - 1.90 to 3.46
-     - 1.90 to 2.78
-     - 3.17 to 3.97
-     - 3.92
+     - 1.92 to 3.48
+     - 1.91 to 2.79
+     - 3.23 to 4.02
+     - 3.96
    * - ff, 1.32 V, -40 C, fast passives
      - 0.32 to 0.55
-     - 0.92 to 1.73
+     - 0.92 to 1.74
      - 0.91 to 1.33
-     - 1.63 to 2.05
-     - 1.85
+     - 1.65 to 2.07
+     - 1.87
    * - sf, 1.0 V, -40 C, fast passives
-     - 0.72 to 1.08
-     - 1.52 to 2.70
-     - 1.52 to 2.17
-     - 2.52 to 3.13
-     - 3.12
+     - 0.72 to 1.09
+     - 1.53 to 2.71
+     - 1.53 to 2.18
+     - 2.56 to 3.17
+     - 3.15
    * - fs, 1.0 V, 125 C, slow passives
-     - 0.70 to 1.13
-     - 1.58 to 2.91
+     - 0.71 to 1.13
+     - 1.59 to 2.92
      - 1.58 to 2.32
-     - 2.66 to 3.34
-     - 3.23
+     - 2.71 to 3.38
+     - 3.27
    * - ss, 1.0 V, 125 C, fast passives
      - 0.87 to 1.28
-     - 1.59 to 2.79
-     - 1.61 to 2.31
-     - 2.55 to 3.20
-     - 3.33
+     - 1.61 to 2.81
+     - 1.61 to 2.32
+     - 2.61 to 3.25
+     - 3.37
 
-All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run of d67be0c, on the extracted
+All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run of 4bb3f96, on the extracted
 column. Access is for a read of the far word (row 15) that moves DOUT, after a write and after a read.
 
 Setup, hold and access
 ----------------------
 
 Setup and hold are measured at the pins, with every input driven through a kit sg13g2_inv_2 (``setup_hold``,
-extracted column, CI run of d67be0c, gear at reltol 1e-3). A cycle passes when the macro does what the captured value asks, with no pulse and no
+extracted column, CI run of 4bb3f96, gear at reltol 1e-3). A cycle passes when the macro does what the captured value asks, with no pulse and no
 word line more than 20 ps later than with settled inputs. A negative setup means that the input may change after
 the rising edge, and a negative hold that it may change before it. Each figure lies at most 25 ps above the true
 one.
@@ -212,7 +213,7 @@ one.
      - -0.07
      - 0.14
      - -0.01
-     - 0.29
+     - 0.30
      - -0.04
      - 0.33
      - -0.02
@@ -228,7 +229,8 @@ one.
      - 0.36
      - -0.12
 
-All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps. For design, ADDR and
+All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps, except the WREN
+setup of 0.40 ns. For design, ADDR and
 DIN need no setup and 0.26 ns of hold, and RDEN and WREN need 0.43 ns of setup and no hold.
 
 A kit sg13g2_dfrbp_1 on the same clock edge drives every input safely: its clock-to-Q exceeds the longest hold
@@ -247,10 +249,13 @@ Access over supply and temperature at tt and ss (``make access-sweep``, extracte
 
 .. image:: access_sweep.png
 
-The longest access of the sweep is 4.39 ns, at ss, 1.0 V and -40 C, because at low supply the cold transistors
+The longest access of the sweep is 4.40 ns, at ss, 1.0 V and -40 C, because at low supply the cold transistors
 are slower while the RC sections are faster. The specification's limit of 6 ns at ss, 1.0 V and 125 C is met
-with 3.95 ns in the sweep. Its stretch row of 4 ns at the same corner is met as well. The sweep ran at 4c192b4, before the decoupling on VDDP was tripled,
-with the periphery header in series; before the standby mode the longest access was 4.16 ns.
+with 3.96 ns in the sweep. The sweep and the table of pulse timing are figures of the one-column ``access``
+bench, whose DOUT is one bit. The whole macro, read with all 16 DOUT bits changing, each loaded by a kit
+sg13g2_inv_1 and 10 fF, gives its slowest bit 3.97 ns after the edge at ss, 1.0 V, 125 C and 4.43 ns at -40 C
+(``signoff sim`` of ``macro_read``, outside CI), so the user model takes 4.45 ns as the longest access. The
+sweep ran on the design of 92d0668.
 
 Standby retention
 -----------------
@@ -271,15 +276,12 @@ do nothing. DOUT follows VDDP down and is unknown until the first read after wak
 SLEEP may fall at either clock level. The internal clock starts again only after CLK has been low, so a rising
 edge that arrives while SLEEP falls is not taken. VDDP falls slowly in sleep, through the periphery's own
 leakage (about 20 us at ff, 125 C and far longer when cold), and its return takes longest after a long sleep. The
-first access must therefore come at the second rising edge after SLEEP falls, at least 15 ns after it. The
 ``retention`` bench reads the first word at the first rising edge, 5 ns after SLEEP falls, after 2 us of sleep,
-and its DOUT is right within the access limit of 6 ns at every corner (row ``wake_up``, at most two cycles). That
-bench does not wake from a fully discharged VDDP, so the 15 ns rule is an estimate: a design run at ss
-(outside CI, with VDDP pulled to 0 V in sleep by a device since removed) showed VDDP at 0.52 V and rising
-0.2 V/ns 5.2 ns after SLEEP fell, when the run stopped with a time step too small. That run had a third of the
-present decoupling on VDDP, and a wake from a fully discharged VDDP with the present 1,800 um2 has not been run;
-the ``retention`` bench, with it, woke in one cycle at every corner (CI run of d67be0c). No idle cycle is needed
-after wake-up, and the two idle cycles after power-up still apply.
+and its DOUT is right within the access limit of 6 ns at every corner (row ``wake_up``, at most two cycles).
+Its 2 us of sleep leave VDDP far from 0 V. After a sleep long enough for VDDP to fall to 0 V, a read at the first
+rising edge, 5 ns after SLEEP falls, fails at ss, 1.0 V, 125 C, where it returned the previous DOUT in every bit.
+The first access must therefore come at the second rising edge after SLEEP falls, at least 15 ns after it. No idle
+cycle is needed after wake-up, and the two idle cycles after power-up still apply.
 
 .. list-table::
    :header-rows: 1
@@ -293,10 +295,10 @@ after wake-up, and the two idle cycles after power-up still apply.
      - every corner, and ff at 125 C
      - ``retention``, extracted column
    * - Highest word line from SLEEP rising to the first read after it falls, over VDD
-     - 0.0021 (at most 0.25)
-     - ff, -40 C (0.0024 at ff, 125 C)
+     - 0.0014 (at most 0.25)
+     - ff, -40 C (0.0016 at ff, 125 C)
      - ``retention``, extracted column
-   * - Cycles from SLEEP falling to the first read within the access limit
+   * - Cycles from SLEEP falling to the first read within the access limit, after 2 us of sleep
      - 1 (at most 2)
      - every corner
      - ``retention``, extracted column
@@ -317,7 +319,7 @@ after wake-up, and the two idle cycles after power-up still apply.
      - every corner
      - see above
    * - Standby current
-     - 0.94 uA (at most 1)
+     - 0.95 uA (at most 1)
      - ff, 1.32 V, 125 C
      - ``leakage``, extracted column
 
@@ -325,7 +327,7 @@ The retention bench holds one column (extracted) with its switch, the decoder, t
 load of the other 15 columns. It writes the checkerboard's column, sleeps 2 us with CLK stopped low, wakes and
 reads every word, then writes the complement, sleeps 2 us with CLK stopped high, wakes and reads every word again.
 In 2 us VSSA reaches its sleep level only at 125 C (0.36 V at ff, 0.18 V at fs); at 27 C and below it stays
-within 30 mV of ground (-30 to +24 mV, CI run of d67be0c).
+within 30 mV of ground (-30 to +24 mV, CI run of 4bb3f96).
 The hold margin at the DC sleep level, where VSSA ends after a long sleep, is therefore a row of its own: the
 ``hold_snm`` bench solves one column in sleep for VSSA and the bitline level, and takes the butterfly of a cell on
 those voltages with its word line low.
@@ -341,22 +343,22 @@ Power and leakage
      - Condition
      - Source
    * - Average power, reads and writes alternating at 100 MHz
-     - 320 uW
+     - 333 uW
      - tt, 1.2 V, 27 C
      - ``power``, extracted column, macro supply alone
    * - Standby current in sleep, SLEEP high, clock stopped
-     - 0.94 uA
+     - 0.95 uA
      - ff, 1.32 V, 125 C
      - ``leakage``, extracted column, after 24 us of sleep
    * - Idle current, SLEEP low, clock stopped
-     - 18.0 uA
+     - 18.7 uA
      - ff, 1.32 V, 125 C
      - ``leakage``, extracted column
 
 The specification limits power to 600 uW and standby leakage to 1 uA. The standby figure is the average over the
 last 2 us of 24 us of sleep, after the checkerboard has been written; VDDP takes about 20 us to fall through the
 periphery's own leakage at ff, 125 C, and the bench prints the drift of VSSA and VDDP over the averaging window
-(below 1 mV for both in the CI run of d67be0c). Of the standby current, the array takes about 0.6 uA at a VSSA of 0.34 V and the header most of the
+(below 1 mV for both in the CI run of 4bb3f96). Of the standby current, the array takes about 0.6 uA at a VSSA of 0.34 V and the header most of the
 rest. The idle current with SLEEP low is larger than before the standby mode was added (5.14 uA), because the
 2,120 um2 of thin-oxide decoupling on VDDP (1,800 um2 in the periphery switch and 20 um2 in each column) leaks
 through its gate while VDDP is up; in sleep VDDP falls to about 20 mV and the decoupling draws nothing.
@@ -399,7 +401,7 @@ setup and hold. Each read is sampled at the next rising edge and compared at the
 is 800 operations. BIST_DONE rises at the 808th falling edge after TEST rises (about 8.1 us at 100 MHz): two edges
 release the reset, two are idle, and the last compare and the result follow the last operation. BIST_DONE,
 BIST_PASS and BIST_ADDR change at falling edges and hold until TEST falls. TEST must be low at power-up, and it
-must change only while the pins are idle and outside 0.45 ns before to 0.16 ns after a rising edge, because it
+must change only while the pins are idle and outside 0.45 ns before to 0.26 ns after a rising edge, because it
 switches the memory's inputs directly. While TEST is low the controller adds one multiplexer between the pins
 and the memory and nothing else.
 
@@ -421,7 +423,7 @@ has no 1.0 V library, so the low end of the supply range is not timed for the co
    :width: 40%
 
 ``rtl/sram16x16_model.sv`` is a behavioural model of the macro for simulation, with the ports above and the
-real controller. DOUT turns unknown 1.5 ns after the rising edge of a read and takes the word 4.40 ns after it.
+real controller. DOUT turns unknown 1.5 ns after the rising edge of a read and takes the word 4.45 ns after it.
 An operation in the first two cycles, or one whose inputs break the setup or hold times above, gives unknown
 data. The model has the SLEEP input: contents are kept through sleep, DOUT is unknown from SLEEP rising until
 the first read after wake-up, a rising edge in sleep or less than WAKE_MIN (a parameter, 15 ns by default, see Standby retention)
@@ -439,7 +441,7 @@ word-line voltage, a DC sweep of the sense amplifier's isolation, the charge of 
 of the extracted column under a constant current, and the word-line, SensePulse and Strobe waveforms of a column
 slice with the generators and decoder reading the far cell after the near cell of opposite data. That slice holds
 the extracted column, so its bitline and sense nodes at Strobe give the transistors' figures of the same read. The
-partner sense node follows the falling one through their coupling (9.3 to 10.0 fF, from the sense-node run).
+partner sense node follows the falling one through their coupling (9.0 to 9.7 fF, from the sense-node run).
 
 .. list-table::
    :header-rows: 1
@@ -452,52 +454,52 @@ partner sense node follows the falling one through their coupling (9.3 to 10.0 f
      - Sense node, model (mV)
      - Offset, \|mean\| + 3 sigma (mV)
    * - tt
-     - 1134
+     - 1141
      - 1199
-     - 5.7
-     - 366
+     - 5.1
+     - 364
      - 351
-     - 17.4
+     - 18.2
    * - ss
-     - 875
-     - 936
-     - 6.9
-     - 213
-     - 212
-     - 17.4
+     - 905
+     - 958
+     - 5.8
+     - 217
+     - 216
+     - 18.0
    * - ff
-     - 1243
+     - 1249
      - 1320
-     - 6.2
-     - 447
-     - 415
-     - 17.4
+     - 5.6
+     - 443
+     - 416
+     - 18.3
    * - sf
-     - 854
-     - 912
-     - 6.8
-     - 177
-     - 176
-     - 17.7
+     - 886
+     - 937
+     - 5.7
+     - 181
+     - 181
+     - 18.1
    * - fs
-     - 929
-     - 984
-     - 5.9
-     - 240
-     - 243
-     - 17.3
+     - 941
+     - 990
+     - 5.2
+     - 242
+     - 246
+     - 18.0
    * - ss, fast passives
-     - 661
-     - 717
-     - 8.5
-     - 146
-     - 147
-     - 17.4
+     - 735
+     - 791
+     - 7.6
+     - 154
+     - 155
+     - 18.0
 
 The transistor figures are those of the model's read run, the far cell read after the near one, on the extracted
 column. The strobe deck's worst read of the far cell agrees with them within 1 mV on the bitline and 5 mV on the
 sense nodes. The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``).
-All come from the CI run of c016292. The specification asks for agreement within 15% on the bitline
+All come from the CI run of 4bb3f96. The specification asks for agreement within 15% on the bitline
 differential.
 
 The offset of the mismatch samples leaves out layout stress: the kit's models carry no stress or well-proximity
@@ -528,12 +530,14 @@ limit reads there. The strobe deck itself reads wrong data at 0.8 V and below at
 below at 125 C (crosses in the plot), although at 0.8 V the model still gives 77 to 91 mV. At these supplies the
 sense amplifier resolves the right way, but too late for the output latch to be written while Strobe is high, which
 the model does not judge. The lowest supply with every read right is 0.9 V at -40 and 27 C and 0.8 V at 125 C. At
-0.6 V the generators no longer fire Strobe at -40 and 27 C.
+0.6 V the generators no longer fire Strobe at -40 and 27 C. The sweep ran at 27dd2c8, before the standby
+mode and before the word-line driver and the output latch were widened, and has not been run since, so these
+figures are not those of the present design.
 
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit d67be0c with an empty HOME (35
+Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit 4bb3f96 with an empty HOME (34
 minutes on 8 cores), in which both configurations ended SIGNOFF PASS. "Extracted" means that the column was
 simulated from its layout with its wiring capacitance and the rest of the macro from its schematic; "schematic"
 means that the bench holds no column.
@@ -554,22 +558,22 @@ means that the bench holds no column.
      - ``function``, extracted
    * - Precharge to EnableWL and SensePulse
      - at least 0 ns
-     - 0.30 ns
+     - 0.32 ns
      - ss, fast passives
      - ``function``, extracted
-   * - Read access, clock to DOUT
+   * - Read access, clock to DOUT, one-column bench
      - at most 6 ns (stretch 4 ns)
-     - 3.92 ns
+     - 3.96 ns
      - ss
      - ``access``, extracted
    * - Bitline differential at Strobe
      - at least 80 mV
-     - 661 mV
+     - 735 mV
      - ss, fast passives
      - ``strobe``, extracted
    * - Sense offset, \|mean\| + 3 sigma, 30 samples
      - at most 40 mV
-     - 17.4 mV (17.7 mV at sf)
+     - 18.2 mV (18.3 mV at ff)
      - tt
      - ``offset``, schematic
    * - Read SNM, mean - 3 sigma, 30 samples
@@ -579,22 +583,22 @@ means that the bench holds no column.
      - ``rsnm``, schematic
    * - WritePulse over cell flip time
      - at least 1.5
-     - 5.27
+     - 5.77
      - ss, -40 C
      - ``write``, extracted
    * - Average power
      - at most 600 uW
-     - 320 uW
+     - 333 uW
      - tt
      - ``power``, extracted
    * - Standby current in sleep (stretch)
      - at most 1 uA
-     - 0.94 uA
+     - 0.95 uA
      - ff, 125 C
      - ``leakage``, extracted
    * - Model against transistors, bitline differential
      - at most 15%
-     - 8.6%
+     - 7.6%
      - ss, fast passives
      - ``model``, model against extracted
    * - March C- bench, failed checks
@@ -619,12 +623,12 @@ means that the bench holds no column.
      - ``flow``, routed controller
    * - Sense-node differential as Strobe starts
      - at least 80 mV
-     - 146 mV
+     - 154 mV
      - ss, fast passives
      - ``strobe``, extracted
    * - \|S - SB\| as the isolation opens
      - at most 20 mV
-     - 1.73 mV
+     - 1.56 mV
      - ff
      - ``strobe``, extracted
    * - Wrong DOUT in the reads of strobe, access, write, hold and power_up
@@ -632,6 +636,16 @@ means that the bench holds no column.
      - 0
      -
      - extracted
+   * - Bits read wrong by the whole macro, far and near word with each value
+     - 0
+     - 0, the latest output-latch flip 189 ps before Strobe falls
+     - ss, -40 C, fast passives
+     - ``macro_read``, extracted
+   * - The same with a mismatch draw for every device, 5 samples
+     - 0
+     - 0 in every sample, the latest flip 74 to 158 ps before Strobe falls
+     - ss, fast passives
+     - ``macro_read``, extracted
    * - Flip-flop clock-to-Q less the longest input hold
      - at least 0 ns
      - 0.016 ns
@@ -639,7 +653,7 @@ means that the bench holds no column.
      - ``setup_hold``, extracted
    * - Column alone: bitline differential, wrong reads
      - at least 80 mV, 0
-     - 920 mV, 0
+     - 911 mV, 0
      -
      - ``column_read``, extracted
    * - Column layout: DRC, LVS, N+ to tie, wide-metal spacing
@@ -649,5 +663,5 @@ means that the bench holds no column.
      - column configuration
 
 Every row is met. The rows of the standby mode (retention, word lines in sleep, wake-up, hold margin) are in
-Standby retention. The project's pending list holds the aim of 30 minutes for CI, which this run missed (35
-minutes), and the one fault that march C- cannot detect.
+Standby retention. The project's pending list holds the aim of 30 minutes for CI and its budget of 240
+CPU-minutes, which this run missed (34 minutes, 242 CPU-minutes), and the one fault that march C- cannot detect.

@@ -361,9 +361,20 @@ Reads lost at slow transistors with fast passives
    and ``timing_check`` and ``decoder_check`` 25.4 fF on each word line. ``signoff sim`` of ``macro_read`` on
    the drawn column then gave no wrong bit in five samples at ss_bcs, with 74 to 158 ps from the latest latch
    flip to Strobe falling (mean 126 ps, sigma 34 ps), and 189 ps at ss, 1.0 V, -40 C with fast passives. The
-   rows ``macro_read_cold`` and ``macro_read_mismatch`` hold both cases. Simulating the access deck at gear,
-   reltol 1e-3 to save CPU time gave 3.996 ns at ss against 3.962 ns, so it stays at 1e-4; the mismatch runs of
-   ``macro_read`` stopped at 'timestep too small' in the sleep control with trapezoidal steps, so it runs at gear.
+   rows ``macro_read_cold`` and ``macro_read_mismatch`` hold both cases.
+
+   At ss, 1.0 V, -40 C with slow passives, outside CI, ``macro_read`` gave 4.43 ns from CLK to the slowest DOUT bit
+   against 4.40 ns in ``make access-sweep``, so the user model and the march bench take 4.45 ns as the longest
+   access. Its Strobe ends 4.49 ns after the edge at the pin, with the old latch and driver widths as with the new
+   ones, 10 ps inside the 4.5 ns minimum CLK high time; ``timing_check``, with its estimated loads, gives 4.03 ns.
+
+Function runs stopped at SLPB when Strobe fired
+   In the CI run of 8f6a25f, with the word-line driver and output latch of the note above, the ``function`` runs at
+   ss and sf stopped with 'timestep too small' at ``slpb`` (523 ns and 203 ns), each as Strobe fired in the read of
+   word 1 after word 0, which flips every DOUT bit. The other four corners ran. On copies of the two runs the stop
+   came at the same instant with gmin at 1e-15 and with the Sparse solver instead of KLU, gear of order 2 stopped
+   at sf at 343 ns, and trapezoidal steps at xmu 0.45 stopped at ss at 203 ns. At xmu 0.49, a slightly damped
+   trapezoidal rule, all six corners ran in about the same time with no bit wrong, so the function deck uses it.
 
 Planted fault that had lost half its change
    When the bit cell's pull-down moved to VSSA, ``tests/faults/bitcell_swapped_widths.patch`` was written again
@@ -588,3 +599,9 @@ Where the time goes: the CI run of c016292 spent 210 CPU-minutes in the specific
 planted faults then add 4 to 6 minutes, the longest being the SensePulse fault's six model runs, and set-up and
 tests about one. The same commit's CPU time differs by 10% from run to run on these machines, so the aim of 30
 minutes is met in some runs and missed in others, and it stays listed in ``signoff/pending``.
+
+The whole-macro reads of ``macro_read`` (six runs at gear, reltol 1e-3, since the mismatch runs stopped with
+trapezoidal steps) added 18 CPU-minutes. The fresh clone of 4bb3f96 took 33.9 minutes and 242 CPU-minutes, over the
+budget of 240 by 2. Gear at reltol 1e-3 for the access deck was tried again as a saving and rejected: 3.996 ns at ss
+against 3.962 ns, an error of 34 ps beside the 4 ns stretch limit. The run of 8f6a25f, with other simulations beside it on the
+machine, took 42.7 minutes and 291 CPU-minutes, so the machine's load moves these figures as much as the benches do.

@@ -23,16 +23,16 @@ lines are clamped low from the always-on supply.
 
 The sense nodes of every column have their own precharge line, SPRE_N, which is low while CLK is low and during
 Precharge, so that a node left at 0 V by a read is back at VDD before the next SensePulse. One column is drawn
-(`layout/`), 3.2 um wide and 67.2 um tall, with a 3.2 by 1.8 um bit cell (5.76 um2), with VDDP and VSSA as
+(`layout/`), 3.2 um wide and 69.7 um tall, with a 3.2 by 1.8 um bit cell (5.76 um2), with VDDP and VSSA as
 rails of their own.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a fresh clone of commit c016292 with an empty HOME (`make signoff`,
+The figures below come from one `bash .ci/run` on a fresh clone of commit 4bb3f96 with an empty HOME (`make signoff`,
 which runs `signoff run` on `signoff/sram16x16.toml` and, beside it, on `signoff/column.toml`). Both configurations
 ended SIGNOFF PASS. The reference manual is the sram16x16 datasheet, which gives these figures by corner with the
-timing, the standby mode, the test mode and the read model. Every bench that holds the column (function, power,
-power_up, leakage, access, strobe, write, hold, setup_hold, retention) simulates the column extracted from its
+timing, the standby mode, the test mode and the read model. Every bench that holds the column (function, macro_read,
+power, power_up, leakage, access, strobe, write, hold, setup_hold, retention) simulates the column extracted from its
 layout with its wiring capacitance, and the rest of the macro (decoder, generators, latches, clock buffer, sleep
 control and switches) from its schematic. The offset, read SNM, hold-margin and pulse generator benches hold no
 column and are schematic. The corners are those of the specification plus ss with fast passives (`ss_bcs`).
@@ -40,47 +40,53 @@ column and are schematic. The corners are those of the specification plus ss wit
 | row | limit | result | worst corner | view | bench |
 |---|---|---|---|---|---|
 | function (checkerboard and complement, 16 words, 100 MHz) | 0 bit errors | 0 at all six corners | | extracted column | `function` |
-| Precharge to EnableWL and SensePulse | at least 0 ns | 0.30 ns | ss_bcs | extracted column | `function` |
-| read access, clock to DOUT | at most 6 ns (stretch 4 ns) | 3.92 ns | ss | extracted column | `access` |
-| bitline differential at Strobe | at least 80 mV | 661 mV | ss_bcs | extracted column | `strobe` |
-| sense offset, \|mean\| + 3 sigma, 30 samples | at most 40 mV | 17.4 mV | tt | schematic | `offset` |
+| Precharge to EnableWL and SensePulse | at least 0 ns | 0.32 ns | ss_bcs | extracted column | `function` |
+| read access, clock to DOUT, one-column bench | at most 6 ns (stretch 4 ns) | 3.96 ns | ss | extracted column | `access` |
+| bitline differential at Strobe | at least 80 mV | 735 mV | ss_bcs | extracted column | `strobe` |
+| sense offset, \|mean\| + 3 sigma, 30 samples | at most 40 mV | 18.2 mV | tt | schematic | `offset` |
 | read SNM, mean - 3 sigma, 30 samples | at least 80 mV | 126 mV | fs | schematic | `rsnm` |
-| WritePulse over cell flip time | at least 1.5 | 5.27 | ss, -40 C | extracted column | `write` |
-| average power, reads and writes alternating | at most 600 uW | 320 uW | tt | extracted column | `power` |
-| standby leakage in sleep (stretch) | at most 1 uA | 0.94 uA | ff, 125 C | extracted column | `leakage` |
-| model against transistors, bitline differential | at most 15% | 8.5% | ss_bcs | model against extracted column | `model` |
+| WritePulse over cell flip time | at least 1.5 | 5.77 | ss, -40 C | extracted column | `write` |
+| average power, reads and writes alternating | at most 600 uW | 333 uW | tt | extracted column | `power` |
+| standby leakage in sleep (stretch) | at most 1 uA | 0.95 uA | ff, 125 C | extracted column | `leakage` |
+| model against transistors, bitline differential | at most 15% | 7.6% | ss_bcs | model against extracted column | `model` |
 | march C- bench, failed checks | 0 | 0 | | RTL | `march` |
 | unknown outputs after reset, Icarus | 0 | 0 | | RTL | `march` |
 | flow: routing and antenna violations | 0 | 0 | | routed controller | `flow` |
 | flow: worst setup and hold slack, 5% derate | at least 0 ns | 1.87 ns, 0.059 ns | slow, fast | routed controller | `flow` |
 
+The access rows are judged on the one-column `access` bench, whose DOUT is one bit. The whole macro, read with
+all 16 DOUT bits changing, each loaded by a kit sg13g2_inv_1 and 10 fF, gives its slowest bit 3.97 ns after the
+edge at ss, 1.0 V, 125 C (`signoff sim` of `macro_read` on the design of this tree, outside CI).
+
 The standby current is taken with SLEEP high and the clock stopped, after 24 us of sleep. With SLEEP low and the
-clock stopped the same bench gives an idle current of 18.0 uA at ff, 1.32 V, 125 C, mostly the gate leakage of
+clock stopped the same bench gives an idle current of 18.7 uA at ff, 1.32 V, 125 C, mostly the gate leakage of
 the decoupling on VDDP.
 
 Rows of the project's own, from the design reviews, in the same run:
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
-| sense-node differential as Strobe starts | at least 80 mV | 146 mV | ss_bcs | `strobe` |
-| \|S - SB\| as SensePulse opens the isolation, every read | at most 20 mV | 1.73 mV | ff | `strobe` |
-| sense-node differential as Strobe starts, read model | at least 80 mV | 147 mV | ss_bcs | `model` |
+| sense-node differential as Strobe starts | at least 80 mV | 154 mV | ss_bcs | `strobe` |
+| \|S - SB\| as SensePulse opens the isolation, every read | at most 20 mV | 1.56 mV | ff | `strobe` |
+| sense-node differential as Strobe starts, read model | at least 80 mV | 155 mV | ss_bcs | `model` |
 | wrong DOUT in the reads of strobe, access, write and the model's read run | 0 | 0 at all six corners | | `strobe`, `access`, `write`, `model` |
 | wrong DOUT in the reads of hold | 0 | 0 | fs and ff, 125 C | `hold` |
 | wrong reads after a supply ramp with CLK high | 0 | 0 at all six corners | | `power_up` |
-| Strobe shift between back-to-back reads | at most 20 ps | 2.1 ps | ss | `strobe` |
-| SensePulse end to Strobe start | at least 0 ns | 0.28 ns | ss_bcs | `function` |
+| bits read wrong by the whole macro, far and near word with each value, ss, 1.0 V, -40 C, fast passives | 0 | 0, the latest output-latch flip 189 ps before Strobe falls | ss_bcs at -40 C | `macro_read` |
+| the same at ss_bcs with a mismatch draw for every device, 5 samples | 0 | 0 in every sample, the latest flip 74 to 158 ps before Strobe falls | ss_bcs | `macro_read` |
+| Strobe shift between back-to-back reads | at most 20 ps | 2.5 ps | ss | `strobe` |
+| SensePulse end to Strobe start | at least 0 ns | 0.30 ns | ss_bcs | `function` |
 | SensePulse end to Strobe start, generators and decoder alone | at least 0 ns | 0.20 ns | ss_bcs | `timing_check` |
-| Precharge to WritePulse | at least 0 ns | 0.33 ns | ss_bcs | `function` |
+| Precharge to WritePulse | at least 0 ns | 0.35 ns | ss_bcs | `function` |
 | one generator over ten cycles, delay spread | at most 20 ps | 0.46 ps | ss | `pulse_gen_cycles` |
 | DOUT changes in 20 us of idle after a write of the opposite data, each value in its own run | 0 | 0 | fs and ff, 125 C | `hold` |
 | sg13g2_dfrbp_1 clock-to-Q less the largest input hold | at least 0 ns | 0.016 ns | ff | `setup_hold` |
-| sense offset at every corner, 30 samples each | at most 40 mV | 17.7 mV | sf | `offset` |
+| sense offset at every corner, 30 samples each | at most 40 mV | 18.3 mV | ff | `offset` |
 | wrong reads after 2 us of sleep at each clock level | 0 | 0 at all six corners and at ff, 125 C | | `retention` |
-| highest word line in sleep and its transitions, over VDD | at most 0.25 | 0.0021 | ff | `retention` |
-| cycles from SLEEP falling to a read within the access limit | at most 2 | 1 at every corner | | `retention` |
+| highest word line in sleep and its transitions, over VDD | at most 0.25 | 0.0014 | ff | `retention` |
+| cycles from SLEEP falling to a read within the access limit, after 2 us of sleep | at most 2 | 1 at every corner | | `retention` |
 | hold margin of the cell at the sleep voltages, mean - 3 sigma, 30 samples | at least 80 mV | 149 mV | sf | `hold_snm` |
-| column alone: bitline differential and wrong reads | at least 80 mV, 0 | 920 mV, 0 | | `column_read` (column configuration) |
+| column alone: bitline differential and wrong reads | at least 80 mV, 0 | 911 mV, 0 | | `column_read` (column configuration) |
 | LU.b: N+ area outside a well to a substrate tie | at most 20 um | 14.9 um | | `layout_rules` (column configuration) |
 | space beside wide metal less the rule | at least 0 um | 0.000 um (Metal3) | | `layout_rules` (column configuration) |
 
@@ -101,28 +107,28 @@ The drawn column is clean in the kit's KLayout DRC and matches its schematic in 
 ### Schematic and extracted column
 
 The same benches at ss, 1.0 V, 125 C, once with the column from its schematic (`signoff sim ... --schematic`,
-outside CI, on the design of d67be0c with the solver settings of this tree) and once extracted (the CI run above):
+outside CI, on the design of this tree) and once extracted (the CI run above):
 
 | figure | schematic | extracted |
 |---|---|---|
-| read access, clock to DOUT | 3.79 ns | 3.92 ns |
-| bitline differential at Strobe | 965 mV | 875 mV |
-| sense-node differential as Strobe starts | 269 mV | 213 mV |
-| \|S - SB\| as the isolation opens | 0.03 mV | 1.46 mV |
-| column wiring capacitance, all nets | | 100.8 fF |
+| read access, clock to DOUT | 3.86 ns | 3.96 ns |
+| bitline differential at Strobe | 976 mV | 905 mV |
+| sense-node differential as Strobe starts | 266 mV | 216 mV |
+| \|S - SB\| as the isolation opens | 0.02 mV | 1.32 mV |
+| column wiring capacitance, all nets | | 102.8 fF |
 | bit cell area | 5.76 um2 sketched | 5.76 um2 drawn |
 
 At ss on the extracted column, the read of the far cell after a read of the near one spends its time as
-follows, from the clock edge at the pin (CI run of c016292, `strobe` and `access`):
+follows, from the clock edge at the pin (CI run of 4bb3f96, `strobe` and `access`):
 
 | interval | ns |
 |---|---|
 | clock to Precharge start | 0.88 |
 | Precharge | 0.50 |
-| Precharge end to EnableWL and SensePulse start | 0.52 |
+| Precharge end to EnableWL and SensePulse start | 0.53 |
 | SensePulse (sense window) | 0.88 |
-| SensePulse end to Strobe start | 0.39 |
-| Strobe start to DOUT | 0.75 |
+| SensePulse end to Strobe start | 0.44 |
+| Strobe start to DOUT | 0.73 |
 
 ### Setup and hold
 
@@ -137,11 +143,12 @@ each figure at most 25 ps above the true one.
 |---|---|---|---|---|---|---|---|---|---|---|
 | ADDR | -0.08 | 0.13 | -0.18 | 0.23 | -0.06 | 0.11 | -0.16 | 0.24 | -0.13 | 0.18 |
 | DIN | -0.11 | 0.13 | -0.18 | 0.26 | -0.06 | 0.11 | -0.16 | 0.24 | -0.14 | 0.18 |
-| WREN | 0.23 | -0.02 | 0.42 | -0.07 | 0.14 | -0.01 | 0.29 | -0.04 | 0.33 | -0.02 |
+| WREN | 0.23 | -0.02 | 0.42 | -0.07 | 0.14 | -0.01 | 0.30 | -0.04 | 0.33 | -0.02 |
 | RDEN | 0.23 | -0.10 | 0.42 | -0.20 | 0.14 | -0.07 | 0.32 | -0.14 | 0.36 | -0.12 |
 | sg13g2_dfrbp_1 clock-to-Q | 0.18 |  | 0.35 |  | 0.12 |  | 0.30 |  | 0.28 | |
 
-All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps. For design, ADDR and DIN
+All times are in ns. At ss with fast passives the figures equal those at ss within 1 ps, except the WREN setup
+of 0.40 ns. For design, ADDR and DIN
 need no setup and 0.26 ns of hold, and RDEN and WREN 0.43 ns of setup and no hold; the user model checks 0.45 and
 0.26 ns.
 
@@ -152,9 +159,10 @@ nothing is biased from a reference, and the sleep level of VSSA is set by two di
 cells' leakage, which has no loop and no state to start. No stability or start-up row applies. Every run starts from a supply ramp
 and two idle cycles, which covers the generators' power-up.
 
-`signoff/pending`, which CI prints, lists what is open: the aim of 30 minutes for CI, which the run below misses
-by 2.3 minutes (see Simulation cost, and the Design notes, CI time, for the four rounds of changes), and the one
-injected fault that the march bench keeps as a listed miss because march C- cannot detect it.
+`signoff/pending`, which CI prints, lists what is open: the aim of 30 minutes for CI and the budget of 240
+CPU-minutes, which the run below misses by 3.9 minutes and 2 CPU-minutes (see Simulation cost, and the Design
+notes, CI time), and the one injected fault that the march bench keeps as a listed miss because march C- cannot
+detect it.
 
 ## Set-up and run
 
@@ -204,7 +212,7 @@ Icarus Verilog for its benches, and Yosys, OpenROAD and OpenROAD-flow-scripts (`
 | VDD, VSS | supply | 1.0 to 1.32 V |
 
 The input latches are transparent while CLK is low and close behind the clock buffer, so ADDR and DIN may
-change shortly after the rising edge and must then hold for up to 0.16 ns. RDEN and WREN go on to the
+change shortly after the rising edge and must then hold for up to 0.26 ns. RDEN and WREN go on to the
 generators' own latches, which close earlier, so they need up to 0.45 ns of setup and no hold. A kit
 sg13g2_dfrbp_1 on the same clock edge drives every input safely at every corner (see Setup and hold). The first
 two cycles after power-up must be idle. After SLEEP falls, the first access comes at the second rising edge of
@@ -232,39 +240,38 @@ and switches, the input latches, the kit clock buffer and the bench drivers and 
 printed by `make signoff`). It runs 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol
 1e-4 took 40.6 minutes at tt.
 
-The `bash .ci/run` of the Results (fresh clone of c016292, empty HOME, 8 cores) took 32 minutes 21 seconds of wall
-time and 225 CPU-minutes (13,429 s of user and 73 s of system time, from `/usr/bin/time -v`; `.ci/run` also prints
-the shell's `times`). The sram16x16 specification check took 1,581 s and its five planted faults 332 s after it;
+The `bash .ci/run` of the Results (fresh clone of 4bb3f96, empty HOME, 8 cores) took 33 minutes 54 seconds of wall
+time and 242 CPU-minutes (14,443 s of user and 74 s of system time, from `/usr/bin/time -v`; `.ci/run` also prints
+the shell's `times`). The sram16x16 specification check took 1,736 s and its five planted faults 268 s after it;
 the column's configuration ran beside them. `make signoff` prints the run minutes of every bench, each run being
 one ngspice thread, so that they stand for its CPU time:
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| function | 6 | 64.3 | 11.8 (ff) |
-| retention | 7 | 27.0 | 4.4 (tt) |
-| hold | 4 | 26.1 | 6.6 (fs, 125 C) |
-| setup_hold | 6 | 23.1 | 4.3 (sf) |
-| access | 6 | 12.3 | |
-| power_up | 6 | 10.7 | 1.8 |
-| strobe | 6 | 9.8 | |
-| offset | 180 | 8.5 | |
-| write | 7 | 6.9 | |
-| leakage | 1 | 4.5 | 4.5 (ff, 125 C) |
-| model | 6 | 4.2 | |
-| hold_snm | 150 | 4.0 | |
-| flow | 1 | 2.9 | |
-| power | 1 | 2.8 | |
-| timing_check | 6 | 2.3 | |
-| rsnm, march, pulse_gen_cycles | 152 | 0.8 | |
-| specification check | 545 | 210.1 | |
-| planted faults (model 10.3, hold_snm 7.1, timing_check 5.6, rsnm 1.6, march 0.1) | 313 | 24.7 | |
-| column configuration (column_read) | 5 | 1.2 | |
+| function | 6 | 69.6 | 12.5 (tt) |
+| retention | 7 | 27.1 | 4.4 (tt, ff) |
+| hold | 4 | 26.1 | 6.8 (ff, 125 C) |
+| setup_hold | 6 | 23.1 | 4.3 (fs) |
+| macro_read | 6 | 18.2 | 3.2 (ss_bcs, -40 C) |
+| strobe | 6 | 12.8 | |
+| access | 6 | 10.0 | |
+| power_up | 6 | 9.5 | 1.6 |
+| offset | 180 | 7.8 | |
+| write | 7 | 5.0 | |
+| model | 6 | 4.8 | |
+| leakage | 1 | 4.8 | 4.8 (ff, 125 C) |
+| hold_snm | 150 | 3.3 | |
+| flow | 1 | 3.1 | |
+| power | 1 | 2.7 | |
+| timing_check | 6 | 2.1 | |
+| rsnm, march, pulse_gen_cycles | 152 | 0.7 | |
+| specification check | 551 | 230.6 | |
+| planted faults (model 8.1, hold_snm 5.2, timing_check 4.1, rsnm 1.0, march 0.1) | 313 | 18.5 | |
+| column configuration (column_read, layout_rules) | 6 | 1.2 | |
 
-The runs of one bench share the machine with seven others, so a run takes longer than alone: `timing_check` took
-20 s at ss alone and 23 s on average in the check. An earlier fresh clone of ba09a5d, the same benches without the
-row `read_data_model`, took 28 minutes 45 seconds and 202 CPU-minutes (specification check 1,441 s, faults 253 s),
-but ended SIGNOFF FAIL because the SensePulse fault stopped the model bench instead of failing its row (Design
-notes, Model bench stopped by the fault it should catch). The same work thus takes 10% more CPU time from one run
-to the next on this machine, and the aim of 30 minutes is met in one run and missed in the other; it stays open in
-`signoff/pending`. Against the run of d67be0c (34 minutes 52 seconds, 224 CPU-minutes), the planted faults now
-take 5.5 minutes after the specification check instead of 8.8. A run on a 2-core machine has not been made.
+The runs of one bench share the machine with seven others, so a run takes longer than alone. The whole-macro
+reads of `macro_read` (Design notes, Reads lost at slow transistors with fast passives) added 18 CPU-minutes
+against the run of c016292 (32 minutes 21 seconds, 225 CPU-minutes), and the function runs 5 minutes. The same
+benches have taken 10% more CPU time from one run to the next on this machine (202 and 225 CPU-minutes), so the
+budget of 240 CPU-minutes and the aim of 30 minutes are met in some runs and missed in others; both stay open in
+`signoff/pending`. A run on a 2-core machine has not been made.
