@@ -9,20 +9,31 @@ import waveforms as wv
 IDLE_WL_SHARE = 0.25     # an unselected word line must stay below this share of VDD
 
 
+def dout_errors(waves, cycles, vdd):
+    """Wrong DOUT bits sampled just before the next edge, and the reads that hold one."""
+    time = wv.signal(waves, "time")
+    bit_errors = read_errors = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        at = (seq.edge_ns(index) + seq.DOUT_SAMPLE_NS) * 1e-9
+        wrong = 0
+        for bit in range(seq.BITS):
+            level = wv.value_at(time, wv.signal(waves, f"dout{bit}"), at)
+            expected = (cycle.data >> bit) & 1
+            wrong += expected and level < 0.8 * vdd or not expected and level > 0.2 * vdd
+        bit_errors += wrong
+        read_errors += wrong > 0
+    return bit_errors, read_errors
+
+
 def check(waves, cycles, vdd):
     time = wv.signal(waves, "time")
     half = vdd / 2
-    bit_errors = 0
+    bit_errors, _ = dout_errors(waves, cycles, vdd)
     wl_errors = 0
     for index, cycle in enumerate(cycles):
         edge = seq.edge_ns(index) * 1e-9
-        if cycle.op == "read":
-            at = edge + seq.DOUT_SAMPLE_NS * 1e-9
-            for bit in range(seq.BITS):
-                level = wv.value_at(time, wv.signal(waves, f"dout{bit}"), at)
-                expected = (cycle.data >> bit) & 1
-                if expected and level < 0.8 * vdd or not expected and level > 0.2 * vdd:
-                    bit_errors += 1
         window = (time >= edge) & (time < edge + seq.PERIOD_NS * 1e-9)
         if not window.any():
             raise wv.WaveformError(f"cycle {index} lies outside the run")

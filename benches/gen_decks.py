@@ -187,11 +187,11 @@ def function_deck():
 def macro_read_deck():
     cycles = seq.macro_read_cycles()
     body, stop = macro_deck("macro_read: far and near word, each value after a write and after a read", cycles)
-    saves = (["v(clk)", "v(xdut.stb)"] + [f"v(dout{i})" for i in range(seq.BITS)]
-             + [f"v(xdut.xcol{i}.xl_{node})" for i in range(seq.BITS) for node in ("q", "qb")])
+    probes = ["v(clk)", "v(xdut.stb)"] + [f"v(dout{i})" for i in range(seq.BITS)]
+    saves = probes + [f"v(xdut.xcol{i}.xl_{node})" for i in range(seq.BITS) for node in ("q", "qb")]
     # each output latch as Q - QB, positive while it holds a 1, by the net names of the drawn column's extraction
     latches = "\n".join(f"let latch{i} = v(xdut.xcol{i}.xl_q) - v(xdut.xcol{i}.xl_qb)" for i in range(seq.BITS))
-    vectors = ["v(clk)", "v(xdut.stb)"] + [f"v(dout{i})" for i in range(seq.BITS)] + [f"latch{i}" for i in range(seq.BITS)]
+    vectors = probes + [f"latch{i}" for i in range(seq.BITS)]
     write = (latches + "\nset wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
              + wrap(vectors, "wrdata macro_read.dat"))
     # gear: with trapezoidal steps the mismatch runs stopped with 'timestep too small' in the sleep control

@@ -3,42 +3,19 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import sequences as seq
 import waveforms as wv
+from function_check import dout_errors
 
 
-def dout_errors(waves, cycles, vdd):
-    """Wrong DOUT bits sampled just before the next edge, and the reads that hold one."""
-    time = wv.signal(waves, "time")
-    bit_errors = read_errors = 0
-    for index, cycle in enumerate(cycles):
-        if cycle.op != "read":
-            continue
-        at = (seq.edge_ns(index) + seq.DOUT_SAMPLE_NS) * 1e-9
-        wrong = 0
-        for bit in range(seq.BITS):
-            level = wv.value_at(time, wv.signal(waves, f"dout{bit}"), at)
-            expected = (cycle.data >> bit) & 1
-            wrong += expected and level < 0.8 * vdd or not expected and level > 0.2 * vdd
-        bit_errors += wrong
-        read_errors += wrong > 0
-    return bit_errors, read_errors
-
-
-def first_crossing(time, values, rising, start):
-    """Time at which values first cross zero in the given direction at or after start, or None."""
-    after = time >= start
-    t, v = time[after], values[after]
-    passed = v > 0 if rising else v < 0
-    if passed[0]:
-        return float(t[0])
-    hits = np.nonzero(passed)[0]
-    if not hits.size:
-        return None
-    k = hits[0]
-    return float(t[k - 1] + (0 - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+def clock_rise(time, clock, index, vdd):
+    """The window of a read's cycle, from 1 ns before its edge, and the moment CLK crosses half supply in it."""
+    edge = seq.edge_ns(index) * 1e-9
+    window = (time >= edge - 1e-9) & (time < edge + seq.PERIOD_NS * 1e-9)
+    rise = wv.first_crossing(time[window], clock[window] - vdd / 2, True, edge - 1e-9)
+    if rise is None:
+        raise wv.WaveformError(f"read {index}: no rising clock edge")
+    return window, rise
 
 
 def latch_margins(waves, cycles, vdd):
@@ -62,7 +39,7 @@ def latch_margins(waves, cycles, vdd):
             one = (cycle.data >> bit) & 1
             if (wv.value_at(time, latch, rise) > 0) == bool(one):
                 continue
-            flip = first_crossing(time[window], latch[window], bool(one), rise)
+            flip = wv.first_crossing(time[window], latch[window], bool(one), rise)
             if flip is None:
                 missed.append((index, bit))
                 continue
@@ -82,17 +59,13 @@ def slowest_access(waves, cycles, vdd):
         if cycle.op != "read":
             continue
         if previous is not None:
-            edge = seq.edge_ns(index) * 1e-9
-            window = (time >= edge - 1e-9) & (time < edge + seq.PERIOD_NS * 1e-9)
-            rise = first_crossing(time[window], clock[window] - vdd / 2, True, edge - 1e-9)
-            if rise is None:
-                raise wv.WaveformError(f"read {index}: no rising clock edge")
+            window, rise = clock_rise(time, clock, index, vdd)
             for bit in range(seq.BITS):
                 one = (cycle.data >> bit) & 1
                 if one == (previous >> bit) & 1:
                     continue
                 dout = wv.signal(waves, f"dout{bit}")[window] - vdd / 2
-                edge_time = first_crossing(time[window], dout, bool(one), rise)
+                edge_time = wv.first_crossing(time[window], dout, bool(one), rise)
                 if edge_time is None or edge_time == rise:
                     raise wv.WaveformError(f"read {index}: DOUT{bit} has no edge toward the data")
                 if slowest is None or edge_time - rise > slowest[0]:
@@ -110,12 +83,10 @@ def latest_strobe_end(waves, cycles, vdd):
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
-        edge = seq.edge_ns(index) * 1e-9
-        window = (time >= edge - 1e-9) & (time < edge + seq.PERIOD_NS * 1e-9)
-        rise = first_crossing(time[window], clock[window] - vdd / 2, True, edge - 1e-9)
+        window, rise = clock_rise(time, clock, index, vdd)
         spans = wv.intervals(time[window], strobe[window], vdd / 2)
-        if rise is None or len(spans) != 1:
-            raise wv.WaveformError(f"read {index}: no clock edge or not one Strobe pulse")
+        if len(spans) != 1:
+            raise wv.WaveformError(f"read {index}: {len(spans)} Strobe pulses in its cycle")
         end = spans[0][1] - rise
         latest = end if latest is None else max(latest, end)
     return latest

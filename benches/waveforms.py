@@ -68,6 +68,22 @@ def intervals(time, values, level, active_low=False):
     return spans
 
 
+def first_crossing(time, values, rising, start):
+    """Time at which values first cross zero in the given direction at or after start, or None."""
+    after = time >= start
+    t, v = time[after], values[after]
+    if not t.size:
+        return None
+    passed = v > 0 if rising else v < 0
+    if passed[0]:
+        return float(t[0])
+    hits = np.nonzero(passed)[0]
+    if not hits.size:
+        return None
+    k = hits[0]
+    return float(t[k - 1] - v[k - 1] * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+
+
 def separation(first, second):
     """Gap between two spans, negative by the overlap when they overlap."""
     if second[0] >= first[1]:
