@@ -158,14 +158,14 @@ Read pulse timing at each corner, from the same read:
      - 2.61 to 3.25
      - 3.37
 
-All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run of 4bb3f96, on the extracted
+All times are in ns from the rising edge of CLK, from ``strobe`` and ``access`` in the CI run of 44d26a9, on the extracted
 column. Access is for a read of the far word (row 15) that moves DOUT, after a write and after a read.
 
 Setup, hold and access
 ----------------------
 
 Setup and hold are measured at the pins, with every input driven through a kit sg13g2_inv_2 (``setup_hold``,
-extracted column, CI run of 4bb3f96, gear at reltol 1e-3). A cycle passes when the macro does what the captured value asks, with no pulse and no
+extracted column, CI run of 44d26a9, gear at reltol 1e-3). A cycle passes when the macro does what the captured value asks, with no pulse and no
 word line more than 20 ps later than with settled inputs. A negative setup means that the input may change after
 the rising edge, and a negative hold that it may change before it. Each figure lies at most 25 ps above the true
 one.
@@ -327,7 +327,7 @@ The retention bench holds one column (extracted) with its switch, the decoder, t
 load of the other 15 columns. It writes the checkerboard's column, sleeps 2 us with CLK stopped low, wakes and
 reads every word, then writes the complement, sleeps 2 us with CLK stopped high, wakes and reads every word again.
 In 2 us VSSA reaches its sleep level only at 125 C (0.36 V at ff, 0.18 V at fs); at 27 C and below it stays
-within 30 mV of ground (-30 to +24 mV, CI run of 4bb3f96).
+within 30 mV of ground (-30 to +24 mV, CI run of 44d26a9).
 The hold margin at the DC sleep level, where VSSA ends after a long sleep, is therefore a row of its own: the
 ``hold_snm`` bench solves one column in sleep for VSSA and the bitline level, and takes the butterfly of a cell on
 those voltages with its word line low.
@@ -358,7 +358,7 @@ Power and leakage
 The specification limits power to 600 uW and standby leakage to 1 uA. The standby figure is the average over the
 last 2 us of 24 us of sleep, after the checkerboard has been written; VDDP takes about 20 us to fall through the
 periphery's own leakage at ff, 125 C, and the bench prints the drift of VSSA and VDDP over the averaging window
-(below 1 mV for both in the CI run of 4bb3f96). Of the standby current, the array takes about 0.6 uA at a VSSA of 0.34 V and the header most of the
+(below 1 mV for both in the CI run of 44d26a9). Of the standby current, the array takes about 0.6 uA at a VSSA of 0.34 V and the header most of the
 rest. The idle current with SLEEP low is larger than before the standby mode was added (5.14 uA), because the
 2,120 um2 of thin-oxide decoupling on VDDP (1,800 um2 in the periphery switch and 20 um2 in each column) leaks
 through its gate while VDDP is up; in sleep VDDP falls to about 20 mV and the decoupling draws nothing.
@@ -499,7 +499,7 @@ partner sense node follows the falling one through their coupling (9.0 to 9.7 fF
 The transistor figures are those of the model's read run, the far cell read after the near one, on the extracted
 column. The strobe deck's worst read of the far cell agrees with them within 1 mV on the bitline and 5 mV on the
 sense nodes. The offset is from 30 mismatch samples of the schematic sense amplifier at each corner (``offset``).
-All come from the CI run of 4bb3f96. The specification asks for agreement within 15% on the bitline
+All come from the CI run of 44d26a9. The specification asks for agreement within 15% on the bitline
 differential.
 
 The offset of the mismatch samples leaves out layout stress: the kit's models carry no stress or well-proximity
@@ -537,7 +537,7 @@ figures are not those of the present design.
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit 4bb3f96 with an empty HOME (34
+Every figure below comes from one ``bash .ci/run`` on a fresh clone of commit 44d26a9 with an empty HOME (34
 minutes on 8 cores), in which both configurations ended SIGNOFF PASS. "Extracted" means that the column was
 simulated from its layout with its wiring capacitance and the rest of the macro from its schematic; "schematic"
 means that the bench holds no column.
@@ -664,4 +664,4 @@ means that the bench holds no column.
 
 Every row is met. The rows of the standby mode (retention, word lines in sleep, wake-up, hold margin) are in
 Standby retention. The project's pending list holds the aim of 30 minutes for CI and its budget of 240
-CPU-minutes, which this run missed (34 minutes, 242 CPU-minutes), and the one fault that march C- cannot detect.
+CPU-minutes, which this run missed (34 minutes, 243 CPU-minutes), and the one fault that march C- cannot detect.

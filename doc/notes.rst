@@ -604,4 +604,5 @@ The whole-macro reads of ``macro_read`` (six runs at gear, reltol 1e-3, since th
 trapezoidal steps) added 18 CPU-minutes. The fresh clone of 4bb3f96 took 33.9 minutes and 242 CPU-minutes, over the
 budget of 240 by 2. Gear at reltol 1e-3 for the access deck was tried again as a saving and rejected: 3.996 ns at ss
 against 3.962 ns, an error of 34 ps beside the 4 ns stretch limit. The run of 8f6a25f, with other simulations beside it on the
-machine, took 42.7 minutes and 291 CPU-minutes, so the machine's load moves these figures as much as the benches do.
+machine, took 42.7 minutes and 291 CPU-minutes, so the machine's load moves these figures as much as the benches do. The fresh
+clone of 44d26a9, with the same figures, took 34.2 minutes and 243 CPU-minutes.

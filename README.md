@@ -28,7 +28,7 @@ rails of their own.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a fresh clone of commit 4bb3f96 with an empty HOME (`make signoff`,
+The figures below come from one `bash .ci/run` on a fresh clone of commit 44d26a9 with an empty HOME (`make signoff`,
 which runs `signoff run` on `signoff/sram16x16.toml` and, beside it, on `signoff/column.toml`). Both configurations
 ended SIGNOFF PASS. The reference manual is the sram16x16 datasheet, which gives these figures by corner with the
 timing, the standby mode, the test mode and the read model. Every bench that holds the column (function, macro_read,
@@ -119,7 +119,7 @@ outside CI, on the design of this tree) and once extracted (the CI run above):
 | bit cell area | 5.76 um2 sketched | 5.76 um2 drawn |
 
 At ss on the extracted column, the read of the far cell after a read of the near one spends its time as
-follows, from the clock edge at the pin (CI run of 4bb3f96, `strobe` and `access`):
+follows, from the clock edge at the pin (CI run of 44d26a9, `strobe` and `access`):
 
 | interval | ns |
 |---|---|
@@ -160,7 +160,7 @@ cells' leakage, which has no loop and no state to start. No stability or start-u
 and two idle cycles, which covers the generators' power-up.
 
 `signoff/pending`, which CI prints, lists what is open: the aim of 30 minutes for CI and the budget of 240
-CPU-minutes, which the run below misses by 3.9 minutes and 2 CPU-minutes (see Simulation cost, and the Design
+CPU-minutes, which the run below misses by 4.2 minutes and 3 CPU-minutes (see Simulation cost, and the Design
 notes, CI time), and the one injected fault that the march bench keeps as a listed miss because march C- cannot
 detect it.
 
@@ -240,38 +240,38 @@ and switches, the input latches, the kit clock buffer and the bench drivers and 
 printed by `make signoff`). It runs 67 cycles with trapezoidal steps at reltol 1e-3 and KLU, because gear at reltol
 1e-4 took 40.6 minutes at tt.
 
-The `bash .ci/run` of the Results (fresh clone of 4bb3f96, empty HOME, 8 cores) took 33 minutes 54 seconds of wall
-time and 242 CPU-minutes (14,443 s of user and 74 s of system time, from `/usr/bin/time -v`; `.ci/run` also prints
-the shell's `times`). The sram16x16 specification check took 1,736 s and its five planted faults 268 s after it;
+The `bash .ci/run` of the Results (fresh clone of 44d26a9, empty HOME, 8 cores) took 34 minutes 12 seconds of wall
+time and 243 CPU-minutes (14,504 s of user and 74 s of system time, from `/usr/bin/time -v`; `.ci/run` also prints
+the shell's `times`). The sram16x16 specification check took 1,743 s and its five planted faults 279 s after it;
 the column's configuration ran beside them. `make signoff` prints the run minutes of every bench, each run being
 one ngspice thread, so that they stand for its CPU time:
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| function | 6 | 69.6 | 12.5 (tt) |
-| retention | 7 | 27.1 | 4.4 (tt, ff) |
-| hold | 4 | 26.1 | 6.8 (ff, 125 C) |
-| setup_hold | 6 | 23.1 | 4.3 (fs) |
-| macro_read | 6 | 18.2 | 3.2 (ss_bcs, -40 C) |
-| strobe | 6 | 12.8 | |
-| access | 6 | 10.0 | |
-| power_up | 6 | 9.5 | 1.6 |
-| offset | 180 | 7.8 | |
-| write | 7 | 5.0 | |
-| model | 6 | 4.8 | |
-| leakage | 1 | 4.8 | 4.8 (ff, 125 C) |
-| hold_snm | 150 | 3.3 | |
-| flow | 1 | 3.1 | |
+| function | 6 | 65.1 | 11.8 (tt, ff) |
+| retention | 7 | 30.2 | 4.7 (ff) |
+| hold | 4 | 26.9 | 6.9 (fs, 125 C) |
+| setup_hold | 6 | 24.1 | 4.3 (fs) |
+| macro_read | 6 | 16.8 | 3.0 (ss_bcs, -40 C) |
+| access | 6 | 11.0 | |
+| strobe | 6 | 10.9 | |
+| power_up | 6 | 10.8 | 1.9 |
+| offset | 180 | 8.7 | |
+| write | 7 | 5.7 | |
+| model | 6 | 4.5 | |
+| leakage | 1 | 4.5 | 4.5 (ff, 125 C) |
+| hold_snm | 150 | 3.7 | |
+| flow | 1 | 2.9 | |
 | power | 1 | 2.7 | |
-| timing_check | 6 | 2.1 | |
+| timing_check | 6 | 2.3 | |
 | rsnm, march, pulse_gen_cycles | 152 | 0.7 | |
-| specification check | 551 | 230.6 | |
-| planted faults (model 8.1, hold_snm 5.2, timing_check 4.1, rsnm 1.0, march 0.1) | 313 | 18.5 | |
+| specification check | 551 | 231.6 | |
+| planted faults (model 8.4, hold_snm 5.1, timing_check 3.9, rsnm 1.0, march 0.1) | 313 | 18.5 | |
 | column configuration (column_read, layout_rules) | 6 | 1.2 | |
 
 The runs of one bench share the machine with seven others, so a run takes longer than alone. The whole-macro
-reads of `macro_read` (Design notes, Reads lost at slow transistors with fast passives) added 18 CPU-minutes
-against the run of c016292 (32 minutes 21 seconds, 225 CPU-minutes), and the function runs 5 minutes. The same
-benches have taken 10% more CPU time from one run to the next on this machine (202 and 225 CPU-minutes), so the
-budget of 240 CPU-minutes and the aim of 30 minutes are met in some runs and missed in others; both stay open in
-`signoff/pending`. A run on a 2-core machine has not been made.
+reads of `macro_read` (Design notes, Reads lost at slow transistors with fast passives) added 17 CPU-minutes
+against the run of c016292 (32 minutes 21 seconds, 225 CPU-minutes). The same benches have taken 10% more CPU
+time from one run to the next on this machine (202 and 225 CPU-minutes), so the budget of 240 CPU-minutes and the
+aim of 30 minutes are met in some runs and missed in others; both stay open in `signoff/pending`. A run on a
+2-core machine has not been made.
